@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile  Build, simulate and sign off acacia-gauge
+# ==============================================================================
+
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+BUILD   := build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+# ------------------------------------------------------------------------------
+# Counter for ngspice d_cosim (Icarus)
+# ------------------------------------------------------------------------------
+
+RTL        := rtl/acacia_counter.sv
+COUNTER    := $(BUILD)/acacia_counter
+# the system bench closes a 64-cycle window after 5.12 us at 50 MHz
+BENCH_CNT  := $(BUILD)/acacia_counter_w6
+
+.PHONY: all rtl run test search clean
+
+all: rtl
+	$(MAKE) run
+
+rtl: $(COUNTER) $(BENCH_CNT)
+
+$(COUNTER): $(RTL) | $(BUILD)
+	iverilog -g2012 -o $@ $<
+
+$(BENCH_CNT): $(RTL) | $(BUILD)
+	iverilog -g2012 -P acacia_counter.W=6 -P acacia_counter.SETTLE=256 -o $@ $<
+
+$(BUILD):
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Whole circuit at typical
+# ------------------------------------------------------------------------------
+
+run: rtl
+	signoff sim signoff/acacia.toml system --corner tt
+
+# ------------------------------------------------------------------------------
+# Ring search
+# ------------------------------------------------------------------------------
+
+search:
+	$(PYTHON) search/search.py --jobs $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,59 @@
+* ==============================================================================
+* ldo.spice  Pass device, compensation and load capacitor of the regulator
+* ==============================================================================
+
+.subckt ldo gate vreg en vdda vss
+
+* ------------------------------------------------------------------------------
+* Pass device
+* ------------------------------------------------------------------------------
+* W/L 20 carries 150 uA at ss, -40 C, 2.7 V and still needs 0.55 V of |VGS|
+* at 10 uA, ff, 125 C, inside the OTA swing
+xmpp    mid   gate  vdda  vdda sg13_hv_pmos w=20u l=1u
+* Gate at VSS parks MID one |Vtp| above VSS while disabled, so the pass
+* device never sees all of VDDA. Own n-well on MID.
+xmps    vreg  vss   mid   mid  sg13_hv_pmos w=20u l=0.5u
+* Both stacked devices are off while disabled, so MID needs a defined
+* source. This weak follower feeds about 1 uA, which parks MID near one
+* |Vtp| and joins the bleeder current while enabled.
+xmnm    vdda  vdda  mid   vss  sg13_hv_nmos w=0.5u l=150u
+
+* ------------------------------------------------------------------------------
+* Gate clamp
+* ------------------------------------------------------------------------------
+* three diodes hold |VGS| of the pass device near 2 V at ff, 125 C
+xmpg1   clamp1 clamp1 vdda  vdda sg13_hv_pmos w=10u l=1u
+xmpg2   clamp2 clamp2 clamp1 vdda sg13_hv_pmos w=10u l=1u
+xmpg3   gate   gate   clamp2 vdda sg13_hv_pmos w=10u l=1u
+
+* ------------------------------------------------------------------------------
+* Miller compensation
+* ------------------------------------------------------------------------------
+* 3.2 pF sets about 1 MHz of crossover, 15 kohm puts the zero in the left
+* half plane down to 10 uA of pass current
+xcc     gate   comp   cap_cmim w=46u l=46u
+xrz     comp   vreg   vss rppd w=1u l=57u
+
+* ------------------------------------------------------------------------------
+* Load capacitor, 5.3 pF in two devices
+* ------------------------------------------------------------------------------
+* Kept near the 5 pF floor because the output pole sets the margin with the
+* ring stopped, where the pass device carries only the bleeder.
+xcl1    vreg   vss    cap_cmim w=42u l=42u
+xcl2    vreg   vss    cap_cmim w=42u l=42u
+
+* ------------------------------------------------------------------------------
+* Bleeder
+* ------------------------------------------------------------------------------
+* 100 kohm, 10 uA while enabled, and pulls VREG to VSS while disabled
+xrbl    vreg   vss    vss rhigh w=1u l=72u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xw_gate gate  vss cparasitic c=3f
+xw_mid  mid   vss cparasitic c=2f
+xw_vreg vreg  vss cparasitic c=8f
+xw_comp comp  vss cparasitic c=2f
+
+.ends ldo

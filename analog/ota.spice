@@ -1,0 +1,98 @@
+* ==============================================================================
+* ota.spice  Folded-cascode error amplifier of the regulator
+* ==============================================================================
+
+.subckt ota vtap vreg gate ibias en vdda vss
+
+* ------------------------------------------------------------------------------
+* Bias from IBIAS
+* ------------------------------------------------------------------------------
+* diode, 2 uA
+xmnb    ibias ibias vss   vss  sg13_hv_nmos w=3u  l=20u
+* tail feed, 2 uA into the PMOS diode
+* The NMOS outputs into PMOS diodes are cascoded by NC, since the diodes
+* float up to VDDA while disabled.
+xmnt    pbc   ibias vss   vss  sg13_hv_nmos w=3u  l=20u
+xmntc   pb    nc    pbc   vss  sg13_hv_nmos w=2u  l=1u
+xmpb    pb    pb    vdda  vdda sg13_hv_pmos w=4u  l=10u
+* PMOS cascode bias, 1 uA, one weak diode leaves the loads 0.3 V of VSD
+xmnpc   pcc   ibias vss   vss  sg13_hv_nmos w=1.5u l=20u
+xmnpcc  pc    nc    pcc   vss  sg13_hv_nmos w=2u  l=1u
+xmpc    pc    pc    vdda  vdda sg13_hv_pmos w=1u  l=4u
+
+* NMOS cascode bias, resistor fed so that it also holds while disabled
+xrnc    vdda  nc    vss   rhigh w=0.5u l=1100u
+xmnc1   nc    nc    nc1   vss  sg13_hv_nmos w=2u  l=1u
+xmnc2   nc1   nc1   vss   vss  sg13_hv_nmos w=1u  l=4u
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+* 120 um2 a device, 4 uA tail
+xmpt    tail  pb    vdda  vdda sg13_hv_pmos w=8u  l=10u
+xmpin   fold1 vreg  tail  tail sg13_hv_pmos w=30u l=4u
+xmpip   fold2 vtap  tail  tail sg13_hv_pmos w=30u l=4u
+
+* ------------------------------------------------------------------------------
+* Folding sinks and cascodes
+* ------------------------------------------------------------------------------
+* 120 um2 sinks at 4 uA, long and in strong inversion so their mismatch refers small
+xmns1   fold1 ibias vss   vss  sg13_hv_nmos w=6u  l=20u
+xmns2   fold2 ibias vss   vss  sg13_hv_nmos w=6u  l=20u
+xmnk1   mir   nc    fold1 vss  sg13_hv_nmos w=4u  l=1u
+xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=4u  l=1u
+
+* ------------------------------------------------------------------------------
+* PMOS cascode loads
+* ------------------------------------------------------------------------------
+* 80 um2 at low overdrive, the pass gate must reach VDDA - 0.6 V at ff, 125 C
+xmpl1   load1 mir   vdda  vdda sg13_hv_pmos w=10u l=8u
+xmpl2   load2 mir   vdda  vdda sg13_hv_pmos w=10u l=8u
+xmpk1   mir   pc    load1 vdda sg13_hv_pmos w=8u  l=1u
+xmpk2   gate  pc    load2 vdda sg13_hv_pmos w=8u  l=1u
+
+* ------------------------------------------------------------------------------
+* Enable up-shift
+* ------------------------------------------------------------------------------
+* low side, ENB clamped at two NMOS diodes while EN is low
+xren    vdda  enb   vss   rhigh w=0.5u l=1100u
+xmnen   enb   en    vss   vss  sg13_hv_nmos w=1u  l=1u
+xmnd1   enb   enb   enb1  vss  sg13_hv_nmos w=1u  l=2u
+xmnd2   enb1  enb1  vss   vss  sg13_hv_nmos w=1u  l=2u
+
+* high side, DISH at two PMOS diodes below VDDA while EN is low
+* The pull-down is cascoded by NC to keep VDS under 3.3 V with DISH at VDDA.
+xmpk    dish  nc    vdda  vdda sg13_hv_pmos w=0.5u l=20u
+xmpd1   dish1 dish1 vdda  vdda sg13_hv_pmos w=4u  l=1u
+xmpd2   dish  dish  dish1 vdda sg13_hv_pmos w=4u  l=1u
+* long channel limits the pull-down to about 0.3 uA
+xmnhc   dish  nc    dishs vss  sg13_hv_nmos w=0.5u l=10u
+xmnh    dishs enb   vss   vss  sg13_hv_nmos w=1u  l=1u
+
+* ------------------------------------------------------------------------------
+* Disable switches
+* ------------------------------------------------------------------------------
+* bias diode shorted, IBIAS stays connected
+xmnsb   ibias enb   vss   vss  sg13_hv_nmos w=2u  l=0.6u
+xmppb   pb    dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
+xmpmir  mir   dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
+xmpoff  gate  dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xw_ibias ibias vss cparasitic c=3f
+xw_pb    pb    vss cparasitic c=3f
+xw_tail  tail  vss cparasitic c=3f
+xw_fold1 fold1 vss cparasitic c=2f
+xw_fold2 fold2 vss cparasitic c=2f
+xw_mir   mir   vss cparasitic c=3f
+xw_gate  gate  vss cparasitic c=2f
+xw_nc    nc    vss cparasitic c=2f
+xw_pc    pc    vss cparasitic c=2f
+xw_pcc   pcc   vss cparasitic c=1f
+xw_pbc   pbc   vss cparasitic c=1f
+xw_enb   enb   vss cparasitic c=2f
+xw_dish  dish  vss cparasitic c=2f
+
+.ends ota

@@ -1,0 +1,57 @@
+mc bench: ring frequency with local mismatch, divider to level shifter
+* ==============================================================================
+* mc.sp  Ring frequency and regulator offset of one mismatch sample
+* ==============================================================================
+.include chain.spice
+
+.param tsettle = 2.0u
+.param trecord = 0.8u
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+
+vvdda    vdda     0         {vdd}
+vvddd    vddd     0         {vddd}
+vvref    vref_in  0         1.2
+rvref    vref_in  vref      100
+ibias    0        ibias     2u
+rbias    ibias    0         100meg
+
+* regulator enabled from the operating point, ring started at 10 ns
+ven      en_in    0         {vddd}
+ren      en_in    en        1k
+vrun     run_in   0         pulse(0 {vddd} 10n 100p 100p 1 2)
+rrun     run_in   run       1k
+
+* ------------------------------------------------------------------------------
+* Circuit and counter clock input
+* ------------------------------------------------------------------------------
+
+xchain   vdda vddd 0 vref ibias en run fout   chain
+xwire    fout     0         cparasitic c=20f
+xbuffer  clock    fout      vddd 0    sg13g2_buf_4
+xclock   clock    0         cparasitic c=10f
+
+.csparam tsettle={tsettle} trecord={trecord}
+
+* ------------------------------------------------------------------------------
+* Offset and frequency
+* ------------------------------------------------------------------------------
+* The offset is VREG less VTAP with the ring stopped: OTA offset and the
+* loop's own error, divider mismatch excluded.
+
+.control
+set wr_singlescale
+op
+let offset_mv = 1000*(v(xchain.vreg) - v(xchain.vtap))
+let vtap_mv = 1000*v(xchain.vtap)
+print offset_mv vtap_mv
+destroy all
+save fout
+let tstop = tsettle + trecord
+tran 20p $&tstop $&tsettle
+wrdata mc.txt v(fout)
+.endc
+
+.end

@@ -1,0 +1,99 @@
+# ==============================================================================
+# edges.py  Edge times, counts, frequency and box TC
+# ==============================================================================
+import math
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file as (time, value, value, ...).
+
+    wrdata writes a time column before every vector, so a file of k vectors
+    has 2k columns. Anything short, ragged or non-numeric raises ValueError.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable wrdata file ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise ValueError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite samples")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return (time,) + tuple(data[:, 2 * k + 1] for k in range(columns))
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    return time, value
+
+
+# ------------------------------------------------------------------------------
+# Crossings and counts
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = _check(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def count_edges(time, value, level, start, stop, rising=True):
+    """Edges in the half-open interval (start, stop]."""
+    if not stop > start:
+        raise ValueError("stop must follow start")
+    edges = crossings(time, value, level, rising)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def frequency(time, value, level, periods=64, stop=None):
+    """Mean frequency over the last `periods` whole periods before stop."""
+    edges = crossings(time, value, level, rising=True)
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} rising edges, {periods + 1} needed")
+    span = edges[-1] - edges[-1 - periods]
+    return periods / span
+
+
+# ------------------------------------------------------------------------------
+# Temperature coefficient
+# ------------------------------------------------------------------------------
+
+def box_tc_ppm(temperatures, frequencies, reference=27.0):
+    """Box TC in ppm/C: (fmax - fmin) / (f at 27 C x temperature range)."""
+    temperatures = [float(t) for t in temperatures]
+    frequencies = [float(f) for f in frequencies]
+    if len(temperatures) != len(frequencies) or len(temperatures) < 2:
+        raise ValueError("need matching temperatures and frequencies, two or more")
+    if not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise ValueError("frequencies must be finite and positive")
+    if reference not in temperatures:
+        raise ValueError(f"{reference} C is not among the temperatures")
+    f_reference = frequencies[temperatures.index(reference)]
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise ValueError("temperatures span nothing")
+    return (max(frequencies) - min(frequencies)) / (f_reference * span) * 1e6

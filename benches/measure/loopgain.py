@@ -1,0 +1,121 @@
+# ==============================================================================
+# loopgain.py  Loop gain and phase margin from Middlebrook tones
+# ==============================================================================
+"""Loop gain from a transient voltage injection (Middlebrook).
+
+The injection source sits in series in the loop. ``v_x`` is the node on the
+side that drives the rest of the loop, ``v_y`` the node that the loop returns
+to, so ``v_x = v_y + v_inj`` and the loop gain is ``T = -V_y / V_x`` at each
+tone. With this sign T is positive at DC for negative feedback, and the phase
+margin is 180 deg plus the phase of T where |T| crosses 1.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+# periods of a tone that the window may miss, as a fraction of one period
+PERIOD_TOLERANCE = 1e-3
+# smallest injected tone on v_x that counts, in volts
+MINIMUM_TONE = 1e-6
+
+
+@dataclass(frozen=True)
+class Tone:
+    frequency: float
+    magnitude: float
+    phase_deg: float
+
+    @property
+    def gain(self) -> complex:
+        return self.magnitude * np.exp(1j * math.radians(self.phase_deg))
+
+
+def _as_signal(name: str, values) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} must be a 1-D sequence of two or more samples")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a NaN or an infinity")
+    return array
+
+
+def _check_window(time: np.ndarray, window: tuple[float, float],
+                  frequencies: np.ndarray) -> tuple[float, float]:
+    start, stop = (float(edge) for edge in window)
+    if not stop > start:
+        raise ValueError(f"analysis window {window} is empty")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise ValueError(f"analysis window {window} lies outside the samples "
+                         f"({time[0]:g} to {time[-1]:g} s)")
+    for frequency in frequencies:
+        periods = (stop - start) * frequency
+        if abs(periods - round(periods)) > PERIOD_TOLERANCE or round(periods) < 1:
+            raise ValueError(f"window of {stop - start:g} s holds {periods:.4f} "
+                             f"periods of {frequency:g} Hz, not a whole number")
+    return start, stop
+
+
+def tone_phasors(time, signal, frequencies, window) -> np.ndarray:
+    """Complex amplitude of each tone, by one DFT bin over the window."""
+    time = _as_signal("time", time)
+    signal = _as_signal("signal", signal)
+    if time.size != signal.size:
+        raise ValueError(f"time has {time.size} samples and the signal {signal.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("tone frequencies must be positive")
+    start, stop = _check_window(time, window, frequencies)
+
+    # Integrate on the simulator's own time points, cut to the window. A
+    # uniform resampling would alias the ring's ripple onto the tones.
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, signal)
+
+    phasors = []
+    for frequency in frequencies:
+        kernel = np.exp(-2j * np.pi * frequency * (grid - start))
+        phasors.append(2.0 * np.trapezoid(samples * kernel, grid) / (stop - start))
+    return np.asarray(phasors)
+
+
+def loop_gain(time, v_x, v_y, frequencies, window) -> list[Tone]:
+    """Loop gain T = -V_y / V_x at each tone."""
+    x = tone_phasors(time, v_x, frequencies, window)
+    y = tone_phasors(time, v_y, frequencies, window)
+    if np.any(np.abs(x) < MINIMUM_TONE):
+        raise ValueError("no injected tone on v_x")
+    gain = -y / x
+    return [Tone(float(f), float(abs(g)), float(np.degrees(np.angle(g))))
+            for f, g in zip(np.atleast_1d(frequencies), gain)]
+
+
+def phase_margin(tones: list[Tone]) -> tuple[float, float]:
+    """Unity-gain frequency and phase margin in degrees.
+
+    Magnitude is interpolated in log-log and phase linearly in log f between
+    the two tones that bracket |T| = 1.
+    """
+    if len(tones) < 2:
+        raise ValueError("two or more tones are needed to find the crossover")
+    ordered = sorted(tones, key=lambda tone: tone.frequency)
+    frequency = np.log10([tone.frequency for tone in ordered])
+    magnitude = np.log10([tone.magnitude for tone in ordered])
+    phase = np.unwrap(np.radians([tone.phase_deg for tone in ordered]))
+    # keep the phase of T near 0 deg at the lowest tone
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+
+    for index in range(len(ordered) - 1):
+        low, high = magnitude[index], magnitude[index + 1]
+        if low >= 0.0 > high:
+            weight = low / (low - high)
+            crossing = frequency[index] + weight * (frequency[index + 1] - frequency[index])
+            angle = phase[index] + weight * (phase[index + 1] - phase[index])
+            return float(10 ** crossing), float(180.0 + np.degrees(angle))
+    raise ValueError("|T| does not cross 1 between the tones "
+                     f"({ordered[0].frequency:g} to {ordered[-1].frequency:g} Hz)")

@@ -1,0 +1,56 @@
+tc bench: ring frequency over temperature, divider to level shifter
+* ==============================================================================
+* tc.sp  Box temperature coefficient of the ring frequency
+* ==============================================================================
+.include chain.spice
+
+.param tsettle = 2.0u
+.param trecord = 0.8u
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+
+vvdda    vdda     0         {vdd}
+vvddd    vddd     0         {vddd}
+vvref    vref_in  0         1.2
+rvref    vref_in  vref      100
+ibias    0        ibias     2u
+rbias    ibias    0         100meg
+
+* regulator enabled from the operating point, ring started at 10 ns
+ven      en_in    0         {vddd}
+ren      en_in    en        1k
+vrun     run_in   0         pulse(0 {vddd} 10n 100p 100p 1 2)
+rrun     run_in   run       1k
+
+* ------------------------------------------------------------------------------
+* Circuit and counter clock input
+* ------------------------------------------------------------------------------
+
+xchain   vdda vddd 0 vref ibias en run fout   chain
+xwire    fout     0         cparasitic c=20f
+xbuffer  clock    fout      vddd 0    sg13g2_buf_4
+xclock   clock    0         cparasitic c=10f
+
+.csparam tsettle={tsettle} trecord={trecord}
+
+* ------------------------------------------------------------------------------
+* Temperature sweep
+* ------------------------------------------------------------------------------
+* Each temperature starts from its own operating point with the ring stopped,
+* and only the last part of the record is kept.
+
+.control
+set wr_singlescale
+save fout
+let tstop = tsettle + trecord
+foreach t -40 -20 0 27 50 75 100 125
+  option temp=$t
+  tran 20p $&tstop $&tsettle
+  wrdata tc_{$t}.txt v(fout)
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,56 @@
+vc bench: ring frequency over VDDA, divider to level shifter
+* ==============================================================================
+* vc.sp  Ring frequency change over VDDA 2.7 to 3.6 V
+* ==============================================================================
+.include chain.spice
+
+.param tsettle = 2.0u
+.param trecord = 0.8u
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+
+vvdda    vdda     0         {vdd}
+vvddd    vddd     0         {vddd}
+vvref    vref_in  0         1.2
+rvref    vref_in  vref      100
+ibias    0        ibias     2u
+rbias    ibias    0         100meg
+
+* regulator enabled from the operating point, ring started at 10 ns
+ven      en_in    0         {vddd}
+ren      en_in    en        1k
+vrun     run_in   0         pulse(0 {vddd} 10n 100p 100p 1 2)
+rrun     run_in   run       1k
+
+* ------------------------------------------------------------------------------
+* Circuit and counter clock input
+* ------------------------------------------------------------------------------
+
+xchain   vdda vddd 0 vref ibias en run fout   chain
+xwire    fout     0         cparasitic c=20f
+xbuffer  clock    fout      vddd 0    sg13g2_buf_4
+xclock   clock    0         cparasitic c=10f
+
+.csparam tsettle={tsettle} trecord={trecord}
+
+* ------------------------------------------------------------------------------
+* VDDA sweep
+* ------------------------------------------------------------------------------
+* Each supply starts from its own operating point with the ring stopped, and
+* only the last part of the record is kept.
+
+.control
+set wr_singlescale
+save fout
+let tstop = tsettle + trecord
+foreach supply 2.7 3.0 3.3 3.6
+  alter vvdda dc=$supply
+  tran 20p $&tstop $&tsettle
+  wrdata vc_{$supply}.txt v(fout)
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,151 @@
+.. ============================================================================
+.. design_review.rst  Review findings of the acacia-gauge plan
+.. ============================================================================
+
+=====================
+Design review results
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work, by
+reading and hand calculation only. Each finding below gives the failing
+case, its severity, the fix that was adopted and the test or run that now
+covers it. Where the covering test is not built yet, the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The supply is fixed at the typical ZTC point, but the slow and fast
+       dies have their own ZTC points 40 to 90 mV away, so TC at ss and ff
+       may exceed 800 ppm/C and discrimination may fall below 3.
+     - serious
+     - Gate length joins the ring search, which simulates all three
+       corners and chooses on the worst-corner TC, then discrimination.
+     - ``make search`` results (TC at each corner); rows ``tc`` and goal
+       ``discrimination``
+   * - DR-2
+     - Near the ZTC point the ring's supply sensitivity S is 3 to 7, so a
+       3 mV OTA offset or 2 mV of line regulation alone breaks the 1.5%
+       mismatch or the 1% supply row.
+     - serious
+     - OTA offset sigma 1.0 mV, divider ratio sigma 0.05%, VREG movement
+       0.5 mV over VDDA, 70 dB gain and supply rejection at 125 C.
+     - rows ``mismatch`` and ``supply``; OTA offset printed by the mc bench
+   * - DR-3
+     - An .ac run of the enabled ring sees only its weak-inversion DC
+       point, so its phase margin is that of a light load.
+     - serious
+     - The oscillating case is measured by transient Middlebrook
+       injection of small tones; the stopped case stays .ac, and the worse
+       of the two is reported.
+     - row ``phase_margin``; pytest of the loop-gain extraction
+   * - DR-4
+     - With the ring stopped the pass device carries only leakage and the
+       output pole falls to a few kHz, leaving no margin.
+     - serious
+     - A 10 uA bleeder on VREG while enabled.
+     - row ``phase_margin`` (ring-stopped case)
+   * - DR-5
+     - The counter assumed FOUT at four times CLK_REF or faster, so CODE
+       could be copied mid-count at low ratios.
+     - serious
+     - The gate state returns from the FOUT domain through a two-flop
+       synchroniser, and CODE is copied only once it reads back closed.
+     - rows ``function_typical`` and ``function``; the logic bench (not
+       built yet)
+   * - DR-6
+     - The function row compared CODE with an undefined frequency.
+     - serious
+     - The truth is the number of FOUT rising edges in the SPICE waveform
+       between the window's opening and closing CLK_REF edges.
+     - rows ``function_typical`` and ``function``; pytest of the edge
+       counter
+   * - DR-7
+     - EN was the only reset and was synchronised, so CODE stayed unknown
+       after reset and a short EN glitch could leave a stale VALID.
+     - serious
+     - RST_N clears the counter. EN low resets both clock domains at once,
+       asynchronously, with a synchronised release in each.
+     - row ``counter_reset`` and the EN-glitch case of the logic bench
+       (not built yet)
+   * - DR-8
+     - Opening an ideal 2 uA bias source at EN low leaves its node on gmin
+       and voids the operating point.
+     - serious
+     - IBIAS is never opened. An sg13_hv NMOS shorts the bias diode at EN
+       low and only the mirror outputs are cut.
+     - operating point of the system bench with EN low
+   * - DR-9
+     - At VDDA 3.6 V the pass device and any up-shifted gate see 3.6 V,
+       over the 3.3 V limit of the SG13G2 Process Specification.
+     - serious
+     - Every sg13_hv device is kept within 3.3 V by clamped or stacked
+       gate swings.
+     - row ``hv_stress`` of the project's own configuration
+   * - DR-10
+     - At ss, -40 C and VDDD 1.32 V a plain cross-coupled shifter may not
+       flip within a half period at 400 MHz.
+     - serious
+     - A current-limited cross-coupled shifter with a tapered VREG
+       driver, sized first at that corner.
+     - row ``level_shifter``
+   * - DR-11
+     - Settling every temperature from enable would take over the CI
+       budget.
+     - serious
+     - Only the system bench runs from enable. The tc, vc and mc benches
+       start with the ring stopped at the operating point.
+     - wall time printed by ``.ci/run``
+   * - DR-12
+     - The box TC and the f27 rows need 27 C among the tc temperatures.
+     - minor
+     - 27 C is one of eight or more temperatures.
+     - row ``tc``
+   * - DR-13
+     - A single cap_cmim is limited to 5,625 um2, and the level shifter
+       draws about 25 uA at 300 MHz.
+     - minor
+     - Load capacitor split into devices of 5,625 um2 or less, and the
+       current split moved.
+     - row ``supply_current``
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan raised the cases below. Each was checked by
+the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - With EN low at VDDA 3.6 V the single pass device has 3.6 V across
+       drain and source and across gate and drain.
+     - A series sg13_hv PMOS between the pass device and VREG splits the
+       voltage.
+     - row ``hv_stress``, measured with EN low and while enabled
+   * - R2-2
+     - A window of more than 2^14 cycles lets a 20-bit CODE wrap within the
+       allowed clock ratio, so a fast die reads slow.
+     - W is 14 at most and the count saturates.
+     - the logic bench at a ratio of 40 (not built yet)
+   * - R2-3
+     - With EN low the level shifter's inputs both sit at 0 V and its latch
+       floats, so FOUT can park mid-rail.
+     - An EN port on the level shifter forces FOUT low from VDDD.
+     - rows ``fout_disabled`` and ``iddd_disabled`` of the system bench

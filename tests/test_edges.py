@@ -1,0 +1,93 @@
+# ==============================================================================
+# test_edges.py  Tests of the edge and TC measurements
+# ==============================================================================
+import numpy as np
+import pytest
+
+from measure import edges
+
+
+def square(frequency, duration, step=1e-12, low=0.0, high=1.2, rise=20e-12):
+    time = np.arange(0.0, duration, step)
+    phase = (time * frequency) % 1.0
+    ramp = np.clip(phase * (1 / frequency) / rise, 0, 1)
+    fall = np.clip((phase - 0.5) * (1 / frequency) / rise, 0, 1)
+    value = np.where(phase < 0.5, ramp, 1 - fall)
+    return time, low + (high - low) * value
+
+
+# ------------------------------------------------------------------------------
+# Crossings and counts
+# ------------------------------------------------------------------------------
+
+def test_crossing_times_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert edges.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert edges.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_count_rising_edges_in_window():
+    time, value = square(200e6, 200e-9)
+    # rising edges sit at k x 5 ns, each 10 ps past its start
+    assert edges.count_edges(time, value, 0.6, 10e-9, 110e-9) == 20
+    assert edges.count_edges(time, value, 0.6, 0.0, 200e-9, rising=False) == 40
+
+
+def test_frequency_of_square_wave():
+    time, value = square(250e6, 400e-9)
+    assert edges.frequency(time, value, 0.6, periods=64) == pytest.approx(250e6, rel=1e-6)
+
+
+def test_frequency_needs_enough_periods():
+    time, value = square(100e6, 100e-9)
+    with pytest.raises(ValueError):
+        edges.frequency(time, value, 0.6, periods=64)
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        edges.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        edges.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(ValueError):
+        edges.count_edges([0.0, 1.0], [0.0, 1.0], 0.5, 1.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Box TC
+# ------------------------------------------------------------------------------
+
+def test_box_tc_known_answer():
+    temperatures = [-40, 0, 27, 60, 125]
+    frequencies = [101.0, 100.5, 100.0, 100.2, 100.33]
+    # (101 - 100) / (100 x 165) = 60.6 ppm/C
+    assert edges.box_tc_ppm(temperatures, frequencies) == pytest.approx(1e6 / 16500)
+
+
+def test_box_tc_uses_f27_not_extremes():
+    temperatures = [-40, 27, 125]
+    assert edges.box_tc_ppm(temperatures, [90.0, 100.0, 110.0]) == pytest.approx(20 / 16500 * 1e6)
+    assert edges.box_tc_ppm(temperatures, [110.0, 100.0, 90.0]) == pytest.approx(20 / 16500 * 1e6)
+
+
+def test_box_tc_needs_27():
+    with pytest.raises(ValueError):
+        edges.box_tc_ppm([-40, 25, 125], [1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        edges.box_tc_ppm([-40, 27, 125], [1.0, 0.0, 1.0])
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1 0 0.2\n1e-9 0.3 1e-9 0.4\n")
+    time, first, second = edges.read_wrdata(path, 2)
+    assert time == pytest.approx([0, 1e-9])
+    assert second == pytest.approx([0.2, 0.4])
+    with pytest.raises(ValueError):
+        edges.read_wrdata(path, 1)
+    (tmp_path / "bad.txt").write_text("0 x\n")
+    with pytest.raises(ValueError):
+        edges.read_wrdata(tmp_path / "bad.txt", 1)
+    with pytest.raises(ValueError):
+        edges.read_wrdata(tmp_path / "missing.txt", 1)
