@@ -15,7 +15,7 @@ export PDK      := ihp-sg13g2
 
 RTL        := rtl/acacia_counter.sv
 COUNTER    := $(BUILD)/acacia_counter
-# the system bench closes a 64-cycle window after 5.12 us at 50 MHz
+# the system bench opens a 64-cycle window after 128 cycles, 2.56 us at 50 MHz
 BENCH_CNT  := $(BUILD)/acacia_counter_w6
 
 .PHONY: all rtl run test search clean
@@ -29,7 +29,7 @@ $(COUNTER): $(RTL) | $(BUILD)
 	iverilog -g2012 -o $@ $<
 
 $(BENCH_CNT): $(RTL) | $(BUILD)
-	iverilog -g2012 -P acacia_counter.W=6 -P acacia_counter.SETTLE=256 -o $@ $<
+	iverilog -g2012 -P acacia_counter.W=6 -P acacia_counter.SETTLE=128 -o $@ $<
 
 $(BUILD):
 	mkdir -p $@

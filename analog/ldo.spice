@@ -27,20 +27,13 @@ xmpg2   clamp2 clamp2 clamp1 vdda sg13_hv_pmos w=10u l=1u
 xmpg3   gate   gate   clamp2 vdda sg13_hv_pmos w=10u l=1u
 
 * ------------------------------------------------------------------------------
-* Miller compensation
+* Load capacitor, 10 pF in two devices
 * ------------------------------------------------------------------------------
-* 3.2 pF sets about 1 MHz of crossover, 15 kohm puts the zero in the left
-* half plane down to 10 uA of pass current
-xcc     gate   comp   cap_cmim w=46u l=46u
-xrz     comp   vreg   vss rppd w=1u l=57u
-
-* ------------------------------------------------------------------------------
-* Load capacitor, 5.3 pF in two devices
-* ------------------------------------------------------------------------------
-* Kept near the 5 pF floor because the output pole sets the margin with the
-* ring stopped, where the pass device carries only the bleeder.
-xcl1    vreg   vss    cap_cmim w=42u l=42u
-xcl2    vreg   vss    cap_cmim w=42u l=42u
+* The loop is compensated in the ota from VREG into its fold node, so no
+* Miller capacitor sits on the pass gate. 10 pF holds the dip when the ring
+* starts to about 25 mV while the output pole stays above the crossover.
+xcl1    vreg   vss    cap_cmim w=57.7u l=57.7u
+xcl2    vreg   vss    cap_cmim w=57.7u l=57.7u
 
 * ------------------------------------------------------------------------------
 * Bleeder
@@ -54,6 +47,5 @@ xrbl    vreg   vss    vss rhigh w=1u l=72u
 xw_gate gate  vss cparasitic c=3f
 xw_mid  mid   vss cparasitic c=2f
 xw_vreg vreg  vss cparasitic c=8f
-xw_comp comp  vss cparasitic c=2f
 
 .ends ldo

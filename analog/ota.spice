@@ -28,28 +28,38 @@ xmnc2   nc1   nc1   vss   vss  sg13_hv_nmos w=1u  l=4u
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* 120 um2 a device, 4 uA tail
+* 4 uA tail, kept low because gm/Cc sets the crossover of the main loop
 xmpt    tail  pb    vdda  vdda sg13_hv_pmos w=8u  l=10u
-xmpin   fold1 vreg  tail  tail sg13_hv_pmos w=30u l=4u
-xmpip   fold2 vtap  tail  tail sg13_hv_pmos w=30u l=4u
+* 120 um2 a device, weak inversion
+xmpin   fold1 vreg  tail  tail sg13_hv_pmos w=60u l=2u
+xmpip   fold2 vtap  tail  tail sg13_hv_pmos w=60u l=2u
 
 * ------------------------------------------------------------------------------
 * Folding sinks and cascodes
 * ------------------------------------------------------------------------------
-* 120 um2 sinks at 4 uA, long and in strong inversion so their mismatch refers small
-xmns1   fold1 ibias vss   vss  sg13_hv_nmos w=6u  l=20u
-xmns2   fold2 ibias vss   vss  sg13_hv_nmos w=6u  l=20u
-xmnk1   mir   nc    fold1 vss  sg13_hv_nmos w=4u  l=1u
-xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=4u  l=1u
+* 480 um2 sinks at 16 uA, long and in strong inversion so their mismatch refers small
+xmns1   fold1 ibias vss   vss  sg13_hv_nmos w=24u l=20u
+xmns2   fold2 ibias vss   vss  sg13_hv_nmos w=24u l=20u
+* 14 uA a cascode, its gm sets the pole of the compensation node
+xmnk1   mir   nc    fold1 vss  sg13_hv_nmos w=28u l=1u
+xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=28u l=1u
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+* 1.5 pF from VREG into the low-impedance fold node (cascode compensation).
+* The pass gate sees Cc multiplied by the cascode, and the output pole moves
+* up by Cc/Cgate, so a 10 pF load keeps its margin at the 10 uA bleeder.
+xcc     vreg  fold2 cap_cmim w=31.6u l=31.6u
 
 * ------------------------------------------------------------------------------
 * PMOS cascode loads
 * ------------------------------------------------------------------------------
-* 80 um2 at low overdrive, the pass gate must reach VDDA - 0.6 V at ff, 125 C
-xmpl1   load1 mir   vdda  vdda sg13_hv_pmos w=10u l=8u
-xmpl2   load2 mir   vdda  vdda sg13_hv_pmos w=10u l=8u
-xmpk1   mir   pc    load1 vdda sg13_hv_pmos w=8u  l=1u
-xmpk2   gate  pc    load2 vdda sg13_hv_pmos w=8u  l=1u
+* low overdrive at 14 uA, the pass gate must reach VDDA - 0.6 V at ff, 125 C
+xmpl1   load1 mir   vdda  vdda sg13_hv_pmos w=70u l=8u
+xmpl2   load2 mir   vdda  vdda sg13_hv_pmos w=70u l=8u
+xmpk1   mir   pc    load1 vdda sg13_hv_pmos w=56u l=1u
+xmpk2   gate  pc    load2 vdda sg13_hv_pmos w=56u l=1u
 
 * ------------------------------------------------------------------------------
 * Enable up-shift
@@ -85,7 +95,7 @@ xw_ibias ibias vss cparasitic c=3f
 xw_pb    pb    vss cparasitic c=3f
 xw_tail  tail  vss cparasitic c=3f
 xw_fold1 fold1 vss cparasitic c=2f
-xw_fold2 fold2 vss cparasitic c=2f
+xw_fold2 fold2 vss cparasitic c=4f
 xw_mir   mir   vss cparasitic c=3f
 xw_gate  gate  vss cparasitic c=2f
 xw_nc    nc    vss cparasitic c=2f

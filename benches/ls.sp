@@ -3,7 +3,7 @@ ls bench: level shifter driven through a ring stage at its test frequency
 * ls.sp  Level shifter missed edges at the test frequency
 * ==============================================================================
 
-.param vreg   = 1.00
+.param vreg   = 0.97
 .param vddd   = 1.20
 .param fin    = 500e6
 .param tedge  = 60p
@@ -30,8 +30,8 @@ REN     ensrc    en      1k
 
 VCLK    clksrc   0       pulse(0 {vreg} {0.5/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 RCLK    clksrc   clk     {rsrc}
-XPRING  in       clk     vreg  vreg  sg13_lv_pmos  w=2.0u  l=0.13u
-XNRING  in       clk     0     0     sg13_lv_nmos  w=1.0u  l=0.13u
+XPRING  in       clk     vreg  vreg  sg13_lv_pmos  w=0.25u l=0.18u
+XNRING  in       clk     0     0     sg13_lv_nmos  w=0.5u  l=0.18u
 XWIN    in       0       cparasitic  c=1f
 
 XDUT    in  en  vreg  vddd  fout  0  lshift

@@ -4,8 +4,8 @@ mc bench: ring frequency with local mismatch, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-.param tsettle = 2.0u
-.param trecord = 0.8u
+.param tsettle = 0.35u
+.param trecord = 0.3u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -50,7 +50,7 @@ print offset_mv vtap_mv
 destroy all
 save fout
 let tstop = tsettle + trecord
-tran 20p $&tstop $&tsettle
+tran 100p $&tstop $&tsettle 20p
 wrdata mc.txt v(fout)
 .endc
 

@@ -12,7 +12,7 @@ from measure import edges  # noqa: E402
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
-    time, fout = edges.read_wrdata(folder / "mc.txt", 1)
+    time, fout = edges.read_wrdata(folder / "mc.txt", 1, single_scale=True)
     print(f"f_mhz = {edges.frequency(time, fout, level, periods=64) / 1e6:.5f}")
 
 

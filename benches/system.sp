@@ -7,7 +7,7 @@ system bench: whole monitor from enable to code, counter in d_cosim
 .param fref    = 50e6
 .param ten     = 200n
 .param trst    = 50n
-.param tstop   = 6.8u
+.param tstop   = 4.4u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -43,7 +43,9 @@ xclock   fout_a    0         cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Counter, Icarus through d_cosim
 * ------------------------------------------------------------------------------
-* Bridge and output delays of 10 ps, far below a ring period.
+* Bridge and output delays of 10 ps, far below a ring period. The counter
+* here opens its window after 128 CLK_REF cycles instead of the product's 256,
+* to keep the run short; settling is measured on FOUT, not on the window.
 
 .model logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10p t_fall=10p
@@ -58,23 +60,26 @@ aout     [c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 
 +         code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid_a window_a]
 +        logic_out
 
-.csparam ten={ten} tstop={tstop}
+.csparam ten={ten} trst={trst} tstop={tstop}
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* ngspice drops trtol to 1 when XSPICE devices are present, which adds half
+* again to the run time; the ring step is held by the 20 ps maximum instead.
+.option xtrtol=7
 
 .control
 save fout clk_ref_a window_a valid_a en vvdda#branch vvddd#branch
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 * sg13_hv terminals: python3 benches/system_post.py --nodes
-save vdda xdut.gate xdut.vreg ibias xdut.vtap
-+ xdut.xota.pb xdut.xota.pc xdut.xota.nc xdut.xota.nc1 xdut.xota.tail
-+ xdut.xota.fold1 xdut.xota.fold2 xdut.xota.mir xdut.xota.load1 xdut.xota.load2
-+ xdut.xota.enb xdut.xota.enb1 xdut.xota.dish xdut.xota.dish1 xdut.xota.dish2
-+ xdut.xota.dishs xdut.xldo.mid xdut.xldo.clamp1 xdut.xldo.clamp2
-tran 100p $&tstop
+save ibias vdda xdut.gate xdut.vreg xdut.vtap xdut.xldo.clamp1
++ xdut.xldo.clamp2 xdut.xldo.mid xdut.xota.dish xdut.xota.dish1
++ xdut.xota.dishs xdut.xota.enb xdut.xota.enb1 xdut.xota.fold1 xdut.xota.fold2
++ xdut.xota.load1 xdut.xota.load2 xdut.xota.mir xdut.xota.nc xdut.xota.nc1
++ xdut.xota.pb xdut.xota.pbc xdut.xota.pc xdut.xota.pcc xdut.xota.tail
+tran 100p $&tstop 0 20p
 
 * code and strobe at the end of the run
 let last = length(time) - 1
@@ -91,8 +96,8 @@ echo "valid = $&strobe" >> counter.txt
 * supply current over the window, and FOUT while disabled
 meas tran topen  when v(window_a)=0.6 rise=1
 meas tran tclose when v(window_a)=0.6 fall=1
-meas tran ienable_a avg vvdda#branch from=topen to=tclose
-meas tran ienable_d avg vvddd#branch from=topen to=tclose
+meas tran ienable_a avg vvdda#branch from=$&topen to=$&tclose
+meas tran ienable_d avg vvddd#branch from=$&topen to=$&tclose
 let idd_ua = -1e6*(ienable_a + ienable_d)
 meas tran fout_off_v max v(fout) from=$&trst to=$&ten
 meas tran ioff_d avg vvddd#branch from=$&trst to=$&ten

@@ -55,7 +55,7 @@ def main():
         raise SystemExit("VALID did not rise: no code to judge")
 
     # truth: FOUT rising edges between the window's CLK_REF edges
-    time, fout, clock, window = edges.read_wrdata(folder / "edges.txt", 3)
+    time, fout, clock, window = edges.read_wrdata(folder / "edges.txt", 3, single_scale=True)
     clock_edges = edges.crossings(time, clock, level)
     opened = edges.crossings(time, window, level)
     closed = edges.crossings(time, window, level, rising=False)

@@ -4,8 +4,8 @@ tc bench: ring frequency over temperature, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-.param tsettle = 2.0u
-.param trecord = 0.8u
+.param tsettle = 0.35u
+.param trecord = 0.3u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -39,7 +39,8 @@ xclock   clock    0         cparasitic c=10f
 * Temperature sweep
 * ------------------------------------------------------------------------------
 * Each temperature starts from its own operating point with the ring stopped,
-* and only the last part of the record is kept.
+* and only the last part of the record is kept. The 20 ps maximum step holds
+* the ring period within about 0.2%; 100 ps made the ring run 7% slow.
 
 .control
 set wr_singlescale
@@ -47,7 +48,7 @@ save fout
 let tstop = tsettle + trecord
 foreach t -40 -20 0 27 50 75 100 125
   option temp=$t
-  tran 20p $&tstop $&tsettle
+  tran 100p $&tstop $&tsettle 20p
   wrdata tc_{$t}.txt v(fout)
   destroy all
 end

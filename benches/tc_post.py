@@ -16,7 +16,7 @@ def main():
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     frequencies = []
     for temperature in TEMPERATURES:
-        time, fout = edges.read_wrdata(folder / f"tc_{temperature}.txt", 1)
+        time, fout = edges.read_wrdata(folder / f"tc_{temperature}.txt", 1, single_scale=True)
         frequencies.append(edges.frequency(time, fout, level, periods=64))
         label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
         print(f"f_{label}c_mhz = {frequencies[-1] / 1e6:.4f}")

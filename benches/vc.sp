@@ -4,8 +4,8 @@ vc bench: ring frequency over VDDA, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-.param tsettle = 2.0u
-.param trecord = 0.8u
+.param tsettle = 0.35u
+.param trecord = 0.3u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -47,7 +47,7 @@ save fout
 let tstop = tsettle + trecord
 foreach supply 2.7 3.0 3.3 3.6
   alter vvdda dc=$supply
-  tran 20p $&tstop $&tsettle
+  tran 100p $&tstop $&tsettle 20p
   wrdata vc_{$supply}.txt v(fout)
   destroy all
 end

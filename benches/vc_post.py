@@ -16,7 +16,7 @@ def main():
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     frequencies = {}
     for supply in SUPPLIES:
-        time, fout = edges.read_wrdata(folder / f"vc_{supply}.txt", 1)
+        time, fout = edges.read_wrdata(folder / f"vc_{supply}.txt", 1, single_scale=True)
         frequencies[supply] = edges.frequency(time, fout, level, periods=64)
         print(f"f_{supply.replace('.', 'v')}_mhz = {frequencies[supply] / 1e6:.4f}")
 

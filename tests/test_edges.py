@@ -85,7 +85,13 @@ def test_read_wrdata(tmp_path):
     assert time == pytest.approx([0, 1e-9])
     assert second == pytest.approx([0.2, 0.4])
     with pytest.raises(ValueError):
-        edges.read_wrdata(path, 1)
+        edges.read_wrdata(path, 3)
+    single = tmp_path / "single.txt"
+    single.write_text("0 0.1 0.2 0.3\n1e-9 0.4 0.5 0.6\n")
+    time, first, second, third = edges.read_wrdata(single, 3, single_scale=True)
+    assert third == pytest.approx([0.3, 0.6])
+    with pytest.raises(ValueError):
+        edges.read_wrdata(single, 2, single_scale=True)
     (tmp_path / "bad.txt").write_text("0 x\n")
     with pytest.raises(ValueError):
         edges.read_wrdata(tmp_path / "bad.txt", 1)

@@ -2,11 +2,15 @@
 # test_loopgain.py  Loop gain extraction on a known two-pole loop
 # ==============================================================================
 import math
+import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
-from measure.loopgain import Tone, loop_gain, phase_margin, tone_phasors
+import pm_post
+from measure.loopgain import (Tone, check_tone_plan, loop_gain, phase_margin,
+                              product_hits, spur_ratio_db, tone_phasors)
 
 # two-pole loop: DC gain 1000, poles at 1 kHz and 2 MHz
 GAIN = 1000.0
@@ -137,3 +141,164 @@ def test_no_crossover_raises():
         phase_margin([Tone(1e5, 10.0, -20.0), Tone(1e6, 3.0, -60.0)])
     with pytest.raises(ValueError):
         phase_margin([Tone(1e5, 10.0, -20.0)])
+
+
+def test_negative_margin_reads_negative():
+    # phase passes -180 deg before |T| reaches 1
+    tones = [Tone(1e6, 2.0, -175.0), Tone(2e6, 0.5, 145.0)]
+    crossing, margin = phase_margin(tones)
+    assert margin == pytest.approx(-15.0, abs=1e-6)
+
+
+def test_repeated_time_points_are_accepted():
+    time, v_x, v_y = waveforms()
+    reference = loop_gain(time, v_x, v_y, TONES, WINDOW)
+    index = time.size // 2
+    time = np.insert(time, index, time[index])
+    v_x = np.insert(v_x, index, v_x[index])
+    v_y = np.insert(v_y, index, v_y[index])
+    repeated = loop_gain(time, v_x, v_y, TONES, WINDOW)
+    for first, second in zip(reference, repeated):
+        assert second.magnitude == pytest.approx(first.magnitude, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Tone plan
+# ------------------------------------------------------------------------------
+
+def test_plan_of_the_bench_is_clean():
+    base = 2.771e6
+    tones = [multiple * base for multiple in pm_post.HARMONICS]
+    assert product_hits(tones) == []
+    check_tone_plan(tones, (0.621441e-6, 0.621441e-6 + 1 / base))
+
+
+@pytest.mark.parametrize("multiples", [
+    (1, 3, 7),    # third harmonic of the lowest tone
+    (2, 3, 5),    # sum of two tones
+    (3, 5, 7),    # 2 x 5 - 3
+    (4, 6, 8),    # second harmonic
+])
+def test_plan_with_a_product_on_a_tone_raises(multiples):
+    tones = [k * 1e6 for k in multiples]
+    assert product_hits(tones)
+    with pytest.raises(ValueError):
+        check_tone_plan(tones, (0, 1e-6))
+
+
+def test_plan_with_a_broken_window_raises():
+    with pytest.raises(ValueError):
+        check_tone_plan([2e6, 5e6, 11e6], (0, 1.1e-6))
+    with pytest.raises(ValueError):
+        check_tone_plan([2e6, 5e6, 11e6], (1e-6, 1e-6))
+    with pytest.raises(ValueError):
+        check_tone_plan([2e6, 2e6], (0, 1e-6))
+
+
+# ------------------------------------------------------------------------------
+# Spurs
+# ------------------------------------------------------------------------------
+
+def test_spur_ratio_of_known_lines():
+    base = 1e6
+    time = np.sort(np.random.default_rng(3).uniform(0, 2e-6, 60000))
+    time = np.concatenate([[0.0], time, [2e-6]])
+    signal = (0.97 + 3e-3 * np.cos(2 * np.pi * 2 * base * time)
+              + 1e-3 * np.cos(2 * np.pi * 5 * base * time + 1.0)
+              + 0.1e-3 * np.sin(2 * np.pi * 3 * base * time))
+    ratio = spur_ratio_db(time, signal, [2 * base, 5 * base], (0, 1e-6), base, 8)
+    assert ratio == pytest.approx(20.0, abs=0.1)
+    # a larger spur on another line, from the other side
+    louder = signal + 0.5e-3 * np.cos(2 * np.pi * 7 * base * time)
+    ratio = spur_ratio_db(time, louder, [2 * base, 5 * base], (0, 1e-6), base, 8)
+    assert ratio == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ratio_needs_tones_on_the_base():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        spur_ratio_db(time, np.ones_like(time), [2.5e6], (0, 1e-6), 1e6, 8)
+
+
+# ------------------------------------------------------------------------------
+# Bench script on a synthetic run folder
+# ------------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def run_folder(folder, stopped_deg, base, ring_hz=300.37e6):
+    """A run.log and pm_tones.dat as pm.sp writes them, for the two-pole loop."""
+    start = 0.5e-6
+    stop = start + 1 / base
+    (folder / "run.log").write_text(
+        f"pm_stopped_deg = {stopped_deg}\n"
+        f"tone_base_khz = {base / 1e3:g}\n"
+        f"window_start_us = {start * 1e6:g}\n"
+        f"window_stop_us = {stop * 1e6:g}\n")
+    time = np.arange(start - 2e-9, stop + 2e-9, 40e-12)
+    v_x = np.full(time.shape, 0.97)
+    v_y = np.full(time.shape, 0.97)
+    for multiple in pm_post.HARMONICS:
+        frequency = multiple * base
+        response = -true_gain(frequency) * 2e-3
+        v_x += 2e-3 * np.cos(2 * np.pi * frequency * time)
+        v_y += abs(response) * np.cos(2 * np.pi * frequency * time + np.angle(response))
+    ring = 0.97 * (np.sin(2 * np.pi * ring_hz * time) > 0)
+    columns = [time, v_x, time, v_y, time, ring]
+    np.savetxt(folder / "pm_tones.dat", np.column_stack(columns), fmt="%.12e")
+
+
+def figures(text):
+    return dict((name.strip(), float(value)) for name, value in
+                (line.split("=") for line in text.splitlines() if "=" in line))
+
+
+@pytest.mark.parametrize("stopped_deg", [80.0, 30.0])
+def test_bench_script_takes_the_worse_margin(tmp_path, monkeypatch, capsys, stopped_deg):
+    run_folder(tmp_path, stopped_deg, 0.25e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pm_post.main()
+    printed = figures(capsys.readouterr().out)
+    true_crossing, true_pm = true_margin()
+    assert printed["ugf_ring_mhz"] == pytest.approx(true_crossing / 1e6, rel=0.05)
+    assert printed["pm_ring_deg"] == pytest.approx(true_pm, abs=3.0)
+    assert printed["pm_deg"] == pytest.approx(min(stopped_deg, printed["pm_ring_deg"]), abs=0.01)
+    assert printed["ring_mhz"] == pytest.approx(300.37, rel=1e-3)
+
+
+def test_bench_script_fails_without_a_bracket(tmp_path, monkeypatch, capsys):
+    # tones at 4, 10 and 22 MHz, all above the crossover
+    run_folder(tmp_path, 80.0, 2e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as failure:
+        pm_post.main()
+    assert failure.value.code not in (0, None)
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["no_data", "garbled_data", "no_figure", "ring_stalled",
+                                    "window_not_one_period", "ring_stops_midway"])
+def test_bench_script_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
+    run_folder(tmp_path, 80.0, 0.25e6)
+    if damage == "no_data":
+        (tmp_path / "pm_tones.dat").unlink()
+    elif damage == "garbled_data":
+        shutil.copy(CASES / "pm_tones_garbled.dat", tmp_path / "pm_tones.dat")
+    elif damage == "no_figure":
+        log = (tmp_path / "run.log").read_text().replace("pm_stopped_deg", "pm_stopped")
+        (tmp_path / "run.log").write_text(log)
+    elif damage == "window_not_one_period":
+        log = (tmp_path / "run.log").read_text().replace("window_stop_us = 4.5", "window_stop_us = 4.4")
+        (tmp_path / "run.log").write_text(log)
+    elif damage == "ring_stops_midway":
+        data = np.loadtxt(tmp_path / "pm_tones.dat")
+        data[data[:, 0] > 2.5e-6, 5] = 0.0
+        np.savetxt(tmp_path / "pm_tones.dat", data, fmt="%.12e")
+    elif damage == "ring_stalled":
+        run_folder(tmp_path, 80.0, 0.25e6, ring_hz=5e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as failure:
+        pm_post.main()
+    assert failure.value.code not in (0, None)
+    assert "pm_deg" not in capsys.readouterr().out

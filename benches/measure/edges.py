@@ -10,23 +10,27 @@ import numpy as np
 # Input
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, single_scale=False):
     """Read an ngspice wrdata file as (time, value, value, ...).
 
     wrdata writes a time column before every vector, so a file of k vectors
-    has 2k columns. Anything short, ragged or non-numeric raises ValueError.
+    has 2k columns, or k + 1 where the deck set wr_singlescale. Anything short,
+    ragged or non-numeric raises ValueError.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: unreadable wrdata file ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise ValueError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    width = columns + 1 if single_scale else 2 * columns
+    if data.shape[0] < 2 or data.shape[1] != width:
+        raise ValueError(f"{path}: expected {width} columns, found {data.shape}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite samples")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time runs backwards")
+    if single_scale:
+        return (time,) + tuple(data[:, k + 1] for k in range(columns))
     return (time,) + tuple(data[:, 2 * k + 1] for k in range(columns))
 
 

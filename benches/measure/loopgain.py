@@ -11,6 +11,7 @@ margin is 180 deg plus the phase of T where |T| crosses 1.
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -20,6 +21,8 @@ import numpy as np
 PERIOD_TOLERANCE = 1e-3
 # smallest injected tone on v_x that counts, in volts
 MINIMUM_TONE = 1e-6
+# highest order of a harmonic or two-tone product that must miss every tone
+PRODUCT_ORDER = 3
 
 
 @dataclass(frozen=True)
@@ -42,6 +45,14 @@ def _as_signal(name: str, values) -> np.ndarray:
     return array
 
 
+def _as_frequencies(frequencies) -> np.ndarray:
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if (frequencies.ndim != 1 or frequencies.size == 0
+            or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0)):
+        raise ValueError("tone frequencies must be positive")
+    return frequencies
+
+
 def _check_window(time: np.ndarray, window: tuple[float, float],
                   frequencies: np.ndarray) -> tuple[float, float]:
     start, stop = (float(edge) for edge in window)
@@ -58,17 +69,69 @@ def _check_window(time: np.ndarray, window: tuple[float, float],
     return start, stop
 
 
+# ------------------------------------------------------------------------------
+# Tone plan
+# ------------------------------------------------------------------------------
+
+def product_hits(frequencies, order: int = PRODUCT_ORDER) -> list[str]:
+    """Harmonics and two-tone products up to ``order`` that land on a tone.
+
+    The ring's current is far from linear in VREG, so a product that falls on
+    a third tone would be read as loop gain there.
+    """
+    frequencies = _as_frequencies(frequencies)
+    if np.unique(frequencies).size != frequencies.size:
+        raise ValueError("tone frequencies must differ")
+    tolerance = 1e-6 * float(np.min(frequencies))
+    hits = []
+
+    def check(value: float, label: str, sources: tuple[int, ...]) -> None:
+        for index, frequency in enumerate(frequencies):
+            if index not in sources and abs(abs(value) - frequency) < tolerance:
+                hits.append(f"{label} lands on {frequency:g} Hz")
+
+    for index, frequency in enumerate(frequencies):
+        for multiple in range(2, order + 1):
+            check(multiple * frequency, f"{multiple} x {frequency:g} Hz", (index,))
+    for (first, low), (second, high) in itertools.combinations(enumerate(frequencies), 2):
+        for m in range(1, order):
+            for n in range(1, order + 1 - m):
+                for sign in (1, -1):
+                    check(m * low + sign * n * high,
+                          f"{m} x {low:g} {'+-'[sign < 0]} {n} x {high:g} Hz",
+                          (first, second))
+    return hits
+
+
+def check_tone_plan(frequencies, window) -> None:
+    """Raise unless the tones are whole in the window and free of products."""
+    frequencies = _as_frequencies(frequencies)
+    start, stop = (float(edge) for edge in window)
+    if not stop > start:
+        raise ValueError(f"analysis window {window} is empty")
+    _check_window(np.array([start, stop]), (start, stop), frequencies)
+    hits = product_hits(frequencies)
+    if hits:
+        raise ValueError("tone plan is not clean: " + "; ".join(hits))
+
+
+# ------------------------------------------------------------------------------
+# Fourier read-out
+# ------------------------------------------------------------------------------
+
 def tone_phasors(time, signal, frequencies, window) -> np.ndarray:
     """Complex amplitude of each tone, by one DFT bin over the window."""
     time = _as_signal("time", time)
     signal = _as_signal("signal", signal)
     if time.size != signal.size:
         raise ValueError(f"time has {time.size} samples and the signal {signal.size}")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
-    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ValueError("tone frequencies must be positive")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError("time runs backwards")
+    # the simulator repeats a time point at some breakpoints
+    keep = np.concatenate([steps > 0, [True]])
+    time, signal = time[keep], signal[keep]
+    frequencies = _as_frequencies(frequencies)
     start, stop = _check_window(time, window, frequencies)
 
     # Integrate on the simulator's own time points, cut to the window. A
@@ -95,11 +158,35 @@ def loop_gain(time, v_x, v_y, frequencies, window) -> list[Tone]:
             for f, g in zip(np.atleast_1d(frequencies), gain)]
 
 
+def spur_ratio_db(time, v_y, frequencies, window, base: float, highest: int) -> float:
+    """Smallest tone on v_y over the largest other line, in dB.
+
+    Every multiple of ``base`` up to ``highest`` that is not a tone is read:
+    ripple, what is left of the start-up transient, and the products of the
+    tones all show there.
+    """
+    frequencies = _as_frequencies(frequencies)
+    harmonics = np.rint(frequencies / base).astype(int)
+    if np.any(np.abs(harmonics * base - frequencies) > 1e-6 * base):
+        raise ValueError(f"tones are not multiples of {base:g} Hz")
+    others = [k * base for k in range(1, highest + 1) if k not in set(harmonics)]
+    if not others:
+        raise ValueError("no line between the tones to read the spurs on")
+    tones = np.abs(tone_phasors(time, v_y, frequencies, window))
+    spurs = np.abs(tone_phasors(time, v_y, others, window))
+    return float(20 * np.log10(np.min(tones) / max(np.max(spurs), 1e-15)))
+
+
+# ------------------------------------------------------------------------------
+# Crossover
+# ------------------------------------------------------------------------------
+
 def phase_margin(tones: list[Tone]) -> tuple[float, float]:
     """Unity-gain frequency and phase margin in degrees.
 
     Magnitude is interpolated in log-log and phase linearly in log f between
-    the two tones that bracket |T| = 1.
+    the two tones that bracket |T| = 1. Tones that do not bracket it raise,
+    since an extrapolated margin is not a measurement.
     """
     if len(tones) < 2:
         raise ValueError("two or more tones are needed to find the crossover")
@@ -107,8 +194,9 @@ def phase_margin(tones: list[Tone]) -> tuple[float, float]:
     frequency = np.log10([tone.frequency for tone in ordered])
     magnitude = np.log10([tone.magnitude for tone in ordered])
     phase = np.unwrap(np.radians([tone.phase_deg for tone in ordered]))
-    # keep the phase of T near 0 deg at the lowest tone
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # Place the lowest tone's phase in (-270, 90] deg. A loop with a negative
+    # margin then reads as one, not as a margin near 360 deg.
+    phase -= 2 * np.pi * np.ceil((phase[0] - np.pi / 2) / (2 * np.pi))
 
     for index in range(len(ordered) - 1):
         low, high = magnitude[index], magnitude[index + 1]
