@@ -99,7 +99,10 @@ echo "pm_stopped_inband_deg = $&pm_inband_deg"
 
 * tone plan, kept in variables since every analysis starts a new plot
 let base_hz   = 1e3*floor(ugf_stopped/3e3)
-let tsettle   = 5/ugf_stopped
+let tsettle   = 4/ugf_stopped
+if tsettle < 0.5e-6
+  let tsettle = 0.5e-6
+end
 let tstart    = 20n + tsettle
 let tstop     = tstart + 1/base_hz + 2n
 let tsave     = tstart - 2n
@@ -116,13 +119,13 @@ echo "window_stop_us = $&window_stop_us"
 * ------------------------------------------------------------------------------
 * Ring stopped, VREF step
 * ------------------------------------------------------------------------------
-* A 1% step on VREF at 50 ns, read for overshoot once settled at 3 us.
+* A 1% step on VREF at 50 ns, read for overshoot once settled at 2 us.
 
 option method=trap reltol=1e-3
-tran 1n 3u
+tran 1n 2u
 meas tran vreg_before avg v(vreg) from=10n to=50n
-meas tran vreg_peak   max v(vreg) from=60n to=3u
-meas tran vreg_after  avg v(vreg) from=2.5u to=3u
+meas tran vreg_peak   max v(vreg) from=60n to=2u
+meas tran vreg_after  avg v(vreg) from=1.5u to=2u
 let step_overshoot_pct = 100*(vreg_peak - vreg_after)/(vreg_after - vreg_before)
 echo "step_overshoot_pct = $&step_overshoot_pct"
 
@@ -134,10 +137,11 @@ echo "step_overshoot_pct = $&step_overshoot_pct"
 * crossover, so the tones bracket a running crossover from 0.67 to 3.7
 * times the stopped one. With the ring running it measured 1.7 to 2.3 times
 * the stopped crossover under cascode compensation, and 0.8 times under
-* Miller compensation. The loop settles for five periods of the stopped
-* crossover after the ring starts, and the window holds one period of the
-* base. At 2 mV a tone, halving the amplitude moved no tone by more than
-* 0.1 dB or 0.1 deg at tt.
+* Miller compensation. The loop settles for four periods of the stopped
+* crossover after the ring starts, and for no less than 0.5 us, because the
+* larger ring current at ff, 125 C leaves a slower tail. The window holds
+* one period of the base. At 2 mV a tone, halving the amplitude moved no
+* tone by more than 0.1 dB or 0.1 deg at tt.
 
 alterparam tring = 20n
 alterparam amp   = 2m

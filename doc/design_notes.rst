@@ -199,3 +199,56 @@ settling to 646 ns, so it was not kept. Because the ring's supply
 sensitivity S came out at 2.6, not 3 to 7, 1.18 mV moves the frequency by
 only 0.32% (1 sigma), inside the 0.7% share that the mismatch budget gives
 the OTA.
+
+4. Phase-margin bench
+=====================
+
+4.1 Tones below the crossover of the first cut
+----------------------------------------------
+
+With the first-cut regulator, tones at 0.5, 1.5 and 3.5 MHz all read below
+unity loop gain at tt, and a run cost about 8 CPU minutes. The window
+started before the loop had settled from the ring's start. A later run of
+3.2 us, about 10 CPU minutes, put the running crossover near 0.72 MHz. The
+second-cut loop settles in about 0.5 us, and the tones now follow the
+ring-stopped crossover (base at a third of it, tones at 2, 5 and 11 times
+the base), so a run fits 2.8 to 4.2 CPU minutes.
+
+4.2 Intermodulation in the ring
+-------------------------------
+
+The ring's current is far from linear in VREG, so harmonic tones 1 to 6 of
+one base mixed onto each other and gave erratic magnitudes. The tone plan
+now keeps every harmonic and two-tone product up to third order off the
+tones, and the post script rejects a window whose spur ratio is below
+20 dB.
+
+4.3 Injection point no longer ideal
+-----------------------------------
+
+The second cut hangs its compensation capacitor on the OTA's feedback pin,
+which is then no longer a pure gate. Voltage injection alone read the
+ring-stopped margin 7 to 9 degrees low. The .ac part now combines voltage
+and current injection at the same point. The transient part still uses
+voltage injection alone, so its margin is on the low side.
+
+4.4 Window past the last sample
+-------------------------------
+
+The window end was rebuilt from a rounded echo in the run log and could
+fall just past the last data point. The deck now runs 2 ns past the window,
+and the post script computes the end as start plus one base period.
+
+4.5 Slow tail at ff_hot
+-----------------------
+
+A settle time scaled only by the crossover left a slow tail at ff_hot, where
+the ring draws the most current, and the spur ratio fell to 16 dB. The
+settle time has a floor of 0.5 us.
+
+4.6 Control vectors lost between analyses
+-----------------------------------------
+
+ngspice drops control vectors when a new analysis starts, so the tone plan
+is kept in ``set`` variables and switched with ``alterparam`` and
+``reset``.

@@ -10,11 +10,44 @@ acacia-gauge is a process-monitor hard block for IHP SG13G2 production dies. A N
 
 VZTC, the stage count, the P/N width ratio and the gate length come from the ring search (`make search`, results in `search/results.csv` and `search/results.png`). The five analog blocks are hand-written SPICE subcircuits under `analog/`, one block a file, connected by `analog/acacia_pmon.spice`. The counter is synthesisable SystemVerilog in `rtl/acacia_counter.sv` and runs inside ngspice through d_cosim on Icarus Verilog.
 
-## 1. Results
+## 1. Blocks
+
+The table below lists the blocks and their first-cut design. Every analog block is one hand-written SPICE subcircuit on the kit's devices, with the reason for each size beside it.
+
+| Block | File | Design |
+|---|---|---|
+| divider | `analog/divider.spice` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py` |
+| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of 1.5 pF into the folding node, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
+| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (20/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 100 kohm bleeder |
+| ring | `analog/ring.spice` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap |
+| lshift | `analog/lshift.spice` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low |
+| counter | `rtl/acacia_counter.sv` | CLK_REF window of 2^W cycles (W = 14) after SETTLE cycles (256), gate synchronised into the FOUT domain and back, saturating 20-bit count with a parallel-prefix incrementer, EN low resets both domains |
+
+The ring search chose 21 stages, a P/N width ratio of 0.5 and a gate length of 0.18 um, with VZTC at 0.970 V (`python3 search/search.py --jobs 3`, resumed once, as the header of `search/results.csv` records). Shorter gates had a lower TC but could not stay under 400 MHz with 23 stages, and longer gates raised the slow corner's TC.
+
+## 2. Pins
+
+The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
+
+| Pin | Direction | Range | Use |
+|---|---|---|---|
+| VDDA | supply | 2.7 to 3.6 V | OTA, pass device, enable up-shift |
+| VDDD | supply | 1.08 to 1.32 V | level-shifter output stage, counter |
+| VSS | ground | 0 V | common ground and substrate |
+| VREF | input | 1.20 V | bench reference, loaded by the divider only |
+| IBIAS | input | 2 uA into the pin | bias current, shorted to VSS inside while disabled |
+| EN | input | VDDD logic | enables the regulator and the ring, starts a measurement, resets it while low |
+| RST_N | input | VDDD logic | chip reset of the counter |
+| CLK_REF | input | 10 to 50 MHz | reference clock of the counter |
+| FOUT | output | VDDD logic | level-shifted ring clock, low while EN is low |
+| CODE[19:0], VALID | output | VDDD logic | FOUT edges counted in the window, and its strobe |
+| WINDOW | output | VDDD logic | high while the counter's gate is open, for a tester's own count of FOUT |
+
+## 3. Results
 
 RESULTS_TABLE
 
-## 2. Use
+## 4. Use
 
 Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests of the measurement code, then `signoff run` on each configuration in `signoff/`.
 
@@ -25,11 +58,11 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
 
-## 3. Required tools
+## 5. Required tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the ihp-sg13g2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every row of the specification from the benches that the project supplies. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`, which CI prints.
 
-## 4. Layout of the repository
+## 6. Layout of the repository
 
 | Path | Contents |
 |---|---|
