@@ -4,8 +4,10 @@ mc bench: ring frequency with local mismatch, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-.param tsettle = 0.35u
-.param trecord = 0.3u
+* The ring's frequency is back within 0.2% about 0.25 us after the ring starts,
+* and the record holds 64 periods or more of the slowest sample.
+.param tsettle = 0.3u
+.param trecord = 0.25u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -4,6 +4,8 @@ tc bench: ring frequency over temperature, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
+* The ring's frequency is back within 0.2% about 0.25 us after the ring starts,
+* and the record holds 64 periods or more at the slowest corner.
 .param tsettle = 0.35u
 .param trecord = 0.3u
 

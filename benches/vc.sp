@@ -4,7 +4,9 @@ vc bench: ring frequency over VDDA, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-.param tsettle = 0.35u
+* The ring's frequency is back within 0.2% about 0.25 us after the ring starts,
+* and the record holds 64 periods or more at the slowest corner.
+.param tsettle = 0.3u
 .param trecord = 0.3u
 
 * ------------------------------------------------------------------------------

@@ -252,3 +252,33 @@ settle time has a floor of 0.5 us.
 ngspice drops control vectors when a new analysis starts, so the tone plan
 is kept in ``set`` variables and switched with ``alterparam`` and
 ``reset``.
+
+5. Bench run time
+=================
+
+5.1 Whole-circuit transient cost
+--------------------------------
+
+A whole-chain transient with the 21-stage ring costs about 3 CPU minutes a
+simulated microsecond, most of it in the PSP evaluations of about 110
+transistors. The first system bench ran 6.8 us (a 256-cycle settle and a
+64-cycle window at 50 MHz) and had not finished after 20 minutes. Three
+changes brought it to 13 to 14 minutes a corner:
+
+* The divider went from 120 units of 2.5 kohm to 60 units of 5 kohm, still
+  with a 10 mV tap step through half units. Its resistors had cost a quarter
+  of the run time.
+* reltol went from 1e-4 to 1e-3, with trapezoidal integration and a 20 ps
+  maximum step, which save about a fifth.
+* The system bench's counter opens its window after 128 cycles instead of
+  256. ngspice also lowers trtol to 1 when XSPICE devices are present, which
+  added half again to the run time. The bench sets ``xtrtol=7`` and relies
+  on the 20 ps maximum step instead.
+
+5.2 Post scripts and wrdata with a single scale
+-----------------------------------------------
+
+With ``wr_singlescale`` set, wrdata writes one time column for all vectors,
+and the first system post read failed on the column count. The reader now
+takes the layout as an argument, because the column count alone cannot tell
+the two layouts apart.

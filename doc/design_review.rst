@@ -40,7 +40,8 @@ covers it. Where the covering test is not built yet, the item stands in
      - serious
      - OTA offset sigma 1.0 mV, divider ratio sigma 0.05%, VREG movement
        0.5 mV over VDDA, 70 dB gain and supply rejection at 125 C.
-     - rows ``mismatch`` and ``supply``; OTA offset printed by the mc bench
+     - rows ``mismatch`` and ``supply``; OTA offset printed by the mc bench.
+       The ring search found S = 2.6 at typical, below the plan's range.
    * - DR-3
      - An .ac run of the enabled ring sees only its weak-inversion DC
        point, so its phase margin is that of a light load.
@@ -91,7 +92,8 @@ covers it. Where the covering test is not built yet, the item stands in
      - serious
      - Every sg13_hv device is kept within 3.3 V by clamped or stacked
        gate swings.
-     - row ``hv_stress`` of the project's own configuration
+     - row ``hv_stress`` of the project's own configuration, over EN low,
+       the enable transient and enabled operation
    * - DR-10
      - At ss, -40 C and VDDD 1.32 V a plain cross-coupled shifter may not
        flip within a half period at 400 MHz.
