@@ -370,6 +370,24 @@ def write_csv(path, rows, command, origin):
             writer.writerow({k: (f"{v:.5g}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
+TICKS_UM = (0.13, 0.18, 0.25, 0.5, 1, 2)
+
+
+def read_csv(path):
+    """Rows of a results file, numbers as floats, for a new plot."""
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = []
+    for row in csv.DictReader(lines):
+        for key, value in row.items():
+            try:
+                row[key] = float(value)
+            except (TypeError, ValueError):
+                pass
+        rows.append(row)
+    return rows
+
+
 def plot(path, rows, chosen):
     import matplotlib
     matplotlib.use("Agg")
@@ -399,6 +417,9 @@ def plot(path, rows, chosen):
     right.set_xlabel("L (um)")
     right.set_ylabel("discrimination")
     right.legend(fontsize=6, ncol=2)
+    for axis in (left, right):
+        axis.set_xticks(TICKS_UM, [f"{tick:g}" for tick in TICKS_UM])
+        axis.minorticks_off()
     figure.tight_layout()
     figure.savefig(path)
 
@@ -416,7 +437,17 @@ def main():
     parser.add_argument("--lengths", type=float, nargs="+", default=LENGTHS_UM)
     parser.add_argument("--resume", action="store_true",
                         help="take stage one and the coarse grid from the scratch folder")
+    parser.add_argument("--plot-only", action="store_true",
+                        help="redraw results.png from results.csv and simulate nothing")
     arguments = parser.parse_args()
+    if arguments.plot_only:
+        out = pathlib.Path(arguments.out)
+        rows = read_csv(out / "results.csv")
+        final = [r for r in rows if r["stage"] == "final" and r["status"] == "ok"]
+        if not final:
+            raise SystemExit("results.csv holds no final row that ran")
+        plot(out / "results.png", [r for r in rows if r["stage"] in ("coarse", "fine")], final[-1])
+        return
     command = "python3 search/search.py " + " ".join(sys.argv[1:])
     started = time.time()
     scratch = pathlib.Path(arguments.scratch)

@@ -56,6 +56,8 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 | `make` | counter build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
+| `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
+| `python3 doc/plot_results.py` | draws `doc/frequency_temperature.png` from the last `signoff run` |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## 5. Required tools
