@@ -200,6 +200,14 @@ sensitivity S came out at 2.6, not 3 to 7, 1.18 mV moves the frequency by
 only 0.32% (1 sigma), inside the 0.7% share that the mismatch budget gives
 the OTA.
 
+The mc bench of the whole chain measures the regulator's offset as VREG less
+VTAP with the ring stopped. In the sign-off run of CI on commit 23f9b93 its
+sigma was 1.40 mV over 30 samples at tt (mean 0.41 mV), higher
+than the 1.18 mV above, which came from a run at the design stage whose
+log is not kept. At S = 2.6, 1.40 mV moves the frequency by 0.38% (1
+sigma), still inside the 0.7% share; the frequency sigma/mean of that run
+was 0.84% against the 1.5% row. The budget stays open.
+
 4. Phase-margin bench
 =====================
 

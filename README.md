@@ -45,7 +45,34 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-RESULTS_TABLE
+All figures below come from one run: `signoff run signoff/acacia.toml` inside `.ci/run` on a clean clone of commit 23f9b93, 8 cores, 987 s wall time. Every figure is schematic (transistors from the SPICE netlists, kit wire loads, no layout extracted). The verdict of that run was SIGNOFF OPEN, not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. Only SIGNOFF PASS is signed off.
+
+| Row | Limit | Figure | Where | Kind |
+|---|---|---|---|---|
+| function_typical, \|code - f x window\| | at most 1 LSB | 0 LSB (code 375) | tt | schematic |
+| function | at most 1 LSB | 0 LSB (codes 292, 375, 483) | ss_cold, tt, ff_hot | schematic |
+| tc, box method | at most 800 ppm/C | 67.5 / 131 / 156 ppm/C | tt / ss_cold / ff_hot | schematic (specified extracted) |
+| tc_typical (stretch) | at most 150 ppm/C | 67.5 ppm/C | tt | schematic |
+| f27 | no limit | 225.5 / 292.5 / 380.1 MHz | ss_cold / tt / ff_hot | schematic |
+| span over -40 to 125 C | no limit | 4.87 / 3.26 / 9.78 MHz | ss_cold / tt / ff_hot | schematic |
+| fmax_ff | no limit | 386.1 MHz | ff_hot | schematic |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.0155 % worst | ss_cold, 125 C | schematic |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 62.6 to 66.5 deg | worst ss_cold | schematic |
+| settling, enable to 1 % | at most 5 us | 2.09 to 2.25 us | worst ff_hot | schematic |
+| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.84 % | tt | schematic |
+| supply_current, VDDA and VDDD | at most 150 uA | 98.6 uA | tt | schematic |
+| level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | schematic |
+| hv_stress (project row) | at most 3.3 V | 3.243 V, ldo pass device VGD, EN low | ff_hot | schematic |
+| fout_disabled (project row) | at most 0.1 V | 4.4 uV | ff_hot | schematic |
+| iddd_disabled (project row) | at most 1 uA | 0.106 uA | ff_hot | schematic |
+| goal discrimination | at least 3 | 15.8 | from the rows above | schematic |
+| goal ls_speed | at least 1 | 1.295 | from the rows above | schematic |
+
+The regulator's offset (VREG less VTAP with the ring stopped), printed by the same run's mc bench, has a sigma of 1.40 mV over the 30 samples, above the plan's 1.0 mV budget for the OTA; it is on the open list.
+
+![Ring frequency against temperature at ss, tt and ff](doc/frequency_temperature.png)
+
+The plot is drawn by `python3 doc/plot_results.py --run build/signoff/acacia` from the tc bench of the run above.
 
 ## 4. Use
 
