@@ -18,7 +18,7 @@ COUNTER    := $(BUILD)/acacia_counter
 # the system bench opens a 64-cycle window after 128 cycles, 2.56 us at 50 MHz
 BENCH_CNT  := $(BUILD)/acacia_counter_w6
 
-.PHONY: all rtl run test search clean
+.PHONY: all rtl gds rules run test search crossings clean
 
 all: rtl
 	$(MAKE) run
@@ -35,6 +35,21 @@ $(BUILD):
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------
+# Drawn ring and level shifter
+# ------------------------------------------------------------------------------
+
+GDS      := $(BUILD)/gds/ring.gds $(BUILD)/gds/lshift.gds
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+# ------------------------------------------------------------------------------
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
 
@@ -49,13 +64,21 @@ search:
 	$(PYTHON) search/search.py --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
+# Corner crossings, recorded in crossings/results.csv
+# ------------------------------------------------------------------------------
+
+crossings: rtl
+	$(PYTHON) crossings/run.py --jobs $(JOBS)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl
+test: rtl gds
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(GDS)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
