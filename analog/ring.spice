@@ -60,14 +60,6 @@ XINV20  n19  n20  vreg  vss   ring_inv
 * output tap, one stage drives the level shifter input
 XBUF    n20  out  vreg  vss   ring_inv
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* One row of 22 cells at 1.5 um plus L each is about 37 um long. The loop
-* return and the VREG rail run its full length, and every other net is
-* shorter than 10 um.
-
-XWLOOP  n20   vss  cparasitic  c=3.5f
-XWVREG  vreg  vss  cparasitic  c=3.7f
+* The cell is drawn (layout/ring.py), so its wire loads come from extraction.
 
 .ends ring
