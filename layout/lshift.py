@@ -45,6 +45,10 @@ PTAP_STEP    = 3.0
 
 TRACKS = ["in", "inb", "inp", "na", "nb", "enb", "en", "out"]
 
+# Both latch nodes get one track span. The nb track runs on unconnected to
+# the output NOR, so that it carries as much wire as na.
+LATCH_NODES = ("na", "nb")
+
 # strip and gate-pad centres across a finger, in the device's own frame
 LEFT_STRIP  = (0.07, 0.23)
 RIGHT_STRIP = (0.58, 0.74)
@@ -145,8 +149,9 @@ for name, kind, w, x, mirror, gate, left, right in DEVICES:
 
     far = (trans * db.DPoint(0, 0)).y
     near = (trans * db.DPoint(0, w)).y
-    side = 1 if kind == "pmos" else -1
-    centre = lambda edges: (trans * db.DPoint(sum(edges) / 2, 0)).x
+
+    def centre(edges):
+        return (trans * db.DPoint(sum(edges) / 2, 0)).x
 
     taps.setdefault(gate, []).append((centre(LEFT_STRIP), (trans * db.DPoint(0, w + 0.35)).y))
     if right in TRACKS:
@@ -172,6 +177,8 @@ for net, points in taps.items():
         rect("Metal1", x - 0.08, start, x + 0.08, y)
         via(x, y)
     xs = [x for x, _ in points]
+    if net in LATCH_NODES:
+        xs = [x for node in LATCH_NODES for x, _ in taps[node]]
     rect("Metal2", min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
 
 # ------------------------------------------------------------------------------

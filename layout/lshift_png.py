@@ -1,0 +1,42 @@
+# ==============================================================================
+# lshift_png.py  Picture of the drawn level shifter
+# ==============================================================================
+import os
+import struct
+import zlib
+
+import pya
+
+GDS    = "build/gds/lshift.gds"
+PNG    = "doc/lshift_layout.png"
+LYP    = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+WIDTH  = 640
+HEIGHT = 330
+
+# ------------------------------------------------------------------------------
+# Render
+# ------------------------------------------------------------------------------
+
+view = pya.LayoutView()
+view.load_layout(GDS, "sg13g2", True)
+view.load_layer_props(LYP)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, WIDTH, HEIGHT)
+
+# ------------------------------------------------------------------------------
+# Name the generator in a tEXt chunk ahead of the image data
+# ------------------------------------------------------------------------------
+
+with open(PNG, "rb") as image:
+    data = image.read()
+text = b"Software\0layout/lshift_png.py from " + GDS.encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text
+chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+first_data = data.index(b"IDAT") - 4
+with open(PNG, "wb") as image:
+    image.write(data[:first_data] + chunk + data[first_data:])
+print(f"wrote {PNG}: {len(data) + len(chunk)} bytes")
