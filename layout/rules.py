@@ -153,6 +153,8 @@ def wide_metal(dbu, regions):
     for name, width, run, space in WIDE_RULES:
         metal = regions[name]
         if metal.is_empty():
+            text = f"{name} space beside width > {width:g} um: no {name} drawn, nothing to measure"
+            results.append((text, None))
             continue
         count, worst = wide_space(dbu, metal, width, run, space)
         where = f"{name} space beside width > {width:g} um, run > {run:g} um"
@@ -192,8 +194,9 @@ def main(paths):
             failed = True
             continue
         for text, passed in results:
-            print(f"{'PASS' if passed else 'FAIL'}  {path}  {text}")
-            failed |= not passed
+            status = "N/A " if passed is None else "PASS" if passed else "FAIL"
+            print(f"{status}  {path}  {text}")
+            failed |= passed is False
     return 1 if failed else 0
 
 
