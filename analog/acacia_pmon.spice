@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 xdivider  vref vtap vss                       divider
 xota      vtap vreg gate ibias en vdda vss    ota
-xldo      gate vreg en vdda vss               ldo
+xldo      gate vreg vdda vss                  ldo
 
 * ------------------------------------------------------------------------------
 * Ring and level shifter

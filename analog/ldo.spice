@@ -2,14 +2,14 @@
 * ldo.spice  Pass device, compensation and load capacitor of the regulator
 * ==============================================================================
 
-.subckt ldo gate vreg en vdda vss
+.subckt ldo gate vreg vdda vss
 
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
-* W/L 20 carries 150 uA at ss, -40 C, 2.7 V and still needs 0.55 V of |VGS|
-* at 10 uA, ff, 125 C, inside the OTA swing
-xmpp    mid   gate  vdda  vdda sg13_hv_pmos w=20u l=1u
+* W/L 10 still carries the ring's current at ss, -40 C, 2.7 V, and its
+* smaller gate load keeps the loop phase clear of -180 below the crossover
+xmpp    mid   gate  vdda  vdda sg13_hv_pmos w=10u l=1u
 * Gate at VSS parks MID one |Vtp| above VSS while disabled, so the pass
 * device never sees all of VDDA. Own n-well on MID.
 xmps    vreg  vss   mid   mid  sg13_hv_pmos w=20u l=0.5u
@@ -38,8 +38,9 @@ xcl2    vreg   vss    cap_cmim w=57.7u l=57.7u
 * ------------------------------------------------------------------------------
 * Bleeder
 * ------------------------------------------------------------------------------
-* 100 kohm, 10 uA while enabled, and pulls VREG to VSS while disabled
-xrbl    vreg   vss    vss rhigh w=1u l=72u
+* 67 kohm, 15 uA while enabled, and pulls VREG to VSS while disabled. The
+* heavier bleeder holds the output pole up with the ring stopped.
+xrbl    vreg   vss    vss rhigh w=1u l=48u
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -47,10 +47,12 @@ xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=28u l=1u
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* 1.5 pF from VREG into the low-impedance fold node (cascode compensation).
-* The pass gate sees Cc multiplied by the cascode, and the output pole moves
-* up by Cc/Cgate, so a 10 pF load keeps its margin at the 10 uA bleeder.
-xcc     vreg  fold2 cap_cmim w=31.6u l=31.6u
+* 9 pF from VREG into the low-impedance fold node (cascode compensation), in
+* two devices. 1.5 pF left the loop phase within 3 deg of -180 below the
+* crossover at ss, -40 C. The VREG slew rate is the tail current over Cc,
+* about 0.45 V/us, hence the slew boost below.
+xcc1    vreg  fold2 cap_cmim w=54.8u l=54.8u
+xcc2    vreg  fold2 cap_cmim w=54.8u l=54.8u
 
 * ------------------------------------------------------------------------------
 * PMOS cascode loads
@@ -80,12 +82,41 @@ xmnhc   dish  nc    dishs vss  sg13_hv_nmos w=0.5u l=10u
 xmnh    dishs enb   vss   vss  sg13_hv_nmos w=1u  l=1u
 
 * ------------------------------------------------------------------------------
+* Bias-ready detector
+* ------------------------------------------------------------------------------
+* NRDY stays high, and holds DISH low and VREG at VSS, until the IBIAS replica
+* outruns the resistor. The pass gate is then released only once the mirrors
+* carry current, which stops VREG racing up at enable.
+xrrd    vdda  nrdy  vss   rhigh w=0.5u l=1100u
+xmnr1   nrdy  nrdy  nrdy1 vss  sg13_hv_nmos w=1u  l=2u
+xmnr2   nrdy1 nrdy1 vss   vss  sg13_hv_nmos w=1u  l=2u
+* twice the bias diode, trips early enough for ff, 125 C
+xmnrd   nrdy  ibias vss   vss  sg13_hv_nmos w=6u  l=20u
+xmnh2   dishs nrdy  vss   vss  sg13_hv_nmos w=1u  l=1u
+xmnvr   vreg  nrdy  vss   vss  sg13_hv_nmos w=2u  l=1u
+
+* ------------------------------------------------------------------------------
+* Slew boost
+* ------------------------------------------------------------------------------
+* LOW is high while VREG is below about one NMOS threshold, and then a second
+* sink of about 12 uA pulls on the fold node, which raises the VREG slew rate
+* fourfold. LOW must trip below VREG's final value at every corner, since a
+* boost left on is a large offset.
+xrlow   vdda  low   vss   rhigh w=0.5u l=1100u
+xmnl1   low   low   low1  vss  sg13_hv_nmos w=1u  l=2u
+xmnl2   low1  low1  vss   vss  sg13_hv_nmos w=1u  l=2u
+* wide, so that LOW trips at 0.5 to 0.7 V of VREG
+xmnlv   low   vreg  vss   vss  sg13_hv_nmos w=10u l=1u
+xmnbw   fold2 low   bst   vss  sg13_hv_nmos w=2u  l=1u
+* W/L about seven times the bias diode's, short since its match does not matter
+xmnbs   bst   ibias vss   vss  sg13_hv_nmos w=2u  l=2u
+
+* ------------------------------------------------------------------------------
 * Disable switches
 * ------------------------------------------------------------------------------
 * bias diode shorted, IBIAS stays connected
 xmnsb   ibias enb   vss   vss  sg13_hv_nmos w=2u  l=0.6u
 xmppb   pb    dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
-xmpmir  mir   dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
 xmpoff  gate  dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
 
 * ------------------------------------------------------------------------------
@@ -104,5 +135,7 @@ xw_pcc   pcc   vss cparasitic c=1f
 xw_pbc   pbc   vss cparasitic c=1f
 xw_enb   enb   vss cparasitic c=2f
 xw_dish  dish  vss cparasitic c=2f
+xw_nrdy  nrdy  vss cparasitic c=2f
+xw_low   low   vss cparasitic c=2f
 
 .ends ota

@@ -4,10 +4,10 @@ mc bench: ring frequency with local mismatch, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-* The ring's frequency is back within 0.2% about 0.25 us after the ring starts,
-* and the record holds 64 periods or more of the slowest sample.
+* The ring's frequency is back within 0.2% about 0.21 us after the ring starts
+* at tt, and the record holds 64 periods or more of the slowest sample.
 .param tsettle = 0.3u
-.param trecord = 0.25u
+.param trecord = 0.3u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -38,10 +38,12 @@ xclock   clock    0         cparasitic c=10f
 .csparam tsettle={tsettle} trecord={trecord}
 
 * ------------------------------------------------------------------------------
-* Offset and frequency
+* Offset, frequency and supply sensitivity
 * ------------------------------------------------------------------------------
 * The offset is VREG less VTAP with the ring stopped: OTA offset and the
-* loop's own error, divider mismatch excluded.
+* loop's own error, divider mismatch excluded. A second run with VREF 1%
+* higher gives the ring's supply sensitivity S of this same sample, which
+* mc_post.py uses to split the frequency deviation into shares.
 
 .control
 set wr_singlescale
@@ -50,10 +52,14 @@ let offset_mv = 1000*(v(xchain.vreg) - v(xchain.vtap))
 let vtap_mv = 1000*v(xchain.vtap)
 print offset_mv vtap_mv
 destroy all
-save fout
+save fout xchain.vreg
 let tstop = tsettle + trecord
 tran 100p $&tstop $&tsettle 20p
-wrdata mc.txt v(fout)
+wrdata mc.txt v(fout) v(xchain.vreg)
+destroy all
+alter vvref dc=1.212
+tran 100p $&tstop $&tsettle 20p
+wrdata mc_high.txt v(fout) v(xchain.vreg)
 .endc
 
 .end

@@ -41,7 +41,7 @@ rrun     run_in   run       1k
 
 xdivider vref     vtap      0                        divider
 xota     vtap     vfb       gate  ibias en vdda 0    ota
-xldo     gate     vreg      en    vdda  0            ldo
+xldo     gate     vreg      vdda  0                  ldo
 
 vinj2    vfb      inj5      dc 0  ac 1  sin(0 {amp} {2*base})
 iinj     0        vreg      dc 0  ac 0
@@ -72,11 +72,11 @@ save v(vfb) v(vreg) v(ring_out) i(vinj2)
 * ------------------------------------------------------------------------------
 
 * voltage injection, then current injection, combined as a return ratio
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 let tv = -v(vreg)/v(vfb)
 alter @vinj2[acmag] = 0
 alter @iinj[acmag]  = 1
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 let ti = (1 + i(vinj2))/i(vinj2)
 let loop     = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db  = db(loop)
@@ -85,7 +85,7 @@ let tv_db    = db(ac1.tv)
 let tv_deg   = 180/pi*cph(ac1.tv)
 meas ac ugf_stopped when loop_db=0 fall=1
 meas ac phase_stopped find loop_deg at=ugf_stopped
-meas ac phase_lowest min loop_deg from=1k to=ugf_stopped
+meas ac phase_lowest min loop_deg from=10 to=ugf_stopped
 meas ac ugf_voltage when tv_db=0 fall=1
 meas ac phase_voltage find tv_deg at=ugf_voltage
 let pm_stopped_deg   = 180 + phase_stopped
@@ -100,18 +100,19 @@ echo "pm_stopped_inband_deg = $&pm_inband_deg"
 * tone plan, kept in variables since every analysis starts a new plot
 let base_hz   = 1e3*floor(ugf_stopped/3e3)
 let tsettle   = 4/ugf_stopped
-if tsettle < 0.5e-6
-  let tsettle = 0.5e-6
+if tsettle < 1e-6
+  let tsettle = 1e-6
 end
 let tstart    = 20n + tsettle
-let tstop     = tstart + 1/base_hz + 2n
+let tstop     = tstart + 2/base_hz + 2n
 let tsave     = tstart - 2n
 set base_hz   = "$&base_hz"
 set tstop     = "$&tstop"
 set tsave     = "$&tsave"
+set tstart    = "$&tstart"
 let tone_base_khz   = base_hz/1e3
 let window_start_us = tstart*1e6
-let window_stop_us  = (tstart + 1/base_hz)*1e6
+let window_stop_us  = (tstart + 2/base_hz)*1e6
 echo "tone_base_khz = $&tone_base_khz"
 echo "window_start_us = $&window_start_us"
 echo "window_stop_us = $&window_stop_us"
@@ -130,21 +131,38 @@ let step_overshoot_pct = 100*(vreg_peak - vreg_after)/(vreg_after - vreg_before)
 echo "step_overshoot_pct = $&step_overshoot_pct"
 
 * ------------------------------------------------------------------------------
+* Ring start
+* ------------------------------------------------------------------------------
+* The ring starts at 20 ns with no tones, and the run ends where the tone run
+* opens its window. pm_post.py reads the overshoot from the record.
+
+alterparam tring = 20n
+alterparam vstep = 0
+reset
+option method=trap reltol=1e-3
+tran 20p $tstart
+wrdata pm_start.dat v(vreg) v(ring_out)
+
+* ------------------------------------------------------------------------------
 * Ring oscillating, Middlebrook tones
 * ------------------------------------------------------------------------------
 * Tones at 2, 5 and 11 times the base, and no harmonic or two-tone product
 * up to third order lands on a tone. The base is a third of the stopped
 * crossover, so the tones bracket a running crossover from 0.67 to 3.7
-* times the stopped one. With the ring running it measured 1.7 to 2.3 times
-* the stopped crossover under cascode compensation, and 0.8 times under
-* Miller compensation. The loop settles for four periods of the stopped
-* crossover after the ring starts, and for no less than 0.5 us, because the
-* larger ring current at ff, 125 C leaves a slower tail. The window holds
-* one period of the base. At 2 mV a tone, halving the amplitude moved no
-* tone by more than 0.1 dB or 0.1 deg at tt.
+* times the stopped one. With the ring running it measured 1.2 to 1.4 times
+* the stopped crossover with 9 pF of cascode compensation, 1.7 to 2.3 times
+* with 1.5 pF, and 0.8 times under Miller compensation. The loop settles for four periods of the stopped
+* crossover after the ring starts, and for no less than 1 us, because the
+* reference loop's own time constant (Cc over the input pair's gm) is about
+* 0.2 us, and its tail leaked onto the lines read for spurs. The window
+* holds two periods of the base, so that it spans 64 ring periods or more
+* at a crossover near 20 MHz. The tones are 1 mV, since at 2 mV the line
+* at 6 times the base, where the 11x and 5x tones mix, stood only 18.5 dB
+* below the 11x tone at ss, -40 C. At 2 mV a tone, halving the amplitude
+* had moved no tone by more than 0.1 dB or 0.1 deg at tt.
 
 alterparam tring = 20n
-alterparam amp   = 2m
+alterparam amp   = 1m
 alterparam vstep = 0
 alterparam base  = $base_hz
 reset

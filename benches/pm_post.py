@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import edges  # noqa: E402
+from measure import edges, settle  # noqa: E402
 from measure.loopgain import (check_tone_plan, loop_gain, phase_margin,  # noqa: E402
                               spur_ratio_db)
 
@@ -20,6 +20,10 @@ HARMONICS = (2, 5, 11)
 HIGHEST_LINE = 13
 # least ratio of the smallest tone on VREG to any other line
 MINIMUM_SPUR_RATIO_DB = 20.0
+# ring start in pm.sp
+RING_START = 20e-9
+# periods of the base in the analysis window
+WINDOW_PERIODS = 2
 
 
 def figure(log: str, name: str) -> float:
@@ -29,14 +33,22 @@ def figure(log: str, name: str) -> float:
     return float(matches[-1])
 
 
+def ring_start(folder: pathlib.Path) -> None:
+    time, vreg, ring = edges.read_wrdata(folder / "pm_start.dat", 2)
+    level = 0.5 * float(np.mean(vreg[time > RING_START]))
+    overshoot = settle.start_overshoot(time, vreg, ring, level, RING_START)
+    print(f"start_overshoot_pct = {overshoot:.2f}")
+
+
 def measure(folder: pathlib.Path) -> None:
+    ring_start(folder)
     log = (folder / "run.log").read_text()
     stopped = figure(log, "pm_stopped_deg")
     base = 1e3 * figure(log, "tone_base_khz")
     start = 1e-6 * figure(log, "window_start_us")
-    window = (start, start + 1 / base)
+    window = (start, start + WINDOW_PERIODS / base)
     if abs(window[1] - 1e-6 * figure(log, "window_stop_us")) > 1e-9:
-        raise ValueError("window in the run log is not one period of the base")
+        raise ValueError("window in the run log is not two periods of the base")
     tones = [multiple * base for multiple in HARMONICS]
     check_tone_plan(tones, window)
 

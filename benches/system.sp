@@ -7,7 +7,7 @@ system bench: whole monitor from enable to code, counter in d_cosim
 .param fref    = 50e6
 .param ten     = 200n
 .param trst    = 50n
-.param tstop   = 4.4u
+.param tstop   = 6u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -45,7 +45,9 @@ xclock   fout_a    0         cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Bridge and output delays of 10 ps, far below a ring period. The counter
 * here opens its window after 128 CLK_REF cycles instead of the product's 256,
-* to keep the run short; settling is measured on FOUT, not on the window.
+* to keep the run short. Settling is measured on FOUT against the last 64
+* periods of the record, which runs past 5 us from EN, since the short
+* window opens before the regulator has settled.
 
 .model logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10p t_fall=10p
@@ -75,10 +77,11 @@ save fout clk_ref_a window_a valid_a en vvdda#branch vvddd#branch
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 * sg13_hv terminals: python3 benches/system_post.py --nodes
 save ibias vdda xdut.gate xdut.vreg xdut.vtap xdut.xldo.clamp1
-+ xdut.xldo.clamp2 xdut.xldo.mid xdut.xota.dish xdut.xota.dish1
++ xdut.xldo.clamp2 xdut.xldo.mid xdut.xota.bst xdut.xota.dish xdut.xota.dish1
 + xdut.xota.dishs xdut.xota.enb xdut.xota.enb1 xdut.xota.fold1 xdut.xota.fold2
-+ xdut.xota.load1 xdut.xota.load2 xdut.xota.mir xdut.xota.nc xdut.xota.nc1
-+ xdut.xota.pb xdut.xota.pbc xdut.xota.pc xdut.xota.pcc xdut.xota.tail
++ xdut.xota.load1 xdut.xota.load2 xdut.xota.low xdut.xota.low1 xdut.xota.mir
++ xdut.xota.nc xdut.xota.nc1 xdut.xota.nrdy xdut.xota.nrdy1 xdut.xota.pb
++ xdut.xota.pbc xdut.xota.pc xdut.xota.pcc xdut.xota.tail
 tran 100p $&tstop 0 20p
 
 * code and strobe at the end of the run

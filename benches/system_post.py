@@ -15,6 +15,12 @@ from measure import edges, hvstress, settle  # noqa: E402
 
 HV_CELLS = ("ota", "ldo")
 TOP_NODES = ["vdda", "vddd", "0", "vref", "ibias", "en", "fout"]
+# periods in each window of the start-up frequency
+PEAK_PERIODS = 8
+# periods of the final frequency, at the end of the record
+FINAL_PERIODS = 64
+# the record must run this long past EN, the specification's settling time
+SETTLE_LIMIT = 5e-6
 
 
 def hv_devices():
@@ -68,18 +74,27 @@ def main():
     print(f"code_read = {summary['code']:.0f}")
     print(f"code_error_lsb = {abs(summary['code'] - truth):.0f}")
 
-    # settling from EN against the frequency in the window
+    # settling from EN against the frequency at the end of the record
+    if time[-1] - summary["enable"] < SETTLE_LIMIT:
+        raise SystemExit("the record ends before the settling limit")
     stamps, frequencies = settle.period_frequency(time, fout, level)
     inside = (stamps > open_edge) & (stamps <= close_edge)
-    final = np.mean(frequencies[inside])
-    print(f"f_window_mhz = {final / 1e6:.4f}")
-    settled = settle.settling_time(stamps[stamps <= close_edge],
-                                   frequencies[stamps <= close_edge],
-                                   summary["enable"], final)
+    print(f"f_window_mhz = {np.mean(frequencies[inside]) / 1e6:.4f}")
+    final = edges.frequency(time, fout, level, periods=FINAL_PERIODS)
+    print(f"f_final_mhz = {final / 1e6:.4f}")
+    settled = settle.settling_time(stamps, frequencies, summary["enable"], final)
     print(f"settle_us = {settled * 1e6:.4f}")
 
+    # start-up peaks, from EN to the end of the record
+    rising = edges.crossings(time, fout, level)
+    rising = rising[rising > summary["enable"]]
+    print(f"fout_peak_mhz = {settle.peak_frequency(rising, PEAK_PERIODS) / 1e6:.2f}")
+    stress = read_stress(folder / "stress.txt")
+    after = stress["time"] >= summary["enable"]
+    print(f"vreg_peak_v = {np.max(stress['xdut.vreg'][after]):.4f}")
+
     # largest terminal voltage of any sg13_hv device
-    peak, device, pair = hvstress.worst_stress(hv_devices(), read_stress(folder / "stress.txt"))
+    peak, device, pair = hvstress.worst_stress(hv_devices(), stress)
     print(f"hv stress worst at {device}, v{pair}")
     print(f"hv_stress_v = {peak:.4f}")
 

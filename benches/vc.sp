@@ -4,10 +4,11 @@ vc bench: ring frequency over VDDA, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-* The ring's frequency is back within 0.2% about 0.25 us after the ring starts,
-* and the record holds 64 periods or more at the slowest corner.
-.param tsettle = 0.3u
-.param trecord = 0.3u
+* The ring's frequency is back within 0.2% about 0.31 us after the ring starts
+* at ff, 125 C, and the record holds 64 periods or more at the slowest corner
+* with the extracted ring (208 MHz at ss, -40 C).
+.param tsettle = 0.4u
+.param trecord = 0.35u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -290,3 +290,220 @@ With ``wr_singlescale`` set, wrdata writes one time column for all vectors,
 and the first system post read failed on the column count. The reader now
 takes the layout as an argument, because the column count alone cannot tell
 the two layouts apart.
+
+6. Regulator rework
+===================
+
+The second cut met every schematic row at tt, ss_cold and ff_hot, but its
+loop and its start-up did not hold up in review. The notes below give each
+change and each attempt that was dropped. The quick figures come from a
+regulator-only deck with the divider, OTA, pass device, ring and level
+shifter schematics (ring stopped for the .ac runs), run at tt, ss_cold,
+ff_hot and at ff, -40 C, 3.6 V with res and cap bcs (ffc below). That deck was a
+design-time script and is not kept in the repository. The figures of the
+committed benches are in the README's results table.
+
+6.1 In-band phase of the second cut
+-----------------------------------
+
+With the ring stopped, the loop phase of the second cut came to -177 deg
+at 1.5 MHz with 25 dB of loop gain at ss_cold (-174 deg at tt). The 62 to
+73 deg read at the crossover rested on a zero just below it, and a 1% VREF
+step overshot by 17 to 30%. The pm bench now prints the
+least distance of the phase from -180 deg between 10 Hz and the crossover
+(``pm_stopped_inband_deg``), and the row ``pm_inband`` holds it to 45 deg.
+
+6.2 Compensation attempts
+-------------------------
+
+Every attempt kept cascode compensation from VREG into the fold node and
+changed Cc, the bleeder and the pass device. The attempts that added a
+cap_cmim from VDDA to the pass gate moved the crossover so far that the .ac
+read no clean crossing, and were dropped. The table below gives the least
+in-band clearance and the least crossover margin over tt, ss_cold, ff_hot
+and ffc, from the regulator-only deck. Cc is given as two square devices.
+
+=====  ===========  ========  ======  =============  ============  ====
+Name   Cc side      Bleeder   Pass W  In-band (deg)  Margin (deg)  Kept
+=====  ===========  ========  ======  =============  ============  ====
+vd     44.7 um      100 kohm  20 um   32.5 (ss)      51.8 (ff)     no
+vj     54.8 um      100 kohm  20 um   42.5 (ffc)     47.5 (ff)     no
+vk     63.2 um      100 kohm  20 um   42.2 (ff)      45.1 (ff)     no
+vm     54.8 um      67 kohm   20 um   43.4 (ff)      43.1 (ff)     no
+vq     54.8 um      67 kohm   6 um    46.0 (ffc)     58.0 (ff)     no
+w1     44.7 um      67 kohm   10 um   34.9 (ss)      54.9 (ff)     no
+w2     44.7 um      50 kohm   10 um   37.8 (ss)      52.3 (ff)     no
+w3     44.7 um      50 kohm   7 um    37.4 (ss)      56.8 (ff)     no
+w4     50 um        50 kohm   10 um   44.2 (ss)      50.3 (ff)     no
+vp     54.8 um      67 kohm   10 um   46.1 (ffc)     51.5 (ff)     yes
+=====  ===========  ========  ======  =============  ============  ====
+
+A larger Cc lifts the in-band phase, and the heavier bleeder and the
+smaller pass device lift the output pole with the ring stopped, which
+keeps the crossover margin. vq gave the same clearance with a 6 um pass
+device, which leaves less gate range for the ring's current at ss, -40 C,
+2.7 V, so vp was kept. With vp a 1% VREF step overshoots by 0.04 to 0.15%.
+
+6.3 Start-up overshoot
+----------------------
+
+The second cut released the pass gate's pull-up straight from EN while
+IBIAS was still charging about 2.5 pF of mirror gates, so VREG ran up
+before the OTA could hold it. 12 us runs of the whole monitor peaked at
+1.154, 1.012 and 1.214 V (tt, ss_cold, ff_hot), and a regulator-only run
+with cap_cmim at bcs passed 1.35 V, above the 1.32 V limit of VREG. A
+bias-ready detector now holds DISH low, and so the pass gate at VDDA, and
+holds VREG at VSS until a replica of the IBIAS diode outruns a resistor
+(node NRDY). The pull-up on MIR was removed, so the loads come up with the
+sinks.
+
+6.4 Soft start on VTAP dropped
+------------------------------
+
+The first start-up scheme also held VTAP at VSS while NRDY was high, and
+released it into a 72 um square cap_cmim through the divider's own
+resistance. At ss_cold VREG came within 0.2% of its final value only
+5.3 us after EN (regulator-only deck, ring stopped). The capacitor was not
+the cause. With 9 pF of Cc the OTA slews VREG at its tail current over Cc,
+about 0.45 V/us, which is a soft start in itself. The VTAP capacitor and
+its switch were removed.
+
+6.5 Slew boost
+--------------
+
+Slewing the whole 0.97 V at 0.45 V/us, after a bias start of 1.2 to 2 us,
+left VREG within 0.2% only 5.4 us after EN at ss_cold and 5.3 us at ff_hot
+(regulator-only deck, ring stopped). A second sink of about 12 uA now
+pulls on the fold node while VREG is below about one NMOS threshold
+(node LOW), which makes the slew four times faster. LOW trips at about
+0.7 V at ss_cold and 0.5 V at ff_hot, below VREG at every corner, since a
+boost left on would be an offset of some 200 mV. With the boost, VREG was
+within 0.2% 3.4 us after EN at ss_cold, 3.9 us at ff_hot and 3.2 us at
+ffc. A detector pull-down of twice the bias diode (6 um) settled VREG
+0.4 us earlier at ff_hot than one of 3 um, while one of 1 um never tripped
+there.
+
+6.6 VREG below VSS at the release
+---------------------------------
+
+When the sinks come up, the fold node falls by about 0.5 V and pulls VREG
+down through Cc. VREG dips to -0.19 V at ss_cold, -0.04 V at ff_hot and
+-0.37 V at ffc before the loop takes it up (regulator-only deck, ring
+stopped). The dip is left in, because NRDY falls before the fold node
+settles and a later release costs settling time. For a short time it
+forward-biases the ring's n-well against the substrate by up to 0.37 V.
+No row of the specification covers it, and it was not simulated further.
+
+6.7 Settling against the short window
+-------------------------------------
+
+The system bench's counter opens its window 128 CLK_REF cycles after EN.
+With the slew-limited start-up the ring was still 5% below its final
+frequency in that window at tt, and the settling measure failed because
+the record ended outside its band. The bench now runs 6 us and measures
+settling against the last 64 periods of the record.
+
+6.8 Pm bench after the rework
+-----------------------------
+
+The new loop crosses over at 14 to 19 MHz, and a window of one base period
+held only 48 ring periods at tt. The window is now two base periods. The
+reference loop's own time constant, Cc over the input pair's gm, is about
+0.2 us, and its tail after the ring start leaked onto the lines read for
+spurs. With 2 mV tones the spur ratio was 18.5 dB at ss_cold, against the
+bench's own 20 dB floor. The loop now settles for at least 1 us before
+the window, and the tones are 1 mV, which gave 26.1 dB.
+
+6.9 Waits of the tc, vc and mc benches
+--------------------------------------
+
+After the ring starts, VREG stayed within 0.75 mV of its final value
+(0.2% of frequency at S = 2.6) from 0.21 us at tt, about 0.22 us at
+ss_cold and 0.31 us at ff, 125 C, 3.6 V (regulator-only deck, 1 to 1.2 us
+runs). The ss_cold run was made before the start-up circuits were added,
+which are idle once VREG is up. tc and vc, which run at every corner, now
+wait 0.4 us before they record. mc runs at tt alone and keeps 0.3 us.
+
+With the extracted ring the frequency at ss_cold fell to 208 MHz, and the
+0.3 us record of the vc bench held 63 rising edges, two short of the 64
+periods that it reads. The tc and vc records are now 0.35 us, and the mc
+record, 66 edges at tt, went from 0.25 to 0.3 us.
+
+6.10 Mismatch shares
+--------------------
+
+The mc bench repeats each sample with VREF 1% higher, which gives the
+ring's supply sensitivity S of that sample. mc_post.py then prints the OTA
+share (S times the offset over VTAP), the divider share (S times the
+deviation of VTAP from 970 mV) and the ring frequency referred to 970 mV,
+whose sigma over mean is the ring's own share.
+
+6.11 Margin with the ring running
+---------------------------------
+
+With the ring running, the transient tones read the crossover at 20 to
+23 MHz, 1.2 to 1.4 times the stopped one, and the margin at 48.7, 53.7
+and 45.6 deg (tt, ss_cold, ff_hot), against 60.3, 67.9 and 52.5 deg with
+the ring stopped. The ff_hot figure holds the phase_margin row by only
+0.6 deg. The transient reads voltage injection alone, which read the
+stopped margin 4.6 to 6.7 deg low at the same corners, so the running margin
+is likely understated by a similar amount, but no run has shown that.
+
+7. Drawn cells
+==============
+
+7.1 Implant gaps between PMOS columns
+-------------------------------------
+
+The kit's pmos PCell draws its own pSD box, and PMOS devices placed side by
+side left gaps of less than the pSD.b space between those boxes, in the ring
+and in the level shifter alike. The DRC deck flagged each gap. One pSD
+rectangle now covers every PMOS of a row or group, so no gap is left.
+
+7.2 Via landing on Metal1
+-------------------------
+
+Via1 pads placed straight on the PCells' narrow source and drain strips broke
+M1.d, because the strips are shorter than a via landing needs. Every Via1 now
+lands on a 0.31 um Metal1 pad drawn around it.
+
+7.3 Ring dummies that LVS kept
+------------------------------
+
+The dummy inverters at both ends of the ring row first had their gates tied
+to their own inputs, and LVS counted their PMOS devices as extra devices.
+With each dummy's gate cut to VREG (PMOS) or VSS (NMOS) they are shorted
+devices, which the comparison drops, so the schematic needs no dummies.
+
+7.4 Schematic wire loads refused by LVS
+---------------------------------------
+
+The ring's schematic held two cparasitic wire loads (3.5 fF on the loop
+return, 3.7 fF on VREG) for the schematic runs. LVS refuses ideal elements,
+so they were removed. The extracted netlist now carries the real wiring, 19.0
+fF in all.
+
+7.5 Extracted ring slower, least TC unmoved
+-------------------------------------------
+
+The extracted ring adds about 0.65 fF a stage and 4.7 fF on the loop return.
+In the ring's own tc bench (VREG at 0.970 V through 5 ohm and two cap_cmim,
+loaded by the level shifter and a sg13g2_buf_4 with 20 fF) it runs at
+268.8 / 205.3 / 353.0 MHz at 27 C (tt / ss_cold / ff_hot), with a box TC of
+66.7 / 147.0 / 146.5 ppm/C (``signoff run signoff/ring.toml``). A sweep of
+VREG on the extracted ring at tt (``signoff sim signoff/ring.toml tc --corner
+tt --at vreg=0.94,0.95,0.96,0.97,0.98,0.99,1.00``) gave 170.7, 130.2, 97.5,
+66.7, 89.8, 116.9 and 147.5 ppm/C, so the least TC stays at 0.970 V and the
+divider is unchanged.
+
+7.6 Unequal latch node loads in the level shifter
+-------------------------------------------------
+
+The first level shifter that passed LVS carried 5.53 fF of wiring on NA and
+2.89 fF on NB, because NA's track runs on to the output NOR's gates. NB now
+shares NA's track span and runs on, unconnected, to the same end. The
+extracted loads are 6.58 and 5.21 fF, and the series nodes XA and XB stay
+equal at 0.313 fF. The difference left comes from NA's Metal1 stubs at the
+NOR. The sign-off run of the level shifter after the change
+(``signoff run signoff/lshift.toml``) passed, with no missed edge at any of
+its 12 points and 23.67 fF of wiring in all.

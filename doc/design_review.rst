@@ -151,3 +151,64 @@ the shortest simulation that shows it.
        floats, so FOUT can park mid-rail.
      - An EN port on the level shifter forces FOUT low from VDDD.
      - rows ``fout_disabled`` and ``iddd_disabled`` of the system bench
+
+3. Findings on the first cut
+============================
+
+The first cut met every schematic row at tt, ss_cold and ff_hot. Its
+netlists and the waveforms of its runs were then read again, and the
+regulator was run alone from enable and at the crossings. The table below
+lists what that found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - With the ring stopped the loop phase came within 3 to 17 degrees of
+       -180 below crossover while the loop gain was still 25 dB, and within
+       0.5 degrees at ff, -40 C, 3.6 V with cap_cmim at bcs. The margin read
+       at crossover (62 to 73 degrees) rested on a zero just below it, and a
+       1% VREF step overshot by 17 to 30%.
+     - serious
+     - Compensation reworked so that the phase keeps 45 degrees from -180
+       wherever the loop gain is 1 or more, with step and ring-start
+       overshoots of 10% or less.
+     - rows ``pm_inband``, ``step_overshoot`` and ``start_overshoot`` of
+       the pm bench, and the pm bench among the crossings
+   * - DR-15
+     - At enable the pass gate's pull-up was released straight from EN
+       while IBIAS still charged the mirror gates, so VREG rose to 1.11 to
+       1.25 V in the system bench and past 1.35 V with cap_cmim at bcs. The
+       ring then ran at up to 540 MHz with more than 1.32 V on sg13_lv
+       devices.
+     - serious
+     - The pass gate is held at VDDA until the OTA's bias is up, and the
+       reference comes in through a soft start that still settles within
+       the 5 us of the settling row.
+     - rows ``vreg_peak`` and ``fout_peak`` of the system bench, and the
+       system bench among the crossings
+   * - DR-16
+     - A counter clock constrained at the nominal fmax_ff is short of a
+       +3 sigma fast die by 2.5%.
+     - minor
+     - FOUT is constrained at 400 MHz or at fmax_ff times (1 + 3 sigma),
+       whichever is higher, from the extracted ring.
+     - flow rows and the goal ``counter_speed`` (flow not built yet)
+   * - DR-17
+     - The ldo's ``en`` port was connected to nothing inside the cell.
+     - minor
+     - The port is removed from the cell, the top level and every bench.
+     - the netlists of the ldo and the top level
+   * - DR-18
+     - The system bench runs the counter built with W = 6 and SETTLE =
+       128, not the shipped W = 14 and SETTLE = 256.
+     - minor
+     - The short build is kept for the whole-circuit run, to bound its run
+       time, and the results table says so beside the function rows.
+     - the README's results table, and the logic bench (not built yet)

@@ -230,7 +230,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 def run_folder(folder, stopped_deg, base, ring_hz=300.37e6):
     """A run.log and pm_tones.dat as pm.sp writes them, for the two-pole loop."""
     start = 0.5e-6
-    stop = start + 1 / base
+    stop = start + pm_post.WINDOW_PERIODS / base
     (folder / "run.log").write_text(
         f"pm_stopped_deg = {stopped_deg}\n"
         f"tone_base_khz = {base / 1e3:g}\n"
@@ -247,6 +247,13 @@ def run_folder(folder, stopped_deg, base, ring_hz=300.37e6):
     ring = 0.97 * (np.sin(2 * np.pi * ring_hz * time) > 0)
     columns = [time, v_x, time, v_y, time, ring]
     np.savetxt(folder / "pm_tones.dat", np.column_stack(columns), fmt="%.12e")
+
+    # ring start: 20 mV dip, 2 mV overshoot
+    time = np.arange(0.0, start, 10e-12)
+    after = time - pm_post.RING_START
+    vreg = np.interp(after, [0.0, 50e-9, 100e-9, 200e-9], [0.97, 0.95, 0.972, 0.97])
+    ring = np.where(after > 0, 0.97 * (np.sin(2 * np.pi * ring_hz * after) > 0), 0.0)
+    np.savetxt(folder / "pm_start.dat", np.column_stack([time, vreg, time, ring]), fmt="%.12e")
 
 
 def figures(text):
@@ -265,6 +272,7 @@ def test_bench_script_takes_the_worse_margin(tmp_path, monkeypatch, capsys, stop
     assert printed["pm_ring_deg"] == pytest.approx(true_pm, abs=3.0)
     assert printed["pm_deg"] == pytest.approx(min(stopped_deg, printed["pm_ring_deg"]), abs=0.01)
     assert printed["ring_mhz"] == pytest.approx(300.37, rel=1e-3)
+    assert printed["start_overshoot_pct"] == pytest.approx(10.0, abs=0.5)
 
 
 def test_bench_script_fails_without_a_bracket(tmp_path, monkeypatch, capsys):
@@ -278,7 +286,8 @@ def test_bench_script_fails_without_a_bracket(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("damage", ["no_data", "garbled_data", "no_figure", "ring_stalled",
-                                    "window_not_one_period", "ring_stops_midway"])
+                                    "window_not_one_period", "ring_stops_midway",
+                                    "no_start_data"])
 def test_bench_script_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     run_folder(tmp_path, 80.0, 0.25e6)
     if damage == "no_data":
@@ -289,7 +298,7 @@ def test_bench_script_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
         log = (tmp_path / "run.log").read_text().replace("pm_stopped_deg", "pm_stopped")
         (tmp_path / "run.log").write_text(log)
     elif damage == "window_not_one_period":
-        log = (tmp_path / "run.log").read_text().replace("window_stop_us = 4.5", "window_stop_us = 4.4")
+        log = (tmp_path / "run.log").read_text().replace("window_stop_us = 8.5", "window_stop_us = 8.4")
         (tmp_path / "run.log").write_text(log)
     elif damage == "ring_stops_midway":
         data = np.loadtxt(tmp_path / "pm_tones.dat")
@@ -297,6 +306,8 @@ def test_bench_script_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
         np.savetxt(tmp_path / "pm_tones.dat", data, fmt="%.12e")
     elif damage == "ring_stalled":
         run_folder(tmp_path, 80.0, 0.25e6, ring_hz=5e6)
+    elif damage == "no_start_data":
+        (tmp_path / "pm_start.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as failure:
         pm_post.main()

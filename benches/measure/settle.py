@@ -33,3 +33,54 @@ def settling_time(stamps, frequencies, start, final, tolerance=0.01):
         return max(stamps[0] - start, 0.0)
     last = np.nonzero(outside)[0][-1]
     return stamps[last + 1] - start if stamps[last + 1] > start else 0.0
+
+
+def peak_frequency(edges, periods=8):
+    """Highest frequency over any run of `periods` whole periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite 1-D array")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise strictly")
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} rising edges, {periods + 1} needed")
+    return float(np.max(periods / (edges[periods:] - edges[:-periods])))
+
+
+def start_overshoot(time, supply, clock, level, start):
+    """Overshoot of a rail after a clock starts, in percent of its dip.
+
+    The rail is averaged over each clock period, so ripple at the clock's own
+    frequency does not count. Its final value is the mean of the last fifth of
+    the periods, the dip runs from there down to the lowest period, and the
+    overshoot is the highest period after the lowest one, above the final
+    value. A rail that never rises above its final value reads zero.
+    """
+    time, supply = _as_record(time, supply)
+    edges = crossings(time, clock, level)
+    edges = edges[edges > start]
+    if edges.size < 21:
+        raise ValueError(f"{edges.size} rising edges after the start, 21 needed")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (supply[1:] + supply[:-1]))])
+    integral = np.interp(edges, time, area)
+    means = np.diff(integral) / np.diff(edges)
+
+    final = float(np.mean(means[-(means.size // 5):]))
+    lowest = int(np.argmin(means))
+    dip = final - means[lowest]
+    if not dip > 0 or np.max(means[:lowest + 1]) - final > dip:
+        raise ValueError("the rail did not dip after the clock started")
+    overshoot = max(float(np.max(means[lowest:])) - final, 0.0)
+    return 100.0 * overshoot / dip
+
+
+def _as_record(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    return time, value
