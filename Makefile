@@ -67,7 +67,7 @@ search:
 # Corner crossings, recorded in crossings/results.csv
 # ------------------------------------------------------------------------------
 
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------

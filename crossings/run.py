@@ -7,6 +7,7 @@ import csv
 import datetime
 import itertools
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -50,7 +51,9 @@ def read_statuses(path, rows):
     by_about = {row.get("about", name): name for name, row in rows.items()}
     statuses = {}
     for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # an escaped bar (\|) belongs to the text of a cell
+        cells = [cell.strip().replace("\\|", "|")
+                 for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise SystemExit(f"crossings: unparsed table line {line!r}")
         if cells[0] not in by_about:
@@ -64,6 +67,21 @@ def read_values(path):
         raise SystemExit(f"crossings: {path} was not written, the run failed before any figure")
     with open(path, newline="") as handle:
         return {(line["row"], line["where"]): line for line in csv.DictReader(handle)}
+
+
+def read_post(name, where, figure):
+    """A figure from a run's own post log, for a row that signoff left out
+    because another of its runs failed."""
+    folder = where.replace(" ", "_").replace("=", "_")
+    bench, key = figure.split(".", 1)
+    post = ROOT / OUT / "spec" / bench / folder / "post.log"
+    if not post.exists():
+        return None
+    for line in post.read_text().splitlines():
+        parts = [part.strip() for part in line.split("=")]
+        if len(parts) == 2 and parts[0] == key:
+            return parts[1]
+    return None
 
 
 def main():
@@ -105,6 +123,12 @@ def main():
             row = rows[name]
             status = statuses.get(name, "not in the table")
             found = values.get((name, where))
+            if found is None:
+                value = read_post(name, where, row["figure"])
+                if value is not None:
+                    writer.writerow([name, where, f"{float(value):.6g}", row.get("unit", ""),
+                                     limit_text(row), "from the run's post log", status])
+                    continue
             if found is None or found["value"] in ("", "nan"):
                 writer.writerow([name, where, "no figure", row.get("unit", ""),
                                  limit_text(row), "", status])

@@ -507,3 +507,35 @@ equal at 0.313 fF. The difference left comes from NA's Metal1 stubs at the
 NOR. The sign-off run of the level shifter after the change
 (``signoff run signoff/lshift.toml``) passed, with no missed edge at any of
 its 12 points and 23.67 fF of wiring in all.
+
+8. Crossings
+============
+
+8.1 Results of the crossings
+----------------------------
+
+``make crossings`` ran the system, tc, pm and ls benches at seven
+crossings of process, temperature, VDDA and the passives, with the ring
+and level shifter extracted (``signoff sim crossings/crossings.toml system
+tc pm ls -j 5``, recorded in ``crossings/results.csv``). The box TC stayed
+at 142 to 161 ppm/C, the settling at 2.87 to 4.20 us, VREG's peak at
+0.970 V, FOUT's peak at 360 MHz or less, hv_stress at 3.147 V or less
+(ss, 125 C, 3.6 V) and the phase margin at 45.9 deg or more. The level
+shifter missed no edge.
+
+8.2 In-band phase at fast and cold
+----------------------------------
+
+At ff, -40 C and 3.6 V the in-band clearance read 44.70 deg with the
+passives typical and 44.88 deg with cap bcs and res wcs, against 45 deg.
+The design deck of section 6.2 had read 46.1 deg for the kept variant at
+ff, -40 C, 3.6 V with the passives at bcs. The loop was not reworked again,
+and the case is open.
+
+8.3 Timestep failure at one crossing
+------------------------------------
+
+The system bench at tt, -40 C, 3.6 V with cap bcs and res wcs and VDDD
+1.08 V stopped at 4.12 us with a timestep too small at the VDDA source.
+The same crossing at VDDD 1.32 V ran through and met every row. The run
+was not repeated with other integration settings, and the point is open.

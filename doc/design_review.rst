@@ -188,9 +188,11 @@ lists what that found.
        ring then ran at up to 540 MHz with more than 1.32 V on sg13_lv
        devices.
      - serious
-     - The pass gate is held at VDDA until the OTA's bias is up, and the
-       reference comes in through a soft start that still settles within
-       the 5 us of the settling row.
+     - A bias-ready detector holds the pass gate at VDDA and VREG at VSS
+       until the OTA's bias is up. VREG then rises at the OTA's slew rate
+       (tail current over the 9 pF of Cc), which acts as the soft start,
+       with a slew boost while VREG is below one NMOS threshold so that
+       the settling row still holds.
      - rows ``vreg_peak`` and ``fout_peak`` of the system bench, and the
        system bench among the crossings
    * - DR-16

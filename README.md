@@ -76,29 +76,34 @@ The plot is drawn by `python3 doc/plot_results.py --run build/signoff/acacia` fr
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests of the measurement code, then `signoff run` on each configuration in `signoff/`.
+Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`.
 
 | Command | What it does |
 |---|---|
 | `make` | counter build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | pytest, then `signoff run` on every configuration |
+| `make test` | GDS, pytest, rule script, then `signoff run` on every configuration |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `python3 doc/plot_results.py` | draws `doc/frequency_temperature.png` from the last `signoff run` |
+| `make gds` | draws the ring and the level shifter into `build/gds/` (`layout/ring.py`, `layout/lshift.py`) |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both GDS files (`layout/rules.py`) |
+| `make crossings` | each block's shortest bench at the corner crossings (not part of CI), recorded in `crossings/results.csv` |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## 5. Required tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the ihp-sg13g2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every row of the specification from the benches that the project supplies. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, matplotlib and pytest, the ihp-sg13g2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. KLayout draws the cells from the kit's PCells and runs the kit's DRC deck, and Magic and Netgen extract and compare them for `signoff`. `signoff` judges every row of the specification from the benches that the project supplies. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`, which CI prints.
 
 ## 6. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `analog/` | block subcircuits and the top level |
+| `layout/` | layout scripts of the ring and the level shifter, their plot scripts, the rule script |
+| `crossings/` | corner-crossing configuration, its runner and its recorded results |
 | `rtl/` | counter |
 | `benches/` | ngspice benches, their post scripts and the measurement code (`benches/measure/`) |
 | `search/` | ring search and its results |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | design review table and design notes |
+| `tests/` | pytest tests of the measurement code and the rule script, planted faults |
+| `doc/` | design review table, design notes, plots of the results and of the drawn cells |
