@@ -438,6 +438,14 @@ share (S times the offset over VTAP), the divider share (S times the
 deviation of VTAP from 970 mV) and the ring frequency referred to 970 mV,
 whose sigma over mean is the ring's own share.
 
+The plan gave the OTA an offset sigma of 1.0 mV, which at a supply
+sensitivity near 7 is its 0.7% share of the frequency sigma. The ring's
+measured S is about 2.6, so the same 0.7% allows 2.6 mV of offset, and the
+split is redone with the offset budget at 2.0 mV. The mc bench of the CI
+run on commit 79c73ce (30 samples at tt) gave an offset sigma of 1.16 mV,
+shares of 0.31% for the OTA and 0.067% for the divider, a ring share of
+0.63%, and a frequency sigma over mean of 0.68% against the 1.5% row.
+
 6.11 Margin with the ring running
 ---------------------------------
 

@@ -46,7 +46,7 @@ def main():
         axis.plot([t for t, _ in points], [f for _, f in points], "o-", label=LABELS[corner])
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("Ring frequency (MHz)")
-    axis.set_title("Ring frequency at VZTC, schematic, tc bench")
+    axis.set_title("Ring frequency at VZTC, extracted ring, tc bench")
     axis.grid(True, alpha=0.3)
     axis.legend(title="Process")
     figure.tight_layout()

@@ -17,10 +17,10 @@ The table below lists the blocks and their first-cut design. Every analog block 
 | Block | File | Design |
 |---|---|---|
 | divider | `analog/divider.spice` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py` |
-| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of 1.5 pF into the folding node, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
-| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (20/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 100 kohm bleeder |
-| ring | `analog/ring.spice` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap |
-| lshift | `analog/lshift.spice` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low |
+| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of about 9 pF into the folding node, a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a slew boost while VREG is below one threshold, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
+| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (10/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 67 kohm bleeder |
+| ring | `analog/ring.spice`, `layout/ring.py` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap, drawn in one row with shorted dummies at both ends |
+| lshift | `analog/lshift.spice`, `layout/lshift.py` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low, drawn with mirror-image halves |
 | counter | `rtl/acacia_counter.sv` | CLK_REF window of 2^W cycles (W = 14) after SETTLE cycles (256), gate synchronised into the FOUT domain and back, saturating 20-bit count with a parallel-prefix incrementer, EN low resets both domains |
 
 The ring search chose 21 stages, a P/N width ratio of 0.5 and a gate length of 0.18 um, with VZTC at 0.970 V (`python3 search/search.py --jobs 3`, resumed once, as the header of `search/results.csv` records). Shorter gates had a lower TC but could not stay under 400 MHz with 23 stages, and longer gates raised the slow corner's TC.
@@ -45,34 +45,65 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-All figures below come from one run: `signoff run signoff/acacia.toml` inside `.ci/run` on a clean clone of commit 23f9b93, 8 cores, 987 s wall time. Every figure is schematic (transistors from the SPICE netlists, kit wire loads, no layout extracted). The verdict of that run was SIGNOFF OPEN, not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. Only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of commit 79c73ce, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, `signoff/lshift.toml` and `signoff/ring.toml`, and took 2521 s of wall time, above the 30 minutes set for CI (see `signoff/pending`). The monitor's run ended SIGNOFF OPEN, so it is not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. The drawn ring and level shifter each ended SIGNOFF PASS in their own configurations. Only SIGNOFF PASS is signed off.
+
+In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
-| function_typical, \|code - f x window\| | at most 1 LSB | 0 LSB (code 375) | tt | schematic |
-| function | at most 1 LSB | 0 LSB (codes 292, 375, 483) | ss_cold, tt, ff_hot | schematic |
-| tc, box method | at most 800 ppm/C | 67.5 / 131 / 156 ppm/C | tt / ss_cold / ff_hot | schematic (specified extracted) |
-| tc_typical (stretch) | at most 150 ppm/C | 67.5 ppm/C | tt | schematic |
-| f27 | no limit | 225.5 / 292.5 / 380.1 MHz | ss_cold / tt / ff_hot | schematic |
-| span over -40 to 125 C | no limit | 4.87 / 3.26 / 9.78 MHz | ss_cold / tt / ff_hot | schematic |
-| fmax_ff | no limit | 386.1 MHz | ff_hot | schematic |
-| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.0155 % worst | ss_cold, 125 C | schematic |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 62.6 to 66.5 deg | worst ss_cold | schematic |
-| settling, enable to 1 % | at most 5 us | 2.09 to 2.25 us | worst ff_hot | schematic |
-| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.84 % | tt | schematic |
-| supply_current, VDDA and VDDD | at most 150 uA | 98.6 uA | tt | schematic |
-| level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | schematic |
-| hv_stress (project row) | at most 3.3 V | 3.243 V, ldo pass device VGD, EN low | ff_hot | schematic |
-| fout_disabled (project row) | at most 0.1 V | 4.4 uV | ff_hot | schematic |
-| iddd_disabled (project row) | at most 1 uA | 0.106 uA | ff_hot | schematic |
-| goal discrimination | at least 3 | 15.8 | from the rows above | schematic |
-| goal ls_speed | at least 1 | 1.295 | from the rows above | schematic |
+| function_typical, \|code - f x window\| (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt | extracted |
+| function (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | ss_cold, tt, ff_hot | extracted |
+| tc, box method | at most 800 ppm/C | 67.75 / 140.0 / 155.48 ppm/C | tt / ss_cold / ff_hot | extracted |
+| tc_typical (stretch) | at most 150 ppm/C | 67.75 ppm/C | tt | extracted |
+| f27 | no limit | 205.6 / 268.8 / 353.0 MHz | ss_cold / tt / ff_hot | extracted |
+| span over -40 to 125 C | no limit | 4.75 / 3.01 / 9.06 MHz | ss_cold / tt / ff_hot | extracted |
+| fmax_ff | no limit | 358.8 MHz | ff_hot | extracted |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.107 % worst | ff_hot, -40 C | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 48.68 / 53.70 / 45.60 deg | tt / ss_cold / ff_hot | extracted |
+| settling, enable to 1 % | at most 5 us | 3.40 / 3.35 / 3.68 us | tt / ss_cold / ff_hot | extracted |
+| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.68 % | tt | extracted |
+| supply_current, VDDA and VDDD | at most 150 uA | 106.6 uA | tt | extracted |
+| level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted level shifter |
+| ring_area (stretch) | no limit | 216.25 um2 | drawn ring | layout |
+| lshift_area (stretch) | no limit | 322.58 um2 | drawn level shifter | layout |
+| hv_stress (project row) | at most 3.3 V | 3.242 V | ff_hot | extracted |
+| fout_disabled (project row) | at most 0.1 V | 4.4 uV | ff_hot | extracted |
+| iddd_disabled (project row) | at most 1 uA | 0.096 uA | ff_hot | extracted |
+| vreg_peak, VREG after enable (project row) | at most 1.32 V | 0.9703 V | tt | extracted |
+| fout_peak, FOUT after enable (project row) | at most 500 MHz | 350.0 MHz | ff_hot | extracted |
+| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 47.61 / 46.69 / 50.09 deg | tt / ss_cold / ff_hot | extracted |
+| step_overshoot, 1% VREF step (project row) | at most 10 % | 0.15 % worst | ff_hot | extracted |
+| start_overshoot, ring start (project row) | at most 10 % | 2.31 % worst | ss_cold | extracted |
+| goal discrimination | at least 3 | 16.28 | from the rows above | extracted |
+| goal ls_speed | at least 1 | 1.393 | from the rows above | extracted |
 
-The regulator's offset (VREG less VTAP with the ring stopped), printed by the same run's mc bench, has a sigma of 1.40 mV over the 30 samples, above the plan's 1.0 mV budget for the OTA; it is on the open list.
+The mc bench of the same run splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt.
+
+| Share (stretch row) | Budget | Figure |
+|---|---|---|
+| offset_sigma, VREG less VTAP with the ring stopped | at most 2.0 mV | 1.16 mV |
+| mismatch_ota, frequency share of that offset | at most 0.7 % | 0.31 % |
+| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.067 % |
+| mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.63 % |
+
+The drawn cells' own configurations gave the figures below in the same run. The ring's tc bench drives the extracted ring from 0.970 V through 5 ohm and the load capacitors, loaded by the extracted level shifter.
+
+| Cell | DRC | LVS | Area | Wiring | Row |
+|---|---|---|---|---|---|
+| ring | 0 errors | match | 216.25 um2 | 19.0 fF | tc 66.74 / 146.98 / 146.5 ppm/C (tt / ss_cold / ff_hot) |
+| lshift | 0 errors | match | 322.58 um2 | 23.7 fF | level_shifter 0 missed edges at 12 points |
 
 ![Ring frequency against temperature at ss, tt and ff](doc/frequency_temperature.png)
 
 The plot is drawn by `python3 doc/plot_results.py --run build/signoff/acacia` from the tc bench of the run above.
+
+The corner crossings (`make crossings`) are recorded in `crossings/results.csv`, with the command and commit that made them. Every row held there except the in-band phase clearance at ff, -40 C, 3.6 V (44.70 deg with the passives typical, 44.88 deg with cap bcs), and one system run at tt, -40 C, 3.6 V with cap bcs and VDDD 1.08 V that ngspice stopped with a timestep too small. Both are on the open list.
+
+![Drawn ring](doc/ring_layout.png)
+
+![Drawn level shifter](doc/lshift_layout.png)
+
+The layout plots are drawn by `layout/ring_png.py` and `layout/lshift_png.py` from the built GDS.
 
 ## 4. Use
 
