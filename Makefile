@@ -18,7 +18,7 @@ COUNTER    := $(BUILD)/acacia_counter
 # the system bench opens a 64-cycle window after 128 cycles, 2.56 us at 50 MHz
 BENCH_CNT  := $(BUILD)/acacia_counter_w6
 
-.PHONY: all rtl gds rules run test search crossings clean
+.PHONY: all rtl gds rules pictures run test search crossings clean
 
 all: rtl
 	$(MAKE) run
@@ -48,6 +48,9 @@ $(BUILD)/gds/%.gds: layout/%.py
 
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
+
+pictures: $(GDS)
+	for cell in ring lshift; do $(KLAYOUT) -rd cell=$$cell -r layout/cell_png.py; done
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical

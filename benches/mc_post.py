@@ -3,25 +3,17 @@
 # ==============================================================================
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import edges, shares  # noqa: E402
+from measure import edges, runlog, shares  # noqa: E402
 
 # periods in the frequency record
 PERIODS = 64
 # the divider's design tap, the reference of the shares
 VTAP_DESIGN_MV = 970.0
-
-
-def logged(log, name):
-    matches = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not matches:
-        raise ValueError(f"{name} missing from the run log")
-    return float(matches[-1])
 
 
 def record(path, level):
@@ -40,8 +32,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     log = (folder / "run.log").read_text()
-    offset_mv = logged(log, "offset_mv")
-    vtap_mv = logged(log, "vtap_mv")
+    offset_mv = runlog.value(log, "offset_mv")
+    vtap_mv = runlog.value(log, "vtap_mv")
 
     frequency, vreg = record(folder / "mc.txt", level)
     frequency_high, vreg_high = record(folder / "mc_high.txt", level)

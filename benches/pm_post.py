@@ -4,13 +4,12 @@
 # ==============================================================================
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import edges, settle  # noqa: E402
+from measure import edges, runlog, settle  # noqa: E402
 from measure.loopgain import (check_tone_plan, loop_gain, phase_margin,  # noqa: E402
                               spur_ratio_db)
 
@@ -26,13 +25,6 @@ RING_START = 20e-9
 WINDOW_PERIODS = 2
 
 
-def figure(log: str, name: str) -> float:
-    matches = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not matches:
-        raise ValueError(f"{name} missing from the run log")
-    return float(matches[-1])
-
-
 def ring_start(folder: pathlib.Path) -> None:
     time, vreg, ring = edges.read_wrdata(folder / "pm_start.dat", 2)
     level = 0.5 * float(np.mean(vreg[time > RING_START]))
@@ -43,11 +35,11 @@ def ring_start(folder: pathlib.Path) -> None:
 def measure(folder: pathlib.Path) -> None:
     ring_start(folder)
     log = (folder / "run.log").read_text()
-    stopped = figure(log, "pm_stopped_deg")
-    base = 1e3 * figure(log, "tone_base_khz")
-    start = 1e-6 * figure(log, "window_start_us")
+    stopped = runlog.value(log, "pm_stopped_deg")
+    base = 1e3 * runlog.value(log, "tone_base_khz")
+    start = 1e-6 * runlog.value(log, "window_start_us")
     window = (start, start + WINDOW_PERIODS / base)
-    if abs(window[1] - 1e-6 * figure(log, "window_stop_us")) > 1e-9:
+    if abs(window[1] - 1e-6 * runlog.value(log, "window_stop_us")) > 1e-9:
         raise ValueError("window in the run log is not two periods of the base")
     tones = [multiple * base for multiple in HARMONICS]
     check_tone_plan(tones, window)

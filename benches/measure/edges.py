@@ -34,7 +34,8 @@ def read_wrdata(path, columns, single_scale=False):
     return (time,) + tuple(data[:, 2 * k + 1] for k in range(columns))
 
 
-def _check(time, value):
+def check_record(time, value):
+    """Time and value as float arrays, refused if unequal, non-finite or unordered."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -52,7 +53,7 @@ def _check(time, value):
 
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level, linearly interpolated."""
-    time, value = _check(time, value)
+    time, value = check_record(time, value)
     above = value > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]

@@ -3,7 +3,7 @@
 # ==============================================================================
 import numpy as np
 
-from measure.edges import crossings
+from measure.edges import check_record, crossings
 
 
 def period_frequency(time, value, level):
@@ -56,7 +56,7 @@ def start_overshoot(time, supply, clock, level, start):
     overshoot is the highest period after the lowest one, above the final
     value. A rail that never rises above its final value reads zero.
     """
-    time, supply = _as_record(time, supply)
+    time, supply = check_record(time, supply)
     edges = crossings(time, clock, level)
     edges = edges[edges > start]
     if edges.size < 21:
@@ -73,14 +73,3 @@ def start_overshoot(time, supply, clock, level, start):
     overshoot = max(float(np.max(means[lowest:])) - final, 0.0)
     return 100.0 * overshoot / dip
 
-
-def _as_record(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("non-finite samples")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time runs backwards")
-    return time, value

@@ -1,5 +1,5 @@
 # ==============================================================================
-# lshift_png.py  Picture of the drawn level shifter
+# cell_png.py  Picture of a drawn cell for the documents
 # ==============================================================================
 import os
 import struct
@@ -7,11 +7,19 @@ import zlib
 
 import pya
 
-GDS    = "build/gds/lshift.gds"
-PNG    = "doc/lshift_layout.png"
-LYP    = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-WIDTH  = 640
-HEIGHT = 330
+# picture size in pixels, fitted to each cell's aspect
+SIZES = {
+    "ring":   (960, 170),
+    "lshift": (640, 330),
+}
+
+# cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py
+if cell not in SIZES:
+    raise SystemExit(f"cell_png.py: no picture size for cell {cell!r}")
+GDS = f"build/gds/{cell}.gds"
+PNG = f"doc/{cell}_layout.png"
+LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+width, height = SIZES[cell]
 
 # ------------------------------------------------------------------------------
 # Render
@@ -25,7 +33,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, WIDTH, HEIGHT)
+view.save_image(PNG, width, height)
 
 # ------------------------------------------------------------------------------
 # Name the generator in a tEXt chunk ahead of the image data
@@ -33,7 +41,7 @@ view.save_image(PNG, WIDTH, HEIGHT)
 
 with open(PNG, "rb") as image:
     data = image.read()
-text = b"Software\0layout/lshift_png.py from " + GDS.encode()
+text = b"Software\0layout/cell_png.py from " + GDS.encode()
 chunk = struct.pack(">I", len(text)) + b"tEXt" + text
 chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
 first_data = data.index(b"IDAT") - 4

@@ -103,7 +103,7 @@ The corner crossings (`make crossings`) are recorded in `crossings/results.csv`,
 
 ![Drawn level shifter](doc/lshift_layout.png)
 
-The layout plots are drawn by `layout/ring_png.py` and `layout/lshift_png.py` from the built GDS.
+The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the built GDS.
 
 ## 4. Use
 
@@ -117,6 +117,7 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `python3 doc/plot_results.py` | draws `doc/frequency_temperature.png` from the last `signoff run` |
 | `make gds` | draws the ring and the level shifter into `build/gds/` (`layout/ring.py`, `layout/lshift.py`) |
+| `make pictures` | draws `doc/ring_layout.png` and `doc/lshift_layout.png` from the built GDS |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both GDS files (`layout/rules.py`) |
 | `make crossings` | each block's shortest bench at the corner crossings (not part of CI), recorded in `crossings/results.csv` |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
