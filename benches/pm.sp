@@ -151,8 +151,9 @@ wrdata pm_start.dat v(vreg) v(ring_out)
 * crossover, so the tones bracket a running crossover from 0.67 to 3.7
 * times the stopped one. With the ring running it measured 1.2 to 1.4 times
 * the stopped crossover with 9 pF of cascode compensation, 1.7 to 2.3 times
-* with 1.5 pF, and 0.8 times under Miller compensation. The loop settles for four periods of the stopped
-* crossover after the ring starts, and for no less than 1 us, because the
+* with 1.5 pF, and 0.8 times under Miller compensation. The loop settles
+* for four periods of the stopped crossover after the ring starts, and for
+* no less than 1 us, because the
 * reference loop's own time constant (Cc over the input pair's gm) is about
 * 0.2 us, and its tail leaked onto the lines read for spurs. The window
 * holds two periods of the base, so that it spans 64 ring periods or more

@@ -17,6 +17,9 @@ CONFIG = "crossings/crossings.toml"
 RESULTS = ROOT / "crossings" / "results.csv"
 OUT = "build/crossings"
 
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import runlog  # noqa: E402
+
 
 def expected_points(config):
     """Every (row, where) that the configuration asks for, in signoff's wording."""
@@ -77,11 +80,10 @@ def read_post(name, where, figure):
     post = ROOT / OUT / "spec" / bench / folder / "post.log"
     if not post.exists():
         return None
-    for line in post.read_text().splitlines():
-        parts = [part.strip() for part in line.split("=")]
-        if len(parts) == 2 and parts[0] == key:
-            return parts[1]
-    return None
+    try:
+        return runlog.value(post.read_text(), key)
+    except ValueError:
+        return None
 
 
 def main():
