@@ -450,9 +450,10 @@ shares of 0.31% for the OTA and 0.067% for the divider, a ring share of
 ---------------------------------
 
 With the ring running, the transient tones read the crossover at 20 to
-23 MHz, 1.2 to 1.4 times the stopped one, and the margin at 48.7, 53.7
-and 45.6 deg (tt, ss_cold, ff_hot), against 60.3, 67.9 and 52.5 deg with
-the ring stopped. The ff_hot figure holds the phase_margin row by only
+23 MHz, 1.2 to 1.4 times the stopped one. The pm bench of the CI run on
+commit 79c73ce (ring and level shifter extracted, regulator schematic)
+read the running margin at 48.7, 53.7 and 45.6 deg (tt, ss_cold, ff_hot),
+against 60.3, 67.9 and 52.5 deg with the ring stopped. The ff_hot figure holds the phase_margin row by only
 0.6 deg. The transient reads voltage injection alone, which read the
 stopped margin 4.6 to 6.7 deg low at the same corners, so the running margin
 is likely understated by a similar amount, but no run has shown that.
@@ -547,3 +548,16 @@ The system bench at tt, -40 C, 3.6 V with cap bcs and res wcs and VDDD
 1.08 V stopped at 4.12 us with a timestep too small at the VDDA source.
 The same crossing at VDDD 1.32 V ran through and met every row. The run
 was not repeated with other integration settings, and the point is open.
+
+8.4 Recorder faults on the first crossing run
+---------------------------------------------
+
+The first crossing run stopped at once with SIGNOFF ERROR, because the ls
+bench never uses VDDA, which the crossings set. The level_shifter row of
+the crossings now gives that reason, as the locked row does. The recorder
+then stopped on signoff's table, whose row texts hold escaped bars
+(``\|VGS\|``), and it split cells on every bar. It now splits only on bars
+that are not escaped. signoff also leaves a row out of its values file
+when any run of that row fails, so one failed system run emptied five
+rows. The recorder now takes those points from each run's own post log and
+marks them so in the netlist column.
