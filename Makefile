@@ -77,12 +77,27 @@ crossings: rtl gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn cells' configurations run on two cores beside the monitor's, and
+# their logs follow the monitor's verdict. Each has its own verdict and status.
+CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CORES   := 2
 
 test: rtl gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(GDS)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -f $(BUILD)/cells.status
+	status=0; \
+	( for config in $(CELL_CONFIGS); do \
+	    log=$(BUILD)/$$(basename $$config .toml).log; \
+	    signoff run $$config -j $(CELL_CORES) > $$log 2>&1; \
+	    echo "$$config $$?" >> $(BUILD)/cells.status; \
+	  done ) & cells=$$!; \
+	signoff run signoff/acacia.toml || status=1; \
+	wait $$cells || status=1; \
+	for config in $(CELL_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
+	cat $(BUILD)/cells.status; \
+	test "$$(awk '$$2 == 0' $(BUILD)/cells.status | wc -l)" -eq $(words $(CELL_CONFIGS)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@ mc bench: ring frequency with local mismatch, divider to level shifter
 * The ring's frequency is back within 0.2% about 0.21 us after the ring starts
 * at tt, and the record holds 64 periods or more of the slowest sample.
 .param tsettle = 0.3u
-.param trecord = 0.3u
+.param trecord = 0.26u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -41,25 +41,23 @@ xclock   clock    0         cparasitic c=10f
 * Offset, frequency and supply sensitivity
 * ------------------------------------------------------------------------------
 * The offset is VREG less VTAP with the ring stopped: OTA offset and the
-* loop's own error, divider mismatch excluded. A second run with VREF 1%
-* higher gives the ring's supply sensitivity S of this same sample, which
-* mc_post.py uses to split the frequency deviation into shares.
+* loop's own error, divider mismatch excluded. The record runs from the ring's
+* start, so that mc_post.py can fit this sample's supply sensitivity S to the
+* frequency and VREG of each period while VREG recovers from its dip, and
+* split the frequency deviation into shares.
 
 .control
 set wr_singlescale
 op
 let offset_mv = 1000*(v(xchain.vreg) - v(xchain.vtap))
 let vtap_mv = 1000*v(xchain.vtap)
-print offset_mv vtap_mv
+let tsettle_us = 1e6*tsettle
+print offset_mv vtap_mv tsettle_us
 destroy all
 save fout xchain.vreg
 let tstop = tsettle + trecord
-tran 100p $&tstop $&tsettle 20p
+tran 100p $&tstop 0 20p
 wrdata mc.txt v(fout) v(xchain.vreg)
-destroy all
-alter vvref dc=1.212
-tran 100p $&tstop $&tsettle 20p
-wrdata mc_high.txt v(fout) v(xchain.vreg)
 .endc
 
 .end

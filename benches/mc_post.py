@@ -14,18 +14,34 @@ from measure import edges, runlog, shares  # noqa: E402
 PERIODS = 64
 # the divider's design tap, the reference of the shares
 VTAP_DESIGN_MV = 970.0
+# ring start in mc.sp
+RING_START = 10e-9
+# the ring's own start-up, left out of the sensitivity fit
+START_UP = 40e-9
 
 
-def record(path, level):
-    """Frequency over the last 64 periods and VREG averaged over them."""
+def measure(path, level, settled):
+    """Frequency and mean VREG over the last 64 periods, and S from the dip.
+
+    Each period from the ring's start-up to the settling time gives one pair
+    of frequency and mean VREG while VREG recovers from its dip, and S is the
+    slope of ln f on ln VREG through them.
+    """
     time, fout, vreg = edges.read_wrdata(path, 2, single_scale=True)
     rising = edges.crossings(time, fout, level)
-    if rising.size < PERIODS + 1:
-        raise ValueError(f"{path}: {rising.size} rising edges, {PERIODS + 1} needed")
-    start, stop = rising[-1 - PERIODS], rising[-1]
-    inside = (time >= start) & (time <= stop)
-    mean = np.trapezoid(vreg[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    return PERIODS / (stop - start), float(mean)
+    if rising.size < PERIODS + 1 or rising[-1 - PERIODS] < settled:
+        raise ValueError(f"{path}: fewer than {PERIODS} periods after {settled * 1e6:.2f} us")
+    means = edges.period_means(time, vreg, rising)
+    frequencies = 1.0 / np.diff(rising)
+
+    record = slice(rising.size - 1 - PERIODS, rising.size - 1)
+    frequency = PERIODS / (rising[-1] - rising[-1 - PERIODS])
+    rail = float(np.sum(means[record] / frequencies[record]) / np.sum(1.0 / frequencies[record]))
+
+    closing = rising[1:]
+    dip = (closing > RING_START + START_UP) & (closing <= settled)
+    sensitivity = shares.supply_sensitivity(means[dip], frequencies[dip])
+    return frequency, rail, sensitivity
 
 
 def main():
@@ -34,13 +50,13 @@ def main():
     log = (folder / "run.log").read_text()
     offset_mv = runlog.value(log, "offset_mv")
     vtap_mv = runlog.value(log, "vtap_mv")
+    settled = 1e-6 * runlog.value(log, "tsettle_us")
 
-    frequency, vreg = record(folder / "mc.txt", level)
-    frequency_high, vreg_high = record(folder / "mc_high.txt", level)
-    sensitivity = shares.supply_sensitivity(frequency, frequency_high, vreg, vreg_high)
+    frequency, vreg, sensitivity = measure(folder / "mc.txt", level, settled)
     ring = shares.referred_frequency(frequency, vreg, VTAP_DESIGN_MV / 1000, sensitivity)
 
     print(f"f_mhz = {frequency / 1e6:.5f}")
+    print(f"vreg_mv = {1000 * vreg:.3f}")
     print(f"s_ring = {sensitivity:.4f}")
     print(f"ota_share_pct = {shares.share_pct(offset_mv, vtap_mv, sensitivity):.4f}")
     divider = shares.share_pct(vtap_mv - VTAP_DESIGN_MV, VTAP_DESIGN_MV, sensitivity)

@@ -7,7 +7,7 @@ system bench: whole monitor from enable to code, counter in d_cosim
 .param fref    = 50e6
 .param ten     = 200n
 .param trst    = 50n
-.param tstop   = 6u
+.param tstop   = 5.45u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -46,8 +46,8 @@ xclock   fout_a    0         cparasitic c=10f
 * Bridge and output delays of 10 ps, far below a ring period. The counter
 * here opens its window after 128 CLK_REF cycles instead of the product's 256,
 * to keep the run short. Settling is measured on FOUT against the last 64
-* periods of the record, which runs past 5 us from EN, since the short
-* window opens before the regulator has settled.
+* periods of the record, which ends 5.25 us after EN, just past the settling
+* limit, since the short window opens before the regulator has settled.
 
 .model logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10p t_fall=10p

@@ -54,6 +54,22 @@ def test_garbled_input_fails():
         edges.count_edges([0.0, 1.0], [0.0, 1.0], 0.5, 1.0, 0.0)
 
 
+def test_period_means_of_a_ramp():
+    time = np.linspace(0.0, 10.0, 1001)
+    means = edges.period_means(time, 2.0 * time, [1.0, 3.0, 4.0])
+    assert means == pytest.approx([4.0, 7.0])
+
+
+def test_period_means_refuse_bad_edges():
+    time = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(ValueError):
+        edges.period_means(time, time, [3.0, 3.0])
+    with pytest.raises(ValueError):
+        edges.period_means(time, time, [1.0, 11.0])
+    with pytest.raises(ValueError):
+        edges.period_means(time, time, [1.0])
+
+
 # ------------------------------------------------------------------------------
 # Box TC
 # ------------------------------------------------------------------------------

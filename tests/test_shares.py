@@ -3,24 +3,39 @@
 # ==============================================================================
 import math
 
+import numpy as np
 import pytest
 
 from measure import shares
 
 
-def test_sensitivity_known_answer_in_both_orders():
-    f = lambda v: 300e6 * (v / 0.97) ** 2.6
-    assert shares.supply_sensitivity(f(0.97), f(0.98), 0.97, 0.98) == pytest.approx(2.6)
-    assert shares.supply_sensitivity(f(0.98), f(0.97), 0.98, 0.97) == pytest.approx(2.6)
+def test_sensitivity_known_answer():
+    rails = np.linspace(0.950, 0.970, 40)
+    frequencies = 300e6 * (rails / 0.97) ** 2.6
+    assert shares.supply_sensitivity(rails, frequencies) == pytest.approx(2.6)
+    assert shares.supply_sensitivity(rails[::-1], frequencies[::-1]) == pytest.approx(2.6)
+
+
+def test_sensitivity_averages_period_noise():
+    rng = np.random.default_rng(1)
+    rails = np.linspace(0.950, 0.970, 200)
+    frequencies = 300e6 * (rails / 0.97) ** 2.6 * (1 + 1e-4 * rng.standard_normal(rails.size))
+    assert shares.supply_sensitivity(rails, frequencies) == pytest.approx(2.6, rel=0.01)
 
 
 def test_sensitivity_garbled_fails():
+    rails = np.linspace(0.950, 0.970, 40)
+    frequencies = 300e6 * (rails / 0.97) ** 2.6
+    with pytest.raises(ValueError, match="too little"):
+        shares.supply_sensitivity(np.full(40, 0.97), frequencies)
     with pytest.raises(ValueError):
-        shares.supply_sensitivity(1.0, 1.1, 0.97, 0.97)
+        shares.supply_sensitivity(rails[:5], frequencies[:5])
     with pytest.raises(ValueError):
-        shares.supply_sensitivity(1.0, math.nan, 0.97, 0.98)
+        shares.supply_sensitivity(rails, np.where(rails > 0.96, math.nan, frequencies))
     with pytest.raises(ValueError):
-        shares.supply_sensitivity(-1.0, 1.0, 0.97, 0.98)
+        shares.supply_sensitivity(rails, -frequencies)
+    with pytest.raises(ValueError):
+        shares.supply_sensitivity(rails, frequencies[:-1])
 
 
 def test_referred_frequency_removes_the_rail():

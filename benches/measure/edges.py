@@ -83,6 +83,18 @@ def frequency(time, value, level, periods=64, stop=None):
     return periods / span
 
 
+def period_means(time, value, edges):
+    """Mean of value over each interval between consecutive edges."""
+    time, value = check_record(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be two or more strictly rising times")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("edges lie outside the record")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))])
+    return np.diff(np.interp(edges, time, area)) / np.diff(edges)
+
+
 # ------------------------------------------------------------------------------
 # Temperature coefficient
 # ------------------------------------------------------------------------------

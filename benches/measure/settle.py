@@ -3,7 +3,7 @@
 # ==============================================================================
 import numpy as np
 
-from measure.edges import check_record, crossings
+from measure.edges import check_record, crossings, period_means
 
 
 def period_frequency(time, value, level):
@@ -61,9 +61,7 @@ def start_overshoot(time, supply, clock, level, start):
     edges = edges[edges > start]
     if edges.size < 21:
         raise ValueError(f"{edges.size} rising edges after the start, 21 needed")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (supply[1:] + supply[:-1]))])
-    integral = np.interp(edges, time, area)
-    means = np.diff(integral) / np.diff(edges)
+    means = period_means(time, supply, edges)
 
     final = float(np.mean(means[-(means.size // 5):]))
     lowest = int(np.argmin(means))

@@ -3,16 +3,27 @@
 # ==============================================================================
 import math
 
+import numpy as np
 
-def supply_sensitivity(f_low, f_high, v_low, v_high):
-    """S = dln f / dln V from two runs at two rail voltages."""
-    values = [float(x) for x in (f_low, f_high, v_low, v_high)]
-    if not all(math.isfinite(x) and x > 0 for x in values):
-        raise ValueError("frequencies and voltages must be finite and positive")
-    f_low, f_high, v_low, v_high = values
-    if abs(v_high / v_low - 1) < 1e-4:
-        raise ValueError("the two rail voltages are too close for a sensitivity")
-    return math.log(f_high / f_low) / math.log(v_high / v_low)
+
+def supply_sensitivity(rails, frequencies, least_span=5e-3):
+    """S = dln f / dln V, fitted to pairs of rail voltage and frequency.
+
+    The pairs must spread over least_span of ln V, so that a record without a
+    real change of the rail can't give a slope.
+    """
+    rails = np.asarray(rails, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if rails.ndim != 1 or rails.shape != frequencies.shape or rails.size < 10:
+        raise ValueError("need ten or more pairs of rail voltage and frequency")
+    if not (np.all(np.isfinite(rails)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("rail voltages and frequencies must be finite")
+    if np.any(rails <= 0) or np.any(frequencies <= 0):
+        raise ValueError("rail voltages and frequencies must be positive")
+    x, y = np.log(rails), np.log(frequencies)
+    if np.ptp(x) < least_span:
+        raise ValueError(f"the rail spans {100 * np.ptp(x):.3f}%, too little for a sensitivity")
+    return float(np.polyfit(x, y, 1)[0])
 
 
 def referred_frequency(frequency, rail, reference, sensitivity):
