@@ -38,9 +38,10 @@ xcl2    vreg   vss    cap_cmim w=57.7u l=57.7u
 * ------------------------------------------------------------------------------
 * Bleeder
 * ------------------------------------------------------------------------------
-* 67 kohm, 15 uA while enabled, and pulls VREG to VSS while disabled. The
-* heavier bleeder holds the output pole up with the ring stopped.
-xrbl    vreg   vss    vss rhigh w=1u l=48u
+* 60 kohm, 16 uA while enabled, and pulls VREG to VSS while disabled. The
+* heavier bleeder holds the output pole up with the ring stopped, which sets
+* the in-band phase at ff, -40 C.
+xrbl    vreg   vss    vss rhigh w=1u l=43u
 
 * ------------------------------------------------------------------------------
 * Wire loads

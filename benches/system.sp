@@ -43,14 +43,17 @@ xclock   fout_a    0         cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Counter, Icarus through d_cosim
 * ------------------------------------------------------------------------------
-* Bridge and output delays of 10 ps, far below a ring period. The counter
+* Bridge and output delays of 10 ps, far below a ring period. The output
+* bridge's edges are 50 ps, since with 10 ps edges the run at tt, -40 C,
+* 3.6 V, cap bcs, VDDD 1.08 V stopped on a timestep too small at a CLK_REF
+* edge 60 ns after the window closed. The counter
 * here opens its window after 128 CLK_REF cycles instead of the product's 256,
 * to keep the run short. Settling is measured on FOUT against the last 64
 * periods of the record, which ends 5.25 us after EN, just past the settling
 * limit, since the short window opens before the regulator has settled.
 
 .model logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
-.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10p t_fall=10p
+.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p
 .model counter   d_cosim simulation="ivlng" sim_args=["$ROOT/build/acacia_counter_w6"] delay=10p
 
 ain      [rst_n_a en clk_ref_a fout_a] [rst_n_d en_d clk_ref_d fout_d] logic_in

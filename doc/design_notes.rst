@@ -400,7 +400,8 @@ No row of the specification covers it, and it was not simulated further.
 The system bench's counter opens its window 128 CLK_REF cycles after EN.
 With the slew-limited start-up the ring was still 5% below its final
 frequency in that window at tt, and the settling measure failed because
-the record ended outside its band. The bench now runs 6 us and measures
+the record ended outside its band. The bench now runs past the 5 us
+settling limit (6 us at first, 5.45 us since section 9.4) and measures
 settling against the last 64 periods of the record.
 
 6.8 Pm bench after the rework
@@ -432,8 +433,8 @@ record, 66 edges at tt, went from 0.25 to 0.3 us.
 6.10 Mismatch shares
 --------------------
 
-The mc bench repeats each sample with VREF 1% higher, which gives the
-ring's supply sensitivity S of that sample. mc_post.py then prints the OTA
+The mc bench gives the ring's supply sensitivity S of each sample, see
+section 9.3 for how. mc_post.py then prints the OTA
 share (S times the offset over VTAP), the divider share (S times the
 deviation of VTAP from 970 mV) and the ring frequency referred to 970 mV,
 whose sigma over mean is the ring's own share.
@@ -457,6 +458,28 @@ against 60.3, 67.9 and 52.5 deg with the ring stopped. The ff_hot figure holds t
 0.6 deg. The transient reads voltage injection alone, which read the
 stopped margin 4.6 to 6.7 deg low at the same corners, so the running margin
 is likely understated by a similar amount, but no run has shown that.
+
+6.12 Heavier bleeder for the in-band phase
+------------------------------------------
+
+The crossings (section 8.2) left the in-band clearance at 44.70 deg at ff,
+-40 C, 3.6 V. The bleeder was made heavier once more, which lifts the
+output pole with the ring stopped. The loop bench (``signoff sim
+crossings/crossings.toml loop`` and ``signoff sim signoff/acacia.toml
+loop``) and the pm bench at ff_hot gave:
+
+=========  ====================  =====================  ======================
+Bleeder    Worst in-band (deg)   Stopped margin ff_hot  Running margin ff_hot
+=========  ====================  =====================  ======================
+67 kohm    44.70 (ff, -40 C)     52.5 deg               45.60 deg
+60 kohm    45.70 (ff, -40 C)     51.4 deg               45.44 deg
+53 kohm    46.91 (ff, -40 C)     50.3 deg               45.23 deg
+=========  ====================  =====================  ======================
+
+The running margin at ff_hot is the phase_margin row's tightest point and
+falls as the bleeder grows, so 60 kohm (l = 43 um, 16 uA) was kept. It
+holds the in-band row at every crossing by 0.7 deg and the phase_margin row
+at ff_hot by 0.44 deg.
 
 7. Drawn cells
 ==============
@@ -561,3 +584,85 @@ that are not escaped. signoff also leaves a row out of its values file
 when any run of that row fails, so one failed system run emptied five
 rows. The recorder now takes those points from each run's own post log and
 marks them so in the netlist column.
+
+9. CI run time
+==============
+
+9.1 Where the time went
+-----------------------
+
+The CI run on commit 79c73ce took 2521 s against 30 minutes. The monitor's
+rows took 1812 s on 8 cores, the planted loop fault 377 s, and the drawn
+ring's own configuration 266 s after them. The monitor's runs added up to
+about 14200 CPU seconds: mc 5440 (30 samples of two 0.6 us runs), tc and
+vc 2620 each, system 2220, pm 1100 and ls 190. A whole-chain transient
+costs about 150 CPU seconds a simulated microsecond at the 20 ps step,
+nine tenths of it in the device evaluations.
+
+9.2 Time step kept
+------------------
+
+The tc deck at tt, 27 C, ran 0.4 us with each setting below, and the
+frequency was read over the last 32 periods. A 2 ps step gave 269.35 MHz
+in 412 s.
+
+===========================  =========  ========
+Setting                      Frequency  CPU time
+===========================  =========  ========
+20 ps maximum step (kept)    -0.22 %    66 s
+30 ps maximum step           -0.46 %    41 s
+50 ps maximum step           -1.1 %     31 s
+no maximum step              -7.4 %     28 s
+trtol 0.3, 40 ps             -0.30 %    54 s
+Gear, no maximum step        -6.1 %     27 s
+===========================  =========  ========
+
+None saves time without losing accuracy, so the 20 ps step stays and the
+records were cut instead. Starting the ring from an operating point with
+RUN high, to skip the load step, was tried too, and ngspice found no
+operating point for the enabled ring.
+
+9.3 One mc run a sample
+-----------------------
+
+Each mc sample ran twice, the second time with VREF 1% higher, only to get
+its S. The record now runs from the ring's start, and mc_post.py fits S to
+the frequency and mean VREG of each period from 40 ns after the start to
+the end of the 0.3 us wait, while VREG recovers from its 17 mV dip. On four
+samples run both ways, the fit gave 2.610, 2.596, 2.604 and 2.590 against
+2.579, 2.550, 2.582 and 2.580 from the 1% step, about 1% higher, since the
+fit spans 953 to 970 mV and the step 970 to 980 mV. The frequency record
+is 0.26 us. ``signoff sim signoff/acacia.toml mc --corner tt`` on commit
+4c6195b then gave a frequency sigma over mean of 0.683%, an offset sigma of
+1.16 mV, shares of 0.31% (OTA) and 0.068% (divider), and a ring share of
+0.634%, the figures of the two-run bench within their last digit. A
+sample costs about 78 s instead of 180 s.
+
+9.4 Shorter records
+-------------------
+
+The system record ends 5.25 us after EN instead of 5.8 us, still past the
+5 us settling limit. At tt the code, the settling time (3.4006 us) and
+every other figure of the system bench were unchanged
+(``signoff sim signoff/acacia.toml system --corner tt``, 716 s).
+
+9.5 Loop bench
+--------------
+
+The stopped-ring .ac runs and the VREF step now form a bench of their own,
+``loop``, which takes about 8 s a corner and holds the rows pm_inband and
+step_overshoot. The pm bench keeps the ring start and the tones. Both
+benches take the circuit (``loop.spice``) and the stopped-ring .ac
+(``return_ratio.spice``) from the same two include files. The planted Cc fault now reruns only the loop bench. Its runs read 35.0,
+29.8 and 49.4 deg of in-band clearance (tt, ss_cold, ff_hot), so the row
+fails. Those figures come from ``signoff run signoff/acacia.toml --only
+faults``, which was stopped after the fault's own runs, because alone it
+also reruns every bench without the fault.
+
+9.6 Configurations side by side
+-------------------------------
+
+``make test`` now runs the drawn cells' configurations on two cores beside
+the monitor's, and prints their logs after its verdict. The tc bench's
+time-out went from 20 to 30 minutes, since its runs share the cores while
+the cells' configurations run.
