@@ -44,11 +44,12 @@ xclock   fout_a    0         cparasitic c=10f
 * Counter, Icarus through d_cosim
 * ------------------------------------------------------------------------------
 * Bridge and output delays of 10 ps, far below a ring period. The output
-* bridge's edges are 50 ps, since with 10 ps edges the run at tt, -40 C,
-* 3.6 V, cap bcs, VDDD 1.08 V stopped on a timestep too small at a CLK_REF
-* edge 60 ns after the window closed. The counter
-* here opens its window after 128 CLK_REF cycles instead of the product's 256,
-* to keep the run short. Settling is measured on FOUT against the last 64
+* bridge's edges are 50 ps, nearer a logic cell's own. With 10 ps edges and
+* the earlier 67 kohm bleeder, the run at tt, -40 C, 3.6 V, cap bcs, VDDD
+* 1.08 V stopped on a timestep too small at a CLK_REF edge 60 ns after the
+* window closed; with the 60 kohm bleeder it ran through with either. The
+* counter here opens its window after 128 CLK_REF cycles instead of the
+* product's 256, to keep the run short. Settling is measured on FOUT against the last 64
 * periods of the record, which ends 5.25 us after EN, just past the settling
 * limit, since the short window opens before the regulator has settled.
 

@@ -546,31 +546,39 @@ its 12 points and 23.67 fF of wiring in all.
 8.1 Results of the crossings
 ----------------------------
 
-``make crossings`` ran the system, tc, pm and ls benches at seven
+``make crossings`` runs the system, tc, loop, pm and ls benches at seven
 crossings of process, temperature, VDDA and the passives, with the ring
-and level shifter extracted (``signoff sim crossings/crossings.toml system
-tc pm ls -j 5``, recorded in ``crossings/results.csv``). The box TC stayed
-at 142 to 161 ppm/C, the settling at 2.87 to 4.20 us, VREG's peak at
-0.970 V, FOUT's peak at 360 MHz or less, hv_stress at 3.147 V or less
-(ss, 125 C, 3.6 V) and the phase margin at 45.9 deg or more. The level
-shifter missed no edge.
+and level shifter extracted, and records them in ``crossings/results.csv``
+with the command and the commit. The run on commit 3fcf07f (``signoff sim
+crossings/crossings.toml system tc loop pm ls -j 6``) met every row at
+every crossing. The box TC stayed at 142 to 161 ppm/C, the settling at
+2.87 to 4.19 us, VREG's peak at 0.9704 V, FOUT's peak at 359 MHz or less,
+hv_stress at 3.147 V or less (ss, 125 C, 3.6 V), the phase margin at
+45.68 deg or more and the in-band clearance at 45.70 deg or more (both at
+ff, -40 C, 3.6 V). The level shifter missed no edge.
 
 8.2 In-band phase at fast and cold
 ----------------------------------
 
-At ff, -40 C and 3.6 V the in-band clearance read 44.70 deg with the
+The first crossing run, on commit fb9c456 with the 67 kohm bleeder, read
+the in-band clearance at 44.70 deg at ff, -40 C and 3.6 V with the
 passives typical and 44.88 deg with cap bcs and res wcs, against 45 deg.
 The design deck of section 6.2 had read 46.1 deg for the kept variant at
-ff, -40 C, 3.6 V with the passives at bcs. The loop was not reworked again,
-and the case is open.
+ff, -40 C, 3.6 V with the passives at bcs. The 60 kohm bleeder of section
+6.12 brought the worst crossing to 45.70 deg.
 
 8.3 Timestep failure at one crossing
 ------------------------------------
 
-The system bench at tt, -40 C, 3.6 V with cap bcs and res wcs and VDDD
-1.08 V stopped at 4.12 us with a timestep too small at the VDDA source.
-The same crossing at VDDD 1.32 V ran through and met every row. The run
-was not repeated with other integration settings, and the point is open.
+In the first crossing run the system bench at tt, -40 C, 3.6 V with cap
+bcs and res wcs and VDDD 1.08 V stopped at 4.12 us with a timestep too
+small at the VDDA source, on a CLK_REF edge 60 ns after the window had
+closed. The same crossing at VDDD 1.32 V ran through. Rerun alone with the
+67 kohm bleeder and the shorter record, it stopped at the same time again.
+With the 60 kohm bleeder it ran through with the output bridge's edges at
+10 ps and at 50 ps, and met every row (code error 0, settling 2.94 us).
+The bench now uses 50 ps edges, nearer a logic cell's own, and the cause
+of the failure was not found.
 
 8.4 Recorder faults on the first crossing run
 ---------------------------------------------

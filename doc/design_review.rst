@@ -179,8 +179,9 @@ lists what that found.
      - Compensation reworked so that the phase keeps 45 degrees from -180
        wherever the loop gain is 1 or more, with step and ring-start
        overshoots of 10% or less.
-     - rows ``pm_inband``, ``step_overshoot`` and ``start_overshoot`` of
-       the pm bench, and the pm bench among the crossings
+     - rows ``pm_inband`` and ``step_overshoot`` of the loop bench and
+       ``start_overshoot`` of the pm bench, and both benches among the
+       crossings
    * - DR-15
      - At enable the pass gate's pull-up was released straight from EN
        while IBIAS still charged the mirror gates, so VREG rose to 1.11 to
