@@ -77,10 +77,10 @@ crossings: rtl gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The drawn cells' configurations run on two cores beside the monitor's, and
+# The drawn cells' configurations run with two jobs beside the monitor's, and
 # their logs follow the monitor's verdict. Each has its own verdict and status.
 CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
-CELL_CORES   := 2
+CELL_JOBS    := 2
 
 test: rtl gds
 	$(PYTHON) -m pytest -q tests
@@ -89,7 +89,7 @@ test: rtl gds
 	status=0; \
 	( for config in $(CELL_CONFIGS); do \
 	    log=$(BUILD)/$$(basename $$config .toml).log; \
-	    signoff run $$config -j $(CELL_CORES) > $$log 2>&1; \
+	    signoff run $$config -j $(CELL_JOBS) > $$log 2>&1; \
 	    echo "$$config $$?" >> $(BUILD)/cells.status; \
 	  done ) & cells=$$!; \
 	signoff run signoff/acacia.toml || status=1; \

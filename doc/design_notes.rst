@@ -454,8 +454,9 @@ With the ring running, the transient tones read the crossover at 20 to
 23 MHz, 1.2 to 1.4 times the stopped one. The pm bench of the CI run on
 commit 79c73ce (ring and level shifter extracted, regulator schematic)
 read the running margin at 48.7, 53.7 and 45.6 deg (tt, ss_cold, ff_hot),
-against 60.3, 67.9 and 52.5 deg with the ring stopped. The ff_hot figure holds the phase_margin row by only
-0.6 deg. The transient reads voltage injection alone, which read the
+against 60.3, 67.9 and 52.5 deg with the ring stopped. The ff_hot figure
+held the phase_margin row by only 0.6 deg. With the 60 kohm bleeder of
+section 6.12 the CI run on commit 18a26b1 read 48.50, 53.35 and 45.44 deg. The transient reads voltage injection alone, which read the
 stopped margin 4.6 to 6.7 deg low at the same corners, so the running margin
 is likely understated by a similar amount, but no run has shown that.
 
@@ -670,7 +671,16 @@ also reruns every bench without the fault.
 9.6 Configurations side by side
 -------------------------------
 
-``make test`` now runs the drawn cells' configurations on two cores beside
+``make test`` now runs the drawn cells' configurations with two jobs beside
 the monitor's, and prints their logs after its verdict. The tc bench's
 time-out went from 20 to 30 minutes, since its runs share the cores while
 the cells' configurations run.
+
+9.7 Result
+----------
+
+The CI run on a clean clone of commit 18a26b1 (8 cores, empty HOME) took
+1553 s. The monitor's rows took 1510 s and the planted loop fault 12 s.
+Beside them, the drawn ring's configuration spent 292 s in DRC and 583 s
+in its tc bench, and the level shifter's 131 s in its ls bench, with their
+two jobs sharing the 8 cores.

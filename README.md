@@ -45,7 +45,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 79c73ce, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, `signoff/lshift.toml` and `signoff/ring.toml`, and took 2521 s of wall time, above the 30 minutes set for CI (see `signoff/pending`). The monitor's run ended SIGNOFF OPEN, so it is not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. The drawn ring and level shifter each ended SIGNOFF PASS in their own configurations. Only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of commit 18a26b1, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1553 s of wall time, within the 30 minutes set for CI. The monitor's run ended SIGNOFF OPEN, so it is not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. The drawn ring and level shifter each ended SIGNOFF PASS in their own configurations. Only SIGNOFF PASS is signed off.
 
 In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256.
 
@@ -53,16 +53,16 @@ In every bench of the monitor the ring and level shifter are simulated from thei
 |---|---|---|---|---|
 | function_typical, \|code - f x window\| (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt | extracted |
 | function (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | ss_cold, tt, ff_hot | extracted |
-| tc, box method | at most 800 ppm/C | 67.75 / 140.0 / 155.48 ppm/C | tt / ss_cold / ff_hot | extracted |
-| tc_typical (stretch) | at most 150 ppm/C | 67.75 ppm/C | tt | extracted |
-| f27 | no limit | 205.6 / 268.8 / 353.0 MHz | ss_cold / tt / ff_hot | extracted |
-| span over -40 to 125 C | no limit | 4.75 / 3.01 / 9.06 MHz | ss_cold / tt / ff_hot | extracted |
-| fmax_ff | no limit | 358.8 MHz | ff_hot | extracted |
-| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.107 % worst | ff_hot, -40 C | extracted |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 48.68 / 53.70 / 45.60 deg | tt / ss_cold / ff_hot | extracted |
-| settling, enable to 1 % | at most 5 us | 3.40 / 3.35 / 3.68 us | tt / ss_cold / ff_hot | extracted |
+| tc, box method | at most 800 ppm/C | 67.76 / 140.11 / 155.90 ppm/C | tt / ss_cold / ff_hot | extracted |
+| tc_typical (stretch) | at most 150 ppm/C | 67.76 ppm/C | tt | extracted |
+| f27 | no limit | 205.5 / 268.8 / 353.0 MHz | ss_cold / tt / ff_hot | extracted |
+| span over -40 to 125 C | no limit | 4.75 / 3.01 / 9.08 MHz | ss_cold / tt / ff_hot | extracted |
+| fmax_ff | no limit | 358.9 MHz | ff_hot | extracted |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.076 % worst | ss_cold, -40 C | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 48.50 / 53.35 / 45.44 deg | tt / ss_cold / ff_hot | extracted |
+| settling, enable to 1 % | at most 5 us | 3.41 / 3.35 / 3.68 us | tt / ss_cold / ff_hot | extracted |
 | mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.68 % | tt | extracted |
-| supply_current, VDDA and VDDD | at most 150 uA | 106.6 uA | tt | extracted |
+| supply_current, VDDA and VDDD | at most 150 uA | 108.1 uA | tt | extracted |
 | level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted level shifter |
 | ring_area (stretch) | no limit | 216.25 um2 | drawn ring | layout |
 | lshift_area (stretch) | no limit | 322.58 um2 | drawn level shifter | layout |
@@ -71,10 +71,10 @@ In every bench of the monitor the ring and level shifter are simulated from thei
 | iddd_disabled (project row) | at most 1 uA | 0.096 uA | ff_hot | extracted |
 | vreg_peak, VREG after enable (project row) | at most 1.32 V | 0.9703 V | tt | extracted |
 | fout_peak, FOUT after enable (project row) | at most 500 MHz | 350.0 MHz | ff_hot | extracted |
-| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 47.61 / 46.69 / 50.09 deg | tt / ss_cold / ff_hot | extracted |
+| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 48.80 / 47.76 / 51.20 deg | tt / ss_cold / ff_hot | extracted |
 | step_overshoot, 1% VREF step (project row) | at most 10 % | 0.15 % worst | ff_hot | extracted |
-| start_overshoot, ring start (project row) | at most 10 % | 2.31 % worst | ss_cold | extracted |
-| goal discrimination | at least 3 | 16.28 | from the rows above | extracted |
+| start_overshoot, ring start (project row) | at most 10 % | 2.27 % worst | ss_cold | extracted |
+| goal discrimination | at least 3 | 16.24 | from the rows above | extracted |
 | goal ls_speed | at least 1 | 1.393 | from the rows above | extracted |
 
 The mc bench of the same run splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt.
@@ -83,7 +83,7 @@ The mc bench of the same run splits the frequency sigma into shares, against the
 |---|---|---|
 | offset_sigma, VREG less VTAP with the ring stopped | at most 2.0 mV | 1.16 mV |
 | mismatch_ota, frequency share of that offset | at most 0.7 % | 0.31 % |
-| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.067 % |
+| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.068 % |
 | mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.63 % |
 
 The drawn cells' own configurations gave the figures below in the same run. The ring's tc bench drives the extracted ring from 0.970 V through 5 ohm and the load capacitors, loaded by the extracted level shifter.
@@ -107,7 +107,7 @@ The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the bu
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`.
+Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs beside the monitor's.
 
 | Command | What it does |
 |---|---|
