@@ -309,9 +309,10 @@ committed benches are in the README's results table.
 With the ring stopped, the loop phase of the second cut came to -177 deg
 at 1.5 MHz with 25 dB of loop gain at ss_cold (-174 deg at tt). The 62 to
 73 deg read at the crossover rested on a zero just below it, and a 1% VREF
-step overshot by 17 to 30%. The pm bench now prints the
-least distance of the phase from -180 deg between 10 Hz and the crossover
-(``pm_stopped_inband_deg``), and the row ``pm_inband`` holds it to 45 deg.
+step overshot by 17 to 30%. The loop bench (the pm bench until section
+9.5) now prints the least distance of the phase from -180 deg between
+10 Hz and the crossover (``pm_stopped_inband_deg``), and the row
+``pm_inband`` holds it to 45 deg.
 
 6.2 Compensation attempts
 -------------------------
