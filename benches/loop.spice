@@ -6,7 +6,8 @@
 * Run parameters
 * ------------------------------------------------------------------------------
 * The ring start, the tones and the VREF step are switched per analysis with
-* alterparam. The defaults hold the ring stopped for the .ac runs.
+* alterparam. The defaults hold the ring stopped, with no tones, and step
+* VREF by 1% at 50 ns for the loop bench; the pm bench sets the step to 0.
 
 .param tring  = 1
 .param amp    = 0

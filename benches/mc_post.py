@@ -34,9 +34,9 @@ def measure(path, level, settled):
     means = edges.period_means(time, vreg, rising)
     frequencies = 1.0 / np.diff(rising)
 
-    record = slice(rising.size - 1 - PERIODS, rising.size - 1)
-    frequency = PERIODS / (rising[-1] - rising[-1 - PERIODS])
-    rail = float(np.sum(means[record] / frequencies[record]) / np.sum(1.0 / frequencies[record]))
+    window = rising[[-1 - PERIODS, -1]]
+    frequency = PERIODS / (window[1] - window[0])
+    rail = float(edges.period_means(time, vreg, window)[0])
 
     closing = rising[1:]
     dip = (closing > RING_START + START_UP) & (closing <= settled)

@@ -55,12 +55,12 @@ wrdata pm_start.dat v(vreg) v(ring_out)
 * for four periods of the stopped crossover after the ring starts, and for
 * no less than 1 us, because the reference loop's own time constant (Cc
 * over the input pair's gm) is about 0.2 us, and its tail leaked onto the
-* lines read for spurs. The window
-* holds two periods of the base, so that it spans 64 ring periods or more
-* at a crossover near 20 MHz. The tones are 1 mV, since at 2 mV the line
-* at 6 times the base, where the 11x and 5x tones mix, stood only 18.5 dB
-* below the 11x tone at ss, -40 C. At 2 mV a tone, halving the amplitude
-* had moved no tone by more than 0.1 dB or 0.1 deg at tt.
+* lines read for spurs. The window holds two periods of the base, so that
+* it spans 64 ring periods or more at a crossover near 20 MHz. The tones
+* are 1 mV, since at 2 mV the line at 6 times the base, where the 11x and
+* 5x tones mix, stood only 18.5 dB below the 11x tone at ss, -40 C. At 2 mV
+* a tone, halving the amplitude had moved no tone by more than 0.1 dB or
+* 0.1 deg at tt.
 
 alterparam tring = 20n
 alterparam amp   = 1m

@@ -49,9 +49,10 @@ xclock   fout_a    0         cparasitic c=10f
 * 1.08 V stopped on a timestep too small at a CLK_REF edge 60 ns after the
 * window closed; with the 60 kohm bleeder it ran through with either. The
 * counter here opens its window after 128 CLK_REF cycles instead of the
-* product's 256, to keep the run short. Settling is measured on FOUT against the last 64
-* periods of the record, which ends 5.25 us after EN, just past the settling
-* limit, since the short window opens before the regulator has settled.
+* product's 256, to keep the run short. Settling is measured on FOUT
+* against the last 64 periods of the record, which ends 5.25 us after EN,
+* just past the settling limit, since the short window opens before the
+* regulator has settled.
 
 .model logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p

@@ -468,7 +468,11 @@ The crossings (section 8.2) left the in-band clearance at 44.70 deg at ff,
 -40 C, 3.6 V. The bleeder was made heavier once more, which lifts the
 output pole with the ring stopped. The loop bench (``signoff sim
 crossings/crossings.toml loop`` and ``signoff sim signoff/acacia.toml
-loop``) and the pm bench at ff_hot gave:
+loop``) and the pm bench at ff_hot (``signoff sim signoff/acacia.toml pm
+--corner ff_hot``) gave the figures below, run on commit 4c6195b with only
+the bleeder's length edited, the ring and level shifter extracted and the
+regulator from its schematic. The 67 kohm row comes from the crossings run
+on commit fb9c456 and the CI run on commit 79c73ce.
 
 =========  ====================  =====================  ======================
 Bleeder    Worst in-band (deg)   Stopped margin ff_hot  Running margin ff_hot
@@ -575,10 +579,13 @@ ff, -40 C, 3.6 V with the passives at bcs. The 60 kohm bleeder of section
 In the first crossing run the system bench at tt, -40 C, 3.6 V with cap
 bcs and res wcs and VDDD 1.08 V stopped at 4.12 us with a timestep too
 small at the VDDA source, on a CLK_REF edge 60 ns after the window had
-closed. The same crossing at VDDD 1.32 V ran through. Rerun alone with the
-67 kohm bleeder and the shorter record, it stopped at the same time again.
-With the 60 kohm bleeder it ran through with the output bridge's edges at
-10 ps and at 50 ps, and met every row (code error 0, settling 2.94 us).
+closed. The same crossing at VDDD 1.32 V ran through. Rerun alone (``signoff sim
+crossings/crossings.toml system --corner tt_cold_capbcs --at vddd=1.08``)
+on commit 4c6195b, with the 67 kohm bleeder and the shorter record, it
+stopped at the same time again. With the 60 kohm bleeder (the circuit of
+commit 3fcf07f) it ran through with the output bridge's edges at 10 ps and at 50 ps, and
+met every row (code error 0, settling 2.94 us, ring and level shifter
+extracted, regulator schematic).
 The bench now uses 50 ps edges, nearer a logic cell's own, and the cause
 of the failure was not found.
 
@@ -612,9 +619,10 @@ nine tenths of it in the device evaluations.
 9.2 Time step kept
 ------------------
 
-The tc deck at tt, 27 C, ran 0.4 us with each setting below, and the
-frequency was read over the last 32 periods. A 2 ps step gave 269.35 MHz
-in 412 s.
+The tc deck of the CI run on commit 79c73ce (ring and level shifter
+extracted, regulator schematic) ran 0.4 us at tt, 27 C, with each setting
+below, and the frequency was read over the last 32 periods. A 2 ps step
+gave 269.35 MHz in 412 s.
 
 ===========================  =========  ========
 Setting                      Frequency  CPU time
@@ -639,11 +647,12 @@ Each mc sample ran twice, the second time with VREF 1% higher, only to get
 its S. The record now runs from the ring's start, and mc_post.py fits S to
 the frequency and mean VREG of each period from 40 ns after the start to
 the end of the 0.3 us wait, while VREG recovers from its 17 mV dip. On four
-samples run both ways, the fit gave 2.610, 2.596, 2.604 and 2.590 against
+samples, rerun from the decks of the CI run on commit 79c73ce with the
+first record taken from the ring's start, the fit gave 2.610, 2.596, 2.604 and 2.590 against
 2.579, 2.550, 2.582 and 2.580 from the 1% step, about 1% higher, since the
 fit spans 953 to 970 mV and the step 970 to 980 mV. The frequency record
 is 0.26 us. ``signoff sim signoff/acacia.toml mc --corner tt`` on commit
-4c6195b then gave a frequency sigma over mean of 0.683%, an offset sigma of
+4c6195b (ring and level shifter extracted, regulator schematic) then gave a frequency sigma over mean of 0.683%, an offset sigma of
 1.16 mV, shares of 0.31% (OTA) and 0.068% (divider), and a ring share of
 0.634%, the figures of the two-run bench within their last digit. A
 sample costs about 78 s instead of 180 s.
@@ -654,7 +663,8 @@ sample costs about 78 s instead of 180 s.
 The system record ends 5.25 us after EN instead of 5.8 us, still past the
 5 us settling limit. At tt the code, the settling time (3.4006 us) and
 every other figure of the system bench were unchanged
-(``signoff sim signoff/acacia.toml system --corner tt``, 716 s).
+(``signoff sim signoff/acacia.toml system --corner tt`` on commit 4c6195b,
+ring and level shifter extracted, regulator schematic, 716 s).
 
 9.5 Loop bench
 --------------
@@ -666,7 +676,7 @@ benches take the circuit (``loop.spice``) and the stopped-ring .ac
 (``return_ratio.spice``) from the same two include files. The planted Cc fault now reruns only the loop bench. Its runs read 35.0,
 29.8 and 49.4 deg of in-band clearance (tt, ss_cold, ff_hot), so the row
 fails. Those figures come from ``signoff run signoff/acacia.toml --only
-faults``, which was stopped after the fault's own runs, because alone it
+faults`` on commit 4c6195b (regulator schematic), which was stopped after the fault's own runs, because alone it
 also reruns every bench without the fault.
 
 9.6 Configurations side by side

@@ -97,7 +97,7 @@ The drawn cells' own configurations gave the figures below in the same run. The 
 
 The plot is drawn by `python3 doc/plot_results.py --run build/signoff/acacia` from the tc bench of the run above.
 
-The corner crossings (`make crossings`) are recorded in `crossings/results.csv`, with the command and commit that made them (commit 3fcf07f, the regulator of this table). Every row held at every crossing. The tightest were the phase margin (45.68 deg) and the in-band phase clearance (45.70 deg), both at ff, -40 C, 3.6 V.
+The corner crossings (`make crossings`) are recorded in `crossings/results.csv`, with the command and commit that made them (commit 3fcf07f, the regulator of this table, with the ring and level shifter extracted and the regulator from its schematic). Every row held at every crossing. The tightest were the phase margin (45.68 deg) and the in-band phase clearance (45.70 deg), both at ff, -40 C, 3.6 V.
 
 ![Drawn ring](doc/ring_layout.png)
 
