@@ -18,7 +18,7 @@ COUNTER    := $(BUILD)/acacia_counter
 # the system bench opens a 64-cycle window after 128 cycles, 2.56 us at 50 MHz
 BENCH_CNT  := $(BUILD)/acacia_counter_w6
 
-.PHONY: all rtl gds rules pictures run test search crossings clean
+.PHONY: all rtl gds rules pictures run test search crossings logic flow fit plots clean
 
 all: rtl
 	$(MAKE) run
@@ -58,6 +58,26 @@ pictures: $(GDS)
 
 run: rtl
 	signoff sim signoff/acacia.toml system --corner tt
+
+# ------------------------------------------------------------------------------
+# Counter: testbench, reset test and stock flow
+# ------------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) rtl/tb/logic.py
+
+flow:
+	bash flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Model table over every corner, and the datasheet's curves
+# ------------------------------------------------------------------------------
+
+fit:
+	$(PYTHON) model/fit.py --jobs $(JOBS)
+
+plots:
+	$(PYTHON) doc/plot_results.py --run $(BUILD)/signoff/acacia
 
 # ------------------------------------------------------------------------------
 # Ring search

@@ -101,11 +101,12 @@ let strobe = v(valid_a)[last] gt 0.6
 echo "code = $&code" > counter.txt
 echo "valid = $&strobe" >> counter.txt
 
-* supply current over the window, and FOUT while disabled
-meas tran topen  when v(window_a)=0.6 rise=1
-meas tran tclose when v(window_a)=0.6 fall=1
-meas tran ienable_a avg vvdda#branch from=$&topen to=$&tclose
-meas tran ienable_d avg vvddd#branch from=$&topen to=$&tclose
+* Supply current over the last microsecond, at least 0.55 us after FOUT has
+* settled at every corner, and FOUT while disabled. The counter's window
+* opens before the ring has settled, so it would read the current low.
+let tidle = tstop - 1e-6
+meas tran ienable_a avg vvdda#branch from=$&tidle to=$&tstop
+meas tran ienable_d avg vvddd#branch from=$&tidle to=$&tstop
 let idd_ua = -1e6*(ienable_a + ienable_d)
 meas tran fout_off_v max v(fout) from=$&trst to=$&ten
 meas tran ioff_d avg vvddd#branch from=$&trst to=$&ten

@@ -695,3 +695,136 @@ The CI run on a clean clone of commit 18a26b1 (8 cores, empty HOME) took
 Beside them, the drawn ring's configuration spent 292 s in DRC and 583 s
 in its tc bench, and the level shifter's 131 s in its ls bench, with their
 two jobs sharing the 8 cores.
+
+10. Model
+=========
+
+10.1 Structure
+--------------
+
+The model (``model/acacia_model.py``) predicts the ring frequency of the
+whole chain from three block simulations at the same corner and
+temperature, each run by the model bench through the netlist that signoff
+hands it. The regulator (divider, OTA and pass device) is run with a DC load
+in place of the ring, which gives its no-load rail V0, its closed-loop output
+resistance and its line slope. The extracted ring and level shifter are run
+from a stepped VREG (955, 970 and 985 mV through 5 ohm and the load
+capacitors), which gives f_ztc, S and the ring's mean current against VREG.
+The rail is the crossing of the two load lines, and the frequency is
+f_ztc (VREG / VZTC)^S. The whole chain on transistors is then run as in the
+tc bench, and the bench prints the error of the model against it.
+
+10.2 First results
+------------------
+
+``python3 model/fit.py --jobs 3`` on commit 2561500 with the model files
+added (before they were committed) ran the model bench at the nine points of
+its row. The worst error was 0.19% (ss_cold, -40 C), where the model's rail
+read 0.42 mV below the chain's mean VREG. Everywhere else the error was
+0.12% or less. The bench took 125 CPU-s a point, of which about 85 s is the
+whole-chain run. That run keeps the tc bench's 0.4 us wait but records 32
+periods rather than 64, which is enough for a 2% row and saves about 30 s a
+point.
+
+10.3 Noise sources
+------------------
+
+Both .noise runs of the model bench list the generators that added noise.
+In the regulator run the kit's rppd units of the divider (body thermal and
+1/f), the OTA's and the pass device's sg13_hv transistors and the OTA's and
+bleeder's resistors all reported noise, and in the ring-stage run both
+sg13_lv transistors did. The bench fails if the divider's resistors or the
+transistors report none. At tt, 27 C the regulator's output noise was
+1.7 uV/rtHz at 10 Hz, mostly flicker noise, which puts about 2.6 LSB rms on
+a 14-bit window at 50 MHz, while the ring's own white noise adds about
+0.1 LSB. Both are estimates (section 6 of the datasheet).
+
+10.4 Line steps
+---------------
+
+A vc bench that stepped VDDA from 2.7 to 3.6 V in one run, 0.3 V in 50 ns
+a step with 0.45 us before each record, was tried to save the three later
+ring starts. The frequency moved by up to 2.1% (tt, 125 C) and had not
+recovered by the record, against 0.04% from separate operating points. VREG
+has a slow recovery from a fast VDDA step that no row covers. The vc bench
+keeps its separate operating points, and the step response is left as an
+open point of the regulator (``signoff sim signoff/acacia.toml vc --corner
+tt,ff_hot`` on the trial deck, not committed).
+
+10.5 Supply current window
+--------------------------
+
+The system bench averaged the supply current over the counter's window,
+which opens about 2.6 us after EN and before the ring has settled (the mean
+FOUT in the window was 95% of its final value at tt). The current is now
+averaged over the last microsecond of the record, 4.25 to 5.25 us after EN,
+which is at least 0.55 us after settling at every corner.
+
+11. Counter testbench and flow
+==============================
+
+11.1 Missing synchroniser stage invisible to the count
+------------------------------------------------------
+
+With one stage taken out of the gate or the return synchroniser, the first
+version of the logic bench passed all 26 checks (fault trials in a copy of
+the project). RTL simulation has no metastability, and one stage fewer
+moves both ends of the count by the same FOUT edge, so only VALID's timing
+changes. The bench now expects VALID on the third CLK_REF edge after the
+third FOUT edge that follows the close, and compares it every cycle. The
+return-synchroniser slip then failed 23 of 26 checks. The gate-synchroniser
+slip failed 7, only at ratios of 2.5 and below, where the lost FOUT edge
+moves VALID by a CLK_REF cycle. Neither slip is a planted fault of the
+project. The planted one closes the window a CLK_REF cycle early, and all 26
+checks fail on it.
+
+11.2 Logic bench run time
+-------------------------
+
+Icarus spends about 20 us of CPU on each FOUT edge of the counter, so the
+bench's run time follows the edge count of its cases (a 660,000-edge window
+alone took 12.9 s). The EN and RST_N cases run at a ratio of 3.3, and the
+10 MHz case at 20.55. A whole run takes 85 to 101 CPU-s, of which the reset
+test is 2 s. The saturation case alone needs more than 2^20 edges.
+
+11.3 A ring that starts late
+----------------------------
+
+The FOUT domain leaves reset on its own second edge, and the gate is
+synchronised in, so a ring that started after the window had opened would
+lose its first edges from the count. The sequence never does this, since
+the window opens SETTLE cycles (5.12 us at 50 MHz) after EN and the ring
+settles within 3.7 us. No case of the bench covers it.
+
+11.4 Tools that write into HOME
+-------------------------------
+
+The first trial of the stock flow with an empty HOME left ``.klayout`` and
+``.local/state/yosys`` in it. ``flow/run.sh`` points HOME and the XDG folders
+into ``build/flow``.
+
+11.5 Clock crossings in the constraints
+---------------------------------------
+
+The first constraints put FOUT and CLK_REF in asynchronous clock groups,
+which leaves the synchroniser inputs and CODE with no timing bound. Each
+crossing is now held to one FOUT period (2.5 ns, clock latency aside) with
+hold unchecked, and EN and RST_N into the FOUT domain to one CLK_REF period.
+The flow's slacks did not move (0.252 ns setup at slow, 0.114 ns hold at
+fast). The worst setup path runs from ``count[9]`` through the saturation
+detect into the count enable of ``count[0]``.
+
+11.6 Corners are scenes in this OpenROAD
+----------------------------------------
+
+``report_checks -corner`` and ``sta::find_corner`` stopped with STA-0562 in
+a probe script. The flow's per-corner report uses ``-scenes`` and
+``sta::worst_slack_scene``.
+
+11.7 Density rules on the unfilled counter
+------------------------------------------
+
+The kit's minimal KLayout deck (``make drc`` of the stock flow, run once
+outside the script) reported 15 density and fill counts on the routed
+counter (12 with USE_FILL = 1) and no spacing or enclosure error. Fill is
+left to the chip, and these counts are not among the route violations.

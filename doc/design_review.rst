@@ -12,8 +12,7 @@ Design review results
 The plan was reviewed against the specification before design work, by
 reading and hand calculation only. Each finding below gives the failing
 case, its severity, the fix that was adopted and the test or run that now
-covers it. Where the covering test is not built yet, the item stands in
-``signoff/pending``.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +76,8 @@ covers it. Where the covering test is not built yet, the item stands in
      - serious
      - RST_N clears the counter. EN low resets both clock domains at once,
        asynchronously, with a synchronised release in each.
-     - row ``counter_reset`` and the EN-glitch case of the logic bench
-       (not built yet)
+     - row ``counter_reset`` (the reset test) and the EN and RST_N cases
+       of the logic bench, row ``counter_bench``
    * - DR-8
      - Opening an ideal 2 uA bias source at EN low leaves its node on gmin
        and voids the operating point.
@@ -145,7 +144,8 @@ the shortest simulation that shows it.
      - A window of more than 2^14 cycles lets a 20-bit CODE wrap within the
        allowed clock ratio, so a fast die reads slow.
      - W is 14 at most and the count saturates.
-     - the logic bench at a ratio of 40 (not built yet)
+     - the logic bench at a ratio of 40 (exact count at W = 14) and at 70
+       (CODE saturates at 2^20 - 1), row ``counter_bench``
    * - R2-3
      - With EN low the level shifter's inputs both sit at 0 V and its latch
        floats, so FOUT can park mid-rail.
@@ -201,8 +201,13 @@ lists what that found.
        +3 sigma fast die by 2.5%.
      - minor
      - FOUT is constrained at 400 MHz or at fmax_ff times (1 + 3 sigma),
-       whichever is higher, from the extracted ring.
-     - flow rows and the goal ``counter_speed`` (flow not built yet)
+       whichever is higher, from the extracted ring. With the extracted
+       fmax_ff of 358.85 MHz and a sigma of 0.683% that is 366.2 MHz, so
+       FOUT is constrained at 400 MHz. FOUT's peak after enable (row
+       ``fout_peak``, 350.0 MHz at most) lies below it.
+     - the flow bench's rows ``counter_setup_slack``,
+       ``counter_hold_slack``, ``counter_route`` and ``counter_clock``, the
+       goal ``counter_speed``, and the system bench's ``fout_peak``
    * - DR-17
      - The ldo's ``en`` port was connected to nothing inside the cell.
      - minor
@@ -214,4 +219,5 @@ lists what that found.
      - minor
      - The short build is kept for the whole-circuit run, to bound its run
        time, and the results table says so beside the function rows.
-     - the README's results table, and the logic bench (not built yet)
+     - the README's results table, and the logic bench, which runs the
+       shipped build at FOUT to CLK_REF ratios from 0.5 to 70

@@ -1,0 +1,793 @@
+.. ============================================================================
+.. datasheet.rst  Datasheet of the acacia-gauge process monitor
+.. ============================================================================
+
+==================================
+acacia-gauge process monitor
+==================================
+
+IHP SG13G2 hard block for process binning and adaptive voltage tables.
+
+1. Description
+==============
+
+acacia-gauge reports where a die sits between the slow and fast process
+corners as a frequency count. A 21-stage NAND-enabled inverter ring in
+sg13_lv runs from a regulated rail (VREG) held at 0.970 V, the supply at
+which the ring's own frequency changes least with temperature at typical
+process (VZTC). The ring frequency therefore follows process and hardly
+follows die temperature or the 3.3 V supply.
+
+VREG is set by a res_rppd divider that taps 0.970 V from the 1.20 V
+reference on VREF, a folded-cascode OTA in sg13_hv biased from IBIAS, and an
+sg13_hv PMOS pass device with 10 pF of cap_cmim on its output. A
+cross-coupled level shifter brings the ring clock from VREG into the VDDD
+domain as FOUT. A gated counter in the VDDD domain counts FOUT edges over a
+window of 2^W cycles of CLK_REF and presents the count on CODE, with VALID as
+its strobe. One measurement is made each time EN rises.
+
+The block diagram is shown below.
+
+::
+
+    VREF ─► divider ─VTAP─► OTA ─GATE─► pass device ─VREG─► ring ─► level shifter ─FOUT─► counter ─► CODE[19:0]
+    IBIAS ────────────────► OTA         10 pF cap_cmim                                      ▲       ─► VALID, WINDOW
+    EN ─► OTA, pass device, ring, level shifter, counter          CLK_REF, RST_N ───────────┘
+
+    VDDA 2.7 to 3.6 V: OTA and pass device     VDDD 1.08 to 1.32 V: level-shifter output and counter
+
+The ring (one NAND and 20 inverters, NMOS 0.5 um and PMOS 0.25 um wide at
+L = 0.18 um) and the level shifter are drawn and are simulated from their
+extracted layouts. The divider, the OTA and the pass device with its load
+capacitor are simulated from their schematics with estimated wire loads.
+The counter is synthesisable SystemVerilog.
+
+2. Pins
+=======
+
+The block has the pins below. EN, RST_N and CLK_REF are VDDD logic inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 2.7 to 3.6 V
+     - OTA, pass device and enable up-shift
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - Level-shifter output stage and counter
+   * - VSS
+     - ground
+     - 0 V
+     - Common ground and substrate
+   * - VREF
+     - input
+     - 1.20 V
+     - Reference, loaded by the divider only (about 4 uA)
+   * - IBIAS
+     - input
+     - 2 uA into the pin
+     - Bias current of the OTA, shorted to VSS inside while EN is low
+   * - EN
+     - input
+     - VDDD logic
+     - High enables the regulator and the ring and starts one measurement.
+       Low stops the ring, pulls VREG to VSS and resets the counter.
+   * - RST_N
+     - input
+     - VDDD logic
+     - Active-low reset of the counter
+   * - CLK_REF
+     - input
+     - VDDD logic
+     - Reference clock of the counter window
+   * - FOUT
+     - output
+     - VDDD logic
+     - Ring clock in the VDDD domain, held low while EN is low
+   * - CODE[19:0]
+     - output
+     - VDDD logic
+     - FOUT edges counted in the window
+   * - VALID
+     - output
+     - VDDD logic
+     - High once CODE holds the result of the current measurement
+   * - WINDOW
+     - output
+     - VDDD logic
+     - High while the counter's window is open, for a tester's own count
+       of FOUT
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds over the conditions below. All rows are
+untrimmed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 8 34
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - VDDA
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+     -
+   * - VDDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+     -
+   * - Die temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - VREF
+     -
+     - 1.20
+     -
+     - V
+     - Frequency moves with VREF, see below
+   * - IBIAS
+     -
+     - 2
+     -
+     - uA
+     - Simulated at 2 uA only
+   * - CLK_REF frequency
+     - 10
+     -
+     - 50
+     - MHz
+     - Simulated at 50 MHz only
+
+VREF sets VREG directly, and the ring frequency follows VREG with a
+sensitivity S = dln f / dln VREG of 2.60 at tt (mean of the 30 samples of
+the mc bench, 2.57 to 2.63). An error of 0.1% on VREF therefore moves the
+frequency by about 0.26%. The reference and bias are applied in every
+testbench through a source resistance (100 ohm on VREF, 100 Mohm across the
+IBIAS source), and the logic inputs through 50 ohm with 100 ps edges.
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners and netlists
+------------------------
+
+Each row is judged at the corners below, and each bench also sweeps what its
+row names (temperature for the tc bench, VDDA for the vc bench, temperature
+and VDDD for the level-shifter bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 12 10 42
+
+   * - Corner
+     - Process
+     - VDDA
+     - Temperature
+     - VDDD
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - 1.20 V
+     - typical
+   * - ss_cold
+     - slow
+     - 2.7 V
+     - -40 C
+     - 1.08 V
+     - worst case (wcs)
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 125 C
+     - 1.32 V
+     - best case (bcs)
+
+In the Kind column, "extracted" means that the ring and the level shifter
+are simulated from their extracted layouts (capacitance only) and the
+counter's clock buffer (sg13g2_buf_4) from the PDK's extracted layout, while
+the divider, the OTA and the pass device are simulated from their schematics
+with estimated wire loads. "RTL" means the counter in Icarus Verilog,
+"routed" the counter after the PDK's OpenROAD flow, and "model" the Python
+model of section 6.
+
+4.2 Results
+-----------
+
+The figures below come from the CI run on a clean clone of commit 18a26b1,
+which ran ``signoff run signoff/acacia.toml`` on every bench. The worst
+figure over all corners and points of each row is given, with the place where
+it occurs. Rows marked "stretch" are reported and gate nothing. The area
+rows and the drawn cells' own rows are given in section 8. Rows whose bench
+is not built yet point to the section that describes them.
+
+The whole-circuit rows (function, settling, supply current, the disabled
+state and the start-up peaks) come from the system bench, which runs the
+counter built with W = 6 and SETTLE = 128 to bound its run time, with
+CLK_REF at 50 MHz. The shipped build (W = 14, SETTLE = 256) is run only by
+the counter's own bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 12 16 13
+
+   * - Parameter (row)
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Kind
+   * - **Function**
+     -
+     -
+     -
+     -
+     -
+   * - Code against FOUT edges in the window at typical (function_typical)
+     - at most 1
+     - 0
+     - LSB
+     - tt
+     - extracted
+   * - Code against FOUT edges in the window (function)
+     - at most 1
+     - 0
+     - LSB
+     - all three corners
+     - extracted
+   * - **Frequency and temperature**
+     -
+     -
+     -
+     -
+     -
+   * - Frequency TC, box method over -40 to 125 C (tc)
+     - at most 800
+     - 155.90
+     - ppm/C
+     - ff_hot
+     - extracted
+   * - Frequency TC at typical, stretch (tc_typical)
+     - at most 150
+     - 67.76
+     - ppm/C
+     - tt
+     - extracted
+   * - Frequency at 27 C, slow process (f27_ss)
+     - none
+     - 205.55
+     - MHz
+     - ss_cold, 27 C
+     - extracted
+   * - Frequency at 27 C, fast process (f27_ff)
+     - none
+     - 353.01
+     - MHz
+     - ff_hot, 27 C
+     - extracted
+   * - Temperature span, typical process (span_tt)
+     - none
+     - 3.006
+     - MHz
+     - tt
+     - extracted
+   * - Temperature span, slow process (span_ss)
+     - none
+     - 4.752
+     - MHz
+     - ss_cold
+     - extracted
+   * - Temperature span, fast process (span_ff)
+     - none
+     - 9.081
+     - MHz
+     - ff_hot
+     - extracted
+   * - Highest frequency, fast process (fmax_ff)
+     - none
+     - 358.85
+     - MHz
+     - ff_hot, -40 C
+     - extracted
+   * - Process discrimination (goal discrimination)
+     - at least 3
+     - 16.24
+     -
+     - from the rows above
+     - extracted
+   * - Process discrimination, stretch
+     - at least 5
+     - 16.24
+     -
+     - from the rows above
+     - extracted
+   * - **Supply and regulator**
+     -
+     -
+     -
+     -
+     -
+   * - Frequency change over VDDA 2.7 to 3.6 V (supply)
+     - at most 1
+     - 0.076
+     - %
+     - ss_cold, -40 C
+     - extracted
+   * - Phase margin, worse of ring stopped and running (phase_margin)
+     - at least 45
+     - 45.44
+     - deg
+     - ff_hot
+     - extracted
+   * - Loop phase clearance from -180 deg wherever the loop gain is 1 or
+       more, ring stopped (pm_inband)
+     - at least 45
+     - 47.76
+     - deg
+     - ss_cold
+     - extracted
+   * - VREG overshoot after a 1% VREF step, ring stopped (step_overshoot)
+     - at most 10
+     - 0.152
+     - %
+     - ff_hot
+     - extracted
+   * - VREG overshoot after the ring starts, in percent of the dip
+       (start_overshoot)
+     - at most 10
+     - 2.27
+     - %
+     - ss_cold
+     - extracted
+   * - Enable to frequency within 1% of final (settling)
+     - at most 5
+     - 3.680
+     - us
+     - ff_hot
+     - extracted
+   * - Highest VREG after enable (vreg_peak)
+     - at most 1.32
+     - 0.9703
+     - V
+     - tt
+     - extracted
+   * - Highest FOUT over any 8 periods after enable (fout_peak)
+     - at most 500
+     - 349.98
+     - MHz
+     - ff_hot
+     - extracted
+   * - Largest terminal voltage of any sg13_hv device (hv_stress)
+     - at most 3.3
+     - 3.242
+     - V
+     - ff_hot
+     - extracted
+   * - **Current and disabled state**
+     -
+     -
+     -
+     -
+     -
+   * - Supply current, VDDA and VDDD, counter excluded (supply_current)
+     - at most 150
+     - 108.14
+     - uA
+     - tt
+     - extracted
+   * - VDDD current with EN low (iddd_disabled)
+     - at most 1
+     - 0.096
+     - uA
+     - ff_hot
+     - extracted
+   * - FOUT with EN low (fout_disabled)
+     - at most 0.1
+     - 4.4e-6
+     - V
+     - ff_hot
+     - extracted
+   * - **Local mismatch**
+     -
+     -
+     -
+     -
+     -
+   * - Frequency sigma over mean, 30 samples (mismatch)
+     - at most 1.5
+     - 0.683
+     - %
+     - tt
+     - extracted
+   * - Regulator offset sigma, VREG less VTAP, stretch (offset_sigma)
+     - at most 2.0
+     - 1.158
+     - mV
+     - tt
+     - extracted
+   * - Frequency share of the regulator offset, stretch (mismatch_ota)
+     - at most 0.7
+     - 0.310
+     - %
+     - tt
+     - extracted
+   * - Frequency share of the divider, stretch (mismatch_divider)
+     - at most 0.3
+     - 0.068
+     - %
+     - tt
+     - extracted
+   * - Ring frequency referred to 970 mV, stretch (mismatch_ring)
+     - at most 0.8
+     - 0.634
+     - %
+     - tt
+     - extracted
+   * - **Level shifter**
+     -
+     -
+     -
+     -
+     -
+   * - Missed input edges at the test frequency, VDDD 1.08 and 1.32 V,
+       -40 and 125 C (level_shifter)
+     - 0
+     - 0
+     - edges
+     - all 12 points
+     - extracted
+   * - Level-shifter test frequency (ls_test_frequency)
+     - none
+     - 500.0
+     - MHz
+     - tt
+     - extracted
+   * - Test frequency over fmax_ff (goal ls_speed)
+     - at least 1
+     - 1.393
+     -
+     - from the rows above
+     - extracted
+   * - **Counter**
+     -
+     -
+     -
+     -
+     -
+   * - Failed checks of the self-checking counter bench (counter_bench)
+     - 0
+     - see section 7
+     - failures
+     -
+     - RTL
+   * - Outputs unknown after reset (counter_reset)
+     - 0
+     - see section 7
+     - outputs
+     -
+     - RTL
+   * - Worst setup slack, slow and fast corners, 5% derate
+       (counter_setup_slack)
+     - at least 0
+     - see section 7
+     - ns
+     -
+     - routed
+   * - Worst hold slack, slow and fast corners, 5% derate
+       (counter_hold_slack)
+     - at least 0
+     - see section 7
+     - ns
+     -
+     - routed
+   * - Routing and DRC violations (counter_route)
+     - 0
+     - see section 7
+     - violations
+     -
+     - routed
+   * - Constrained counter clock, stretch (counter_clock)
+     - none
+     - see section 7
+     - MHz
+     -
+     - routed
+   * - Counter clock over fmax_ff (goal counter_speed)
+     - at least 1
+     - see section 7
+     -
+     -
+     - routed
+   * - **Model**
+     -
+     -
+     -
+     -
+     -
+   * - Model frequency against the transistors, at -40, 27 and 125 C
+       (model)
+     - at most 2
+     - see section 6
+     - %
+     -
+     - model
+
+The frequency TC was 67.76, 140.11 and 155.90 ppm/C at tt, ss_cold and
+ff_hot, and the ring ran at 268.83 MHz at tt, 27 C. The discrimination is the
+SS-to-FF span at 27 C divided by the largest temperature span, (353.01 -
+205.55) / 9.081.
+
+With the ring stopped, the regulator loop crossed over at 17.5, 15.1 and
+19.4 MHz (tt, ss_cold, ff_hot) with 59.0, 66.6 and 51.4 deg of margin. With
+the ring running, it crossed over at 22.4, 20.6 and 23.1 MHz with 48.50,
+53.35 and 45.44 deg. The running margin is read by a transient injection of
+voltage alone at the regulator's feedback input. With the ring stopped,
+voltage injection alone read the margin 4.4 to 6.3 deg below the combined
+voltage and current injection at the same corners, so the running margin is
+likely understated by a similar amount.
+
+The supply current is averaged over the system bench's window, which opens
+before the ring has settled (the mean FOUT frequency in the window was 95% of
+its final value at tt).
+
+5. Typical performance curves
+=============================
+
+The curves are drawn by ``python3 doc/plot_results.py`` from the records that
+the benches left in their run folders. Each caption names the bench and the
+run.
+
+.. figure:: frequency_temperature.png
+
+   Ring frequency against temperature at the three process corners, each at
+   its own VDDA and VDDD (tc bench, CI run on a clean clone of commit
+   18a26b1, extracted).
+
+.. figure:: frequency_supply.png
+
+   Frequency change from its value at VDDA = 3.3 V, at both ends of the
+   temperature range and the three process corners (vc bench, CI run on a
+   clean clone of commit 18a26b1, extracted).
+
+.. figure:: frequency_settling.png
+
+   FOUT frequency of every period after EN rises, and its deviation from the
+   final frequency with the 1% band (system bench, CI run on a clean clone of
+   commit 18a26b1, extracted). The dotted lines mark each corner's settling
+   time.
+
+.. figure:: loop_gain.png
+
+   Regulator loop gain and phase with the ring stopped (loop bench, run at
+   the three corners with ``signoff sim signoff/acacia.toml loop`` on the
+   circuit of commit 18a26b1, extracted). That run printed the same
+   pm_inband and step_overshoot figures as the CI run.
+
+.. figure:: frequency_mismatch.png
+
+   Ring frequency of the 30 local-mismatch samples at tt, 27 C (mc bench,
+   CI run on a clean clone of commit 18a26b1, extracted).
+
+6. Model and error budget
+=========================
+
+The Python model gives the frequency and its error from process,
+temperature, supply, local mismatch and counter quantization, together with a
+ring jitter estimate from a .noise run, and the model row compares its
+frequency with the transistors at every corner at -40, 27 and 125 C.
+
+7. Counter interface and timing
+===============================
+
+7.1 Ports and parameters
+------------------------
+
+The counter (``rtl/acacia_counter.sv``) has two clock domains, CLK_REF and
+FOUT, and the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - RST_N
+     - input
+     - asynchronous
+     - Active-low reset of both domains
+   * - EN
+     - input
+     - asynchronous
+     - Low resets both domains, high starts one measurement
+   * - CLK_REF
+     - input
+     - CLK_REF
+     - Reference clock, times the settle wait and the window
+   * - FOUT
+     - input
+     - FOUT
+     - Ring clock that is counted
+   * - CODE[19:0]
+     - output
+     - CLK_REF
+     - Count of the last window, 0 until VALID
+   * - VALID
+     - output
+     - CLK_REF
+     - High from the copy of CODE until EN or RST_N falls
+   * - WINDOW
+     - output
+     - CLK_REF
+     - High for the 2^W CLK_REF cycles of the window
+
+The shipped build has the parameters below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - W
+     - 14
+     - Window of 2^W = 16,384 CLK_REF cycles
+   * - SETTLE
+     - 256
+     - CLK_REF cycles between reset release and the window, 5.12 us at
+       50 MHz
+   * - CODE width
+     - 20 bits
+     - The count saturates at 2^20 - 1 and never wraps
+
+7.2 Measurement sequence
+------------------------
+
+A measurement runs as follows once EN rises with CLK_REF running:
+
+1. The CLK_REF domain leaves reset on the second CLK_REF edge, and the FOUT
+   domain on the second FOUT edge once the ring runs.
+2. The counter waits SETTLE cycles of CLK_REF, which covers the settling of
+   the regulator and the ring.
+3. WINDOW is high for exactly 2^W cycles of CLK_REF. The window crosses into
+   the FOUT domain through a two-flop synchroniser, and the first FOUT edge
+   inside it restarts the count at one.
+4. After WINDOW falls, the counter waits until the gate, once seen open in
+   the FOUT domain, reads back closed through a second synchroniser. CODE
+   is then copied and VALID is asserted.
+
+CODE is the number of FOUT rising edges inside the synchronised window,
+about f_FOUT x 2^W / f_CLK_REF, and one LSB is f_CLK_REF / 2^W in frequency.
+Because the window returns through its own synchroniser, no ratio of FOUT to
+CLK_REF is assumed, and a stopped ring never raises VALID. VALID rises
+SETTLE + 2^W CLK_REF cycles after EN, plus the two reset-release cycles and
+a few cycles for the gate to return. With W = 14, CODE saturates only when
+FOUT reaches about 64 times CLK_REF.
+
+7.3 Reset
+---------
+
+EN and RST_N are combined into one asynchronous clear of both domains. The
+table below gives the behaviour of the RTL. The reset test and the EN-glitch
+case of the counter bench, which are to check it, have not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Behaviour
+   * - RST_N low
+     - Both domains are cleared at once. CODE is 0 and VALID and WINDOW are
+       low. The analog blocks are not affected.
+   * - EN low
+     - The counter is cleared as for RST_N. The ring stops, the regulator
+       turns off, VREG is pulled to VSS and FOUT is held low.
+   * - Release (both high)
+     - Each domain leaves reset through its own two-flop synchroniser, and
+       the sequence of section 7.2 starts.
+   * - Short low pulse on EN
+     - The measurement restarts from the beginning, and VALID does not
+       show a code from before the pulse.
+
+7.4 Timing
+----------
+
+The counter's function, its reset test and its timing are judged by the
+counter bench (self-checking, in Icarus Verilog) and by the PDK's stock
+OpenROAD flow at the slow and fast corners with a 5% derate. Neither has
+run yet, so the rows counter_bench, counter_reset, counter_setup_slack,
+counter_hold_slack, counter_route and counter_clock have no figure. On
+transistors, the whole-circuit system bench counted every FOUT edge of its
+window exactly at all three corners with the W = 6, SETTLE = 128 build
+(section 4.2).
+
+8. Layout
+=========
+
+The ring and the level shifter are drawn with the PDK's parametric cells.
+Each has its own sign-off configuration with one row on the extracted
+layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
+18a26b1. The table below gives their figures from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Figure
+     - Ring
+     - Level shifter
+   * - Area (bounding box)
+     - 216.25 um2 (38.14 x 5.67 um)
+     - 322.58 um2
+   * - DRC, PDK deck in KLayout
+     - 0 violations
+     - 0 violations
+   * - LVS
+     - match, 46 devices and 4 ports
+     - match, 16 devices and 6 ports
+   * - Wiring capacitance, extracted
+     - 19.0 fF
+     - 23.7 fF
+   * - Own row on the extracted layout
+     - tc at most 800 ppm/C: 66.74 / 146.98 / 146.50 ppm/C (tt / ss_cold /
+       ff_hot)
+     - level_shifter: 0 missed edges at all 12 points
+   * - LU.b, farthest N+ from a substrate tie (at most 20 um)
+     - 1.520 um
+     - 1.803 um
+
+The DRC ran without density rules and without antenna rules. The wide-metal
+spacing rules on Metal1 and Metal2 were measured by the project's own rule
+script and met, and neither cell draws Metal3 or above. The divider, the
+OTA, the pass device and the load capacitor are not drawn, so the area of
+the whole block is not known yet.
+
+.. figure:: ring_layout.png
+
+   Drawn ring, one row of stages between dummies at both ends.
+
+.. figure:: lshift_layout.png
+
+   Drawn level shifter, with its two halves drawn as mirror images.
+
+9. Open items
+=============
+
+The block is not signed off. The CI run on a clean clone of commit 18a26b1
+ended SIGNOFF OPEN for the monitor, with every failure on the open list,
+while the drawn ring and level shifter each ended SIGNOFF PASS.
+
+The counter has no self-checking bench and no reset test in Icarus yet, and
+it has not been taken through the stock OpenROAD flow, so its function at the
+shipped W = 14, its reset behaviour and all its timing rows are open. The
+counter bench is also to include a FOUT to CLK_REF ratio of 40 with W = 14,
+to show that CODE saturates rather than wraps. The Python model is not
+written, so the model row, the fit of its process gain and offset across
+corners, and the ring jitter estimate from .noise are open. Two planted
+faults are still to be added, one in a circuit that moves a figure of the
+model and one in the counter's logic.

@@ -18,7 +18,7 @@ The table below lists the blocks and their first-cut design. Every analog block 
 |---|---|---|
 | divider | `analog/divider.spice` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py` |
 | ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of about 9 pF into the folding node, a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a slew boost while VREG is below one threshold, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
-| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (10/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 67 kohm bleeder |
+| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (10/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 60 kohm bleeder |
 | ring | `analog/ring.spice`, `layout/ring.py` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap, drawn in one row with shorted dummies at both ends |
 | lshift | `analog/lshift.spice`, `layout/lshift.py` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low, drawn with mirror-image halves |
 | counter | `rtl/acacia_counter.sv` | CLK_REF window of 2^W cycles (W = 14) after SETTLE cycles (256), gate synchronised into the FOUT domain and back, saturating 20-bit count with a parallel-prefix incrementer, EN low resets both domains |
@@ -115,7 +115,10 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 | `make test` | GDS, pytest, rule script, then `signoff run` on every configuration |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
-| `python3 doc/plot_results.py` | draws `doc/frequency_temperature.png` from the last `signoff run` |
+| `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
+| `make logic` | the counter's self-checking testbench and reset test in Icarus Verilog (`rtl/tb/logic.py`) |
+| `make flow` | the counter through the kit's stock OpenROAD flow at the slow and fast corners (`flow/run.sh`) |
+| `make fit` | the model bench at every corner and temperature, and the fitted table `model/fitted.csv` (`model/fit.py`) |
 | `make gds` | draws the ring and the level shifter into `build/gds/` (`layout/ring.py`, `layout/lshift.py`) |
 | `make pictures` | draws `doc/ring_layout.png` and `doc/lshift_layout.png` from the built GDS |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both GDS files (`layout/rules.py`) |
@@ -124,7 +127,20 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 
 ## 5. Required tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, Python 3 with numpy, scipy, matplotlib and pytest, the ihp-sg13g2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. KLayout draws the cells from the kit's PCells and runs the kit's DRC deck, and Magic and Netgen extract and compare them for `signoff`. `signoff` judges every row of the specification from the benches that the project supplies. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`, which CI prints.
+The project needs the tools below. CI installs the Python packages and stops at once if a tool is missing.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: it runs every bench at every corner, judges every row of the specification, runs DRC, LVS and extraction of the drawn cells and plants the faults |
+| ngspice 45 with XSPICE and d_cosim | every analog bench, the model's block runs |
+| Icarus Verilog (`iverilog`, `vvp`) | the counter inside ngspice, its testbench and reset test |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD, Yosys and KLayout | the counter's stock flow |
+| KLayout with its Python module | drawing the ring and the level shifter from the kit's PCells, the kit's DRC deck |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| Python 3 with numpy, scipy, matplotlib and pytest | post scripts, the model, the plots and the tests |
+| ihp-sg13g2 PDK under `$PDK_ROOT` | device models, PCells, standard cells and their Liberty |
+
+`signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off: every check passed, or had nothing to judge. SIGNOFF OPEN means that every failure is on the open list in `signoff/pending`, which CI prints, and SIGNOFF FAIL means that something not on that list failed.
 
 ## 6. Layout of the repository
 
@@ -133,9 +149,11 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, KLa
 | `analog/` | block subcircuits and the top level |
 | `layout/` | layout scripts of the ring and the level shifter, their plot scripts, the rule script |
 | `crossings/` | corner-crossing configuration, its runner and its recorded results |
-| `rtl/` | counter |
+| `rtl/` | counter, and its testbench and reset test under `rtl/tb/` |
+| `flow/` | the counter's stock OpenROAD flow: configuration, constraints, script |
+| `model/` | the Python model, its block decks, the model bench, the fit and the fitted table |
 | `benches/` | ngspice benches, their post scripts and the measurement code (`benches/measure/`) |
 | `search/` | ring search and its results |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest tests of the measurement code and the rule script, planted faults |
-| `doc/` | design review table, design notes, plots of the results and of the drawn cells |
+| `doc/` | datasheet, design review table, design notes, plots of the results and of the drawn cells |
