@@ -99,8 +99,12 @@ crossings: rtl gds
 
 # The drawn cells' configurations run with two jobs beside the monitor's, and
 # their logs follow the monitor's verdict. Each has its own verdict and status.
+# The monitor's runs start in the order of its rows, so the model bench, whose
+# row comes last, starts last. The monitor takes four jobs more than there are
+# cores, so that its last runs share the cores rather than wait for a job.
 CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
 CELL_JOBS    := 2
+MONITOR_JOBS := $(shell expr $(JOBS) + 4)
 
 test: rtl gds
 	$(PYTHON) -m pytest -q tests
@@ -112,7 +116,7 @@ test: rtl gds
 	    signoff run $$config -j $(CELL_JOBS) > $$log 2>&1; \
 	    echo "$$config $$?" >> $(BUILD)/cells.status; \
 	  done ) & cells=$$!; \
-	signoff run signoff/acacia.toml || status=1; \
+	signoff run signoff/acacia.toml -j $(MONITOR_JOBS) || status=1; \
 	wait $$cells || status=1; \
 	for config in $(CELL_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	cat $(BUILD)/cells.status; \

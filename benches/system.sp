@@ -7,7 +7,7 @@ system bench: whole monitor from enable to code, counter in d_cosim
 .param fref    = 50e6
 .param ten     = 200n
 .param trst    = 50n
-.param tstop   = 5.45u
+.param tstop   = 5.25u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -101,7 +101,7 @@ let strobe = v(valid_a)[last] gt 0.6
 echo "code = $&code" > counter.txt
 echo "valid = $&strobe" >> counter.txt
 
-* Supply current over the last microsecond, at least 0.55 us after FOUT has
+* Supply current over the last microsecond, at least 0.35 us after FOUT has
 * settled at every corner, and FOUT while disabled. The counter's window
 * opens before the ring has settled, so it would read the current low.
 let tidle = tstop - 1e-6

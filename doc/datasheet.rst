@@ -593,10 +593,91 @@ run.
 6. Model and error budget
 =========================
 
-The Python model gives the frequency and its error from process,
-temperature, supply, local mismatch and counter quantization, together with a
-ring jitter estimate from a .noise run, and the model row compares its
-frequency with the transistors at every corner at -40, 27 and 125 C.
+6.1 Equations
+-------------
+
+The Python model (``model/acacia_model.py``) predicts the ring frequency
+from block simulations at one corner and temperature. The regulator is
+described by its no-load rail V0 (VTAP plus the loop's offset), its
+closed-loop output resistance R_out and its line slope against VDDA. The
+ring is described by its frequency at VZTC, its supply sensitivity S and
+its mean current, which is linear in VREG over a few tens of millivolts:
+
+::
+
+    VREG = V0 - R_out x I_ring(VREG),   I_ring = I_ztc + G (VREG - VZTC)
+    f    = f_ztc x (VREG / VZTC)^S
+    f(T) = f27 x (1 + a1 (T - 27 C) + a2 (T - 27 C)^2)
+    f27  = offset + gain x p,           p = -1 (ss), 0 (tt), +1 (ff)
+    CODE = f x 2^W / f_CLK_REF,         saturating at 2^20 - 1
+
+Local mismatch adds three shares in power: S times the regulator offset
+over VREG, S times the divider's ratio error, and the ring's own. Counter
+quantization is one FOUT edge at the window's ends.
+
+6.2 Agreement with the transistors
+----------------------------------
+
+The model bench runs the three blocks through the netlist of its corner,
+fits the parameters, predicts the frequency of the whole chain and
+compares it with the whole chain on transistors (divider to level shifter,
+ring and level shifter extracted), at -40, 27 and 125 C at every corner.
+The table below gives the nine points of MODEL_RUN.
+
+MODEL_TABLE
+
+The worst error is MODEL_WORST, against the limit of 2%. It is largest at
+ss_cold, -40 C, where the chain's mean VREG sits 0.42 mV above the model's
+rail, because the ring's current pulses load the regulator differently from
+the DC load of the regulator's block run.
+
+.. figure:: model_frequency.png
+
+   Model frequency against the whole chain on transistors, and the model's
+   error, at the three corners (model bench, MODEL_RUN).
+
+6.3 Fitted table
+----------------
+
+``make fit`` runs the same bench at every corner and temperature and writes
+``model/fitted.csv``. The table below gives its main terms, fitted to the
+model's frequencies of MODEL_RUN. The mismatch and supply terms come from
+the mc and vc benches of the same run.
+
+FIT_TABLE
+
+6.4 Code to process position
+----------------------------
+
+A tester converts CODE, read with the shipped window (W = 14) and a known
+CLK_REF frequency, into a process position p between the slow corner (-1)
+and the fast corner (+1):
+
+::
+
+    f = CODE x f_CLK_REF / 2^14
+    p = (f - OFFSET_MHZ MHz) / GAIN_MHZ MHz
+
+The conversion is linear, so the typical corner reads TT_POSITION rather
+than 0. The errors of p from each term of the model are given below, for a
+die at tt, 27 C, read at an unknown temperature and supply. Their sum is a
+worst case.
+
+BUDGET_TABLE
+
+6.5 Noise, an estimate
+----------------------
+
+ngspice has no periodic noise analysis, so the noise below is an estimate
+from .noise runs and is labelled as such wherever it appears. The ring's own
+noise comes from one stage of the extracted ring at its switching point,
+where its noise current is highest, taken as white and integrated over each
+transition (sigma_T^2 = S_i / (2 f I_ring^2) a period, added as a random walk
+over the window). The regulator's noise is VREG's output noise from 10 Hz,
+mostly flicker noise of the OTA, weighted by the window's sinc response and
+multiplied by S. The stages' flicker noise is left out. At tt, 27 C the
+estimates are NOISE_TEXT. Both are small against the 3 sigma mismatch of a
+single die, and repeated reads of one die scatter by the regulator's term.
 
 7. Counter interface and timing
 ===============================
@@ -692,8 +773,8 @@ FOUT reaches about 64 times CLK_REF.
 ---------
 
 EN and RST_N are combined into one asynchronous clear of both domains. The
-table below gives the behaviour of the RTL. The reset test and the EN-glitch
-case of the counter bench, which are to check it, have not run yet.
+table below gives the behaviour of the RTL, which the counter's testbench
+and reset test check (section 7.4).
 
 .. list-table::
    :header-rows: 1
@@ -714,17 +795,100 @@ case of the counter bench, which are to check it, have not run yet.
      - The measurement restarts from the beginning, and VALID does not
        show a code from before the pulse.
 
-7.4 Timing
-----------
+7.4 Verification and timing
+---------------------------
 
-The counter's function, its reset test and its timing are judged by the
-counter bench (self-checking, in Icarus Verilog) and by the PDK's stock
-OpenROAD flow at the slow and fast corners with a 5% derate. Neither has
-run yet, so the rows counter_bench, counter_reset, counter_setup_slack,
-counter_hold_slack, counter_route and counter_clock have no figure. On
-transistors, the whole-circuit system bench counted every FOUT edge of its
-window exactly at all three corners with the W = 6, SETTLE = 128 build
-(section 4.2).
+The counter's function is checked by a self-checking testbench in Icarus
+Verilog (``rtl/tb/acacia_counter_tb.sv``) around a reference model with its
+own schedule of SETTLE and 2^W CLK_REF cycles, on the shipped build. Every
+case compares WINDOW and VALID with the model at each CLK_REF cycle, and
+CODE with the model's count of FOUT edges in the window, within one edge.
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Case
+     - What is run
+   * - Ratios
+     - FOUT to CLK_REF of 0.5, 1 (also with coincident edges), 1.5, 2, 3,
+       7.3891, 10, 20 and 40 at 50 MHz, and 2.5 and 20.55 at 10 MHz. At 40
+       the count (655,360) must be exact.
+   * - Jitter
+     - ratios of 5.376 and 0.9317 with 74 ps and 215 ps of seeded
+       Gaussian period jitter
+   * - EN
+     - 10 ns glitches in settle, in the window and on the closing edge, a
+       1 us drop in the window, and a drop after VALID with a second
+       measurement
+   * - RST_N
+     - 40 ns pulses in settle, in the window and after VALID, each with a
+       new measurement
+   * - Stopped ring
+     - FOUT held low, held high, and stalled in the window: VALID stays low
+       for twice the sequence
+   * - Saturation
+     - a ratio of 70, where CODE must hold at 2^20 - 1 and never wrap
+
+The reset test (``rtl/tb/acacia_counter_reset_tb.sv``) starts every register
+unknown and counts the outputs (CODE as one, VALID, WINDOW) that are still
+X or Z after RST_N low with EN low or high, FOUT stopped, running or held
+high, CLK_REF stopped, and after EN low following a measurement.
+
+Timing is closed by the PDK's stock OpenROAD flow (``flow/run.sh``) at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run,
+with a 5% derate, early and late. FOUT is constrained at 400 MHz, the higher
+of 400 MHz and fmax_ff x (1 + 3 sigma) = 358.85 MHz x 1.0205 = 366.2 MHz
+(extracted ring, mismatch sigma 0.683%), and CLK_REF at 50 MHz. The gate
+and CODE cross between the clocks through synchronisers, and each crossing
+is held to one FOUT period with hold unchecked. The routed counter has 345
+cells (79 flip-flops) on a 159 um square die.
+
+The table below gives the counter's rows from COUNTER_RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 16 24
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - Failed checks of the testbench (counter_bench)
+     - 0
+     - 0 of 26
+     - RTL, Icarus Verilog
+   * - Outputs unknown after reset (counter_reset)
+     - 0
+     - 0
+     - RTL, Icarus Verilog
+   * - Worst setup slack (counter_setup_slack)
+     - at least 0 ns
+     - 0.252 ns
+     - slow corner, routed
+   * - Worst hold slack (counter_hold_slack)
+     - at least 0 ns
+     - 0.114 ns
+     - fast corner, routed
+   * - Routing and DRC violations (counter_route)
+     - 0
+     - 0
+     - routed
+   * - FOUT constraint (counter_clock, stretch)
+     - none
+     - 400 MHz
+     - constraints
+   * - FOUT constraint over fmax_ff (goal counter_speed)
+     - at least 1
+     - 1.115
+     - from the rows above
+
+The worst setup path runs from the count's upper bits through the
+saturation detect into the count enable. The highest FOUT after enable
+(row fout_peak) lies below the 400 MHz constraint at every corner. On
+transistors, the system bench counted every FOUT edge of its window exactly
+at all three corners with the W = 6, SETTLE = 128 build (section 4.2).
 
 8. Layout
 =========

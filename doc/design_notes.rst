@@ -721,10 +721,9 @@ tc bench, and the bench prints the error of the model against it.
 added (before they were committed) ran the model bench at the nine points of
 its row. The worst error was 0.19% (ss_cold, -40 C), where the model's rail
 read 0.42 mV below the chain's mean VREG. Everywhere else the error was
-0.12% or less. The bench took 125 CPU-s a point, of which about 85 s is the
-whole-chain run. That run keeps the tc bench's 0.4 us wait but records 32
-periods rather than 64, which is enough for a 2% row and saves about 30 s a
-point.
+0.12% or less. The bench then took 125 CPU-s a point, of which about 85 s
+was the whole-chain run (0.4 us of wait and 32 periods of record). Section
+12 gives the shorter records that followed.
 
 10.3 Noise sources
 ------------------
@@ -757,8 +756,11 @@ tt,ff_hot`` on the trial deck, not committed).
 The system bench averaged the supply current over the counter's window,
 which opens about 2.6 us after EN and before the ring has settled (the mean
 FOUT in the window was 95% of its final value at tt). The current is now
-averaged over the last microsecond of the record, 4.25 to 5.25 us after EN,
-which is at least 0.55 us after settling at every corner.
+averaged over the last microsecond of the record, 4.05 to 5.05 us after EN
+(section 12), which is at least 0.35 us after settling at every corner. At
+tt it read 112.26 uA where the window gave 108.14 uA
+(``signoff sim signoff/acacia.toml system --corner tt`` with the 5.45 us
+record, on commit 2561500 with this change).
 
 11. Counter testbench and flow
 ==============================
@@ -828,3 +830,40 @@ The kit's minimal KLayout deck (``make drc`` of the stock flow, run once
 outside the script) reported 15 density and fill counts on the routed
 counter (12 with USE_FILL = 1) and no spacing or enclosure error. Fill is
 left to the chip, and these counts are not among the route violations.
+
+12. CI run time with the model, logic and flow
+==============================================
+
+12.1 First whole run
+--------------------
+
+The CI run on a clean clone of commit 4579b5a (8 cores, empty HOME), the
+first with the model, logic and flow benches, ended SIGNOFF PASS for all
+three configurations but took 1833 s, 33 s over the 30 minutes. The
+monitor's rows took 1715 s and its three planted faults 82 s, most of it the
+logic bench again. signoff starts the runs in the order of the rows, so the
+logic, flow and model runs began only at 1486 s, after the ls bench. With
+eight jobs, the last three model runs waited for free jobs and ended at
+1714 s, while five cores stood idle for the last 75 s. The model runs took
+101 to 125 s each, the logic bench 104 s and the flow 152 s.
+
+12.2 Trims
+----------
+
+Nothing of the circuit or of a row changed. The trims were:
+
+- The saturation case of the logic bench runs on a second build with a
+  12-bit count (a new COUNT_BITS parameter of the counter, 20 in the
+  product), which saturates on 4,095 edges at a ratio of 1.5, where the
+  20-bit build needed 2^20 edges at a ratio of 70. The bench went from 95 to
+  64 CPU-s, and the planted window fault still fails all 26 checks.
+- The model bench waits 0.35 us after the ring starts instead of 0.4 us,
+  still past the 0.31 us in which the ring is back within 0.2% at ff,
+  125 C, records 24 periods of the chain instead of 32 and 12 periods of
+  each VREG level instead of 16. A run takes about 93 CPU-s instead of 125,
+  and the worst error moved from 0.190% to 0.198% (``signoff sim
+  signoff/acacia.toml model`` on commit 4579b5a with these changes).
+- The system record ends 5.05 us after EN instead of 5.25 us, still past the
+  5 us settling limit that its post script needs.
+- The monitor's configuration runs with four jobs more than there are cores,
+  so that its last runs share the cores.

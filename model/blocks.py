@@ -102,7 +102,7 @@ def require_sources(sources, needed, deck):
 # ------------------------------------------------------------------------------
 
 # whole periods kept at the end of each level
-LEVEL_PERIODS = 16
+LEVEL_PERIODS = 12
 
 
 def ring(folder, level):
@@ -177,7 +177,7 @@ def stage(folder, netlist):
 # Whole chain on transistors
 # ------------------------------------------------------------------------------
 
-CHAIN_PERIODS = 32
+CHAIN_PERIODS = 24
 
 
 def chain(folder, level):

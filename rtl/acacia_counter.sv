@@ -5,8 +5,10 @@
 `timescale 1ns/100ps
 
 module acacia_counter #(
-    parameter int W      = 14,
-    parameter int SETTLE = 256
+    parameter int W          = 14,
+    parameter int SETTLE     = 256,
+    // counter width, 20 for the product; CODE keeps 20 bits
+    parameter int COUNT_BITS = 20
 ) (
     input  logic        RST_N,
     input  logic        EN,
@@ -17,7 +19,6 @@ module acacia_counter #(
     output logic        WINDOW
 );
 
-    localparam int COUNT_BITS  = 20;
     localparam int SETTLE_BITS = $clog2(SETTLE + 1);
     localparam int LEVELS      = $clog2(COUNT_BITS);
 

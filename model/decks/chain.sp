@@ -6,11 +6,11 @@ model chain: divider to level shifter at one temperature
 .include cells.spice
 .include chain.spice
 
-* The settling wait is the tc bench's: back within 0.2% 0.31 us after the
-* ring starts at ff, 125 C. The record holds 32 periods at the slowest corner
-* (208 MHz at ss, -40 C), since the row's limit is 2%.
-.param tsettle = 0.4u
-.param trecord = 0.17u
+* The ring is back within 0.2% 0.31 us after it starts at ff, 125 C. The
+* record holds 24 periods at the slowest corner (208 MHz at ss, -40 C), since
+* the row's limit is 2%.
+.param tsettle = 0.35u
+.param trecord = 0.125u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

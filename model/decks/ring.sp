@@ -9,8 +9,8 @@ model ring: ring and level shifter on a stepped VREG
 .param vmid   = 0.970
 .param vlow   = 0.955
 .param vhigh  = 0.985
-.param tstart = 140n
-.param tdwell = 100n
+.param tstart = 110n
+.param tdwell = 75n
 .param tramp  = 2n
 
 * ------------------------------------------------------------------------------

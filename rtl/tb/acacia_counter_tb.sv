@@ -4,7 +4,12 @@
 
 `timescale 1ns/1ps
 
-module acacia_counter_tb;
+// A build with a short count (SATURATION set) runs the saturation case alone,
+// since 2^20 FOUT edges would take most of the bench's run time.
+module acacia_counter_tb #(
+    parameter int COUNT_BITS = 20,
+    parameter bit SATURATION = 1'b0
+);
 
     // -------------------------------------------------------------------------
     // Shipped build and its schedule
@@ -18,7 +23,7 @@ module acacia_counter_tb;
     localparam int     WINDOW_CYCLES = 1 << W;
     localparam int     OPEN_EDGE     = RESET_SYNC + SETTLE;
     localparam int     CLOSE_EDGE    = OPEN_EDGE + WINDOW_CYCLES;
-    localparam longint CODE_MAX      = (64'd1 << 20) - 1;
+    localparam longint CODE_MAX      = (64'd1 << COUNT_BITS) - 1;
     localparam longint CYCLE_LIMIT   = 1_500_000;
 
     // ring start after EN, inside the 5 us allowed for settling
@@ -49,7 +54,7 @@ module acacia_counter_tb;
     // the level shifter holds FOUT low while EN is low
     wire fout = ring & en;
 
-    acacia_counter #(.W(W), .SETTLE(SETTLE)) dut (
+    acacia_counter #(.W(W), .SETTLE(SETTLE), .COUNT_BITS(COUNT_BITS)) dut (
         .RST_N  (rst_n),
         .EN     (en),
         .CLK_REF(clk_ref),
@@ -423,6 +428,13 @@ module acacia_counter_tb;
         rst_n = 1'b0;
         en    = 1'b0;
 
+        if (SATURATION) begin
+            // 2^COUNT_BITS - 1 held while the window holds more edges
+            ratio_case("saturate_ratio_1p5_count_12", 20.0, 1.5, 0, SATURATE);
+            $display("failures = %0d checks = %0d", failures, checks);
+            $finish;
+        end
+
         // FOUT to CLK_REF ratios
         ratio_case("ratio_0p5_50mhz",      20.0,   0.5,     0, NORMAL);
         ratio_case("ratio_1_50mhz",        20.0,   1.0,     0, NORMAL);
@@ -457,9 +469,6 @@ module acacia_counter_tb;
         stopped_case("ring_stopped_low",  1'b0);
         stopped_case("ring_stopped_high", 1'b1);
         stall_case("ring_stall_window");
-
-        // 2^20 - 1 reached at W = 14 above a ratio of 64
-        ratio_case("saturate_ratio_70_50mhz", 20.0, 70.0, 0, SATURATE);
 
         $display("failures = %0d checks = %0d", failures, checks);
         $finish;

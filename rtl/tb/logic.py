@@ -13,6 +13,9 @@ BUILD = pathlib.Path("build/logic")
 BENCH = ("acacia_counter_tb",       pathlib.Path("rtl/tb/acacia_counter_tb.sv"))
 RESET = ("acacia_counter_reset_tb", pathlib.Path("rtl/tb/acacia_counter_reset_tb.sv"))
 
+# a 12-bit count saturates on 4,095 edges, where 20 bits need 2^20
+SATURATION = ("-P", "acacia_counter_tb.COUNT_BITS=12", "-P", "acacia_counter_tb.SATURATION=1")
+
 CHECK_LINE    = re.compile(r"^(\w+): (PASS|FAIL)\b(.*)$")
 BENCH_SUMMARY = re.compile(r"^failures = (\d+) checks = (\d+)$")
 RESET_SUMMARY = re.compile(r"^reset_unknowns = (\d+) samples = (\d+)$")
@@ -29,12 +32,12 @@ class LogicError(Exception):
 # Build and run
 # ------------------------------------------------------------------------------
 
-def compile_bench(top, sources, image):
+def compile_bench(top, sources, image, parameters=()):
     for source in sources:
         if not pathlib.Path(source).is_file():
             raise LogicError(f"{source} not found")
     pathlib.Path(image).parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)]
+    command = ["iverilog", "-g2012", *parameters, "-s", top, "-o", str(image), *map(str, sources)]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -119,9 +122,9 @@ def parse_reset(text):
 # Main
 # ------------------------------------------------------------------------------
 
-def run(top, bench):
-    image = BUILD / top
-    compile_bench(top, [RTL, bench], image)
+def run(top, bench, parameters=(), name=None):
+    image = BUILD / (name or top)
+    compile_bench(top, [RTL, bench], image, parameters)
     return simulate(image)
 
 
@@ -130,6 +133,9 @@ def main():
         raise LogicError(f"{RTL} not found, run from the project root")
 
     failures, bench_lines = parse_bench(run(*BENCH))
+    saturated, saturation_lines = parse_bench(run(*BENCH, SATURATION, "acacia_counter_tb_count12"))
+    failures += saturated
+    bench_lines += saturation_lines
     unknowns, reset_lines = parse_reset(run(*RESET))
 
     for line in bench_lines + reset_lines:
