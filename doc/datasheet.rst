@@ -216,12 +216,12 @@ model of section 6.
 4.2 Results
 -----------
 
-The figures below come from the CI run on a clean clone of commit 18a26b1,
-which ran ``signoff run signoff/acacia.toml`` on every bench. The worst
+The figures below come from the CI run on a clean clone of commit 84cf81a,
+which ran ``signoff run signoff/acacia.toml`` on every bench and ended
+SIGNOFF PASS. The worst
 figure over all corners and points of each row is given, with the place where
 it occurs. Rows marked "stretch" are reported and gate nothing. The area
-rows and the drawn cells' own rows are given in section 8. Rows whose bench
-is not built yet point to the section that describes them.
+rows and the drawn cells' own rows are given in section 8.
 
 The whole-circuit rows (function, settling, supply current, the disabled
 state and the start-up peaks) come from the system bench, which runs the
@@ -373,9 +373,15 @@ the counter's own bench.
      - V
      - tt
      - extracted
+   * - VREG with the ring stopped, distance from VZTC (vreg_dc)
+     - at most 5
+     - 0.59
+     - mV
+     - ff_hot
+     - extracted
    * - Highest FOUT over any 8 periods after enable (fout_peak)
      - at most 500
-     - 349.98
+     - 349.97
      - MHz
      - ff_hot
      - extracted
@@ -393,7 +399,7 @@ the counter's own bench.
      -
    * - Supply current, VDDA and VDDD, counter excluded (supply_current)
      - at most 150
-     - 108.14
+     - 112.25
      - uA
      - tt
      - extracted
@@ -478,45 +484,45 @@ the counter's own bench.
      -
    * - Failed checks of the self-checking counter bench (counter_bench)
      - 0
-     - see section 7
+     - 0 of 26
      - failures
      -
      - RTL
    * - Outputs unknown after reset (counter_reset)
      - 0
-     - see section 7
+     - 0
      - outputs
      -
      - RTL
    * - Worst setup slack, slow and fast corners, 5% derate
        (counter_setup_slack)
      - at least 0
-     - see section 7
+     - 0.252
      - ns
-     -
+     - slow corner
      - routed
    * - Worst hold slack, slow and fast corners, 5% derate
        (counter_hold_slack)
      - at least 0
-     - see section 7
+     - 0.114
      - ns
-     -
+     - fast corner
      - routed
    * - Routing and DRC violations (counter_route)
      - 0
-     - see section 7
+     - 0
      - violations
      -
      - routed
    * - Constrained counter clock, stretch (counter_clock)
      - none
-     - see section 7
+     - 400
      - MHz
      -
      - routed
    * - Counter clock over fmax_ff (goal counter_speed)
      - at least 1
-     - see section 7
+     - 1.115
      -
      -
      - routed
@@ -529,9 +535,9 @@ the counter's own bench.
    * - Model frequency against the transistors, at -40, 27 and 125 C
        (model)
      - at most 2
-     - see section 6
+     - 0.198
      - %
-     -
+     - ss_cold, -40 C
      - model
 
 The frequency TC was 67.76, 140.11 and 155.90 ppm/C at tt, ss_cold and
@@ -548,9 +554,8 @@ voltage injection alone read the margin 4.4 to 6.3 deg below the combined
 voltage and current injection at the same corners, so the running margin is
 likely understated by a similar amount.
 
-The supply current is averaged over the system bench's window, which opens
-before the ring has settled (the mean FOUT frequency in the window was 95% of
-its final value at tt).
+The supply current is averaged over the last microsecond of the system
+bench's record, 4.05 to 5.05 us after EN, once the ring has settled.
 
 5. Typical performance curves
 =============================
@@ -563,32 +568,30 @@ run.
 
    Ring frequency against temperature at the three process corners, each at
    its own VDDA and VDDD (tc bench, CI run on a clean clone of commit
-   18a26b1, extracted).
+   84cf81a, extracted).
 
 .. figure:: frequency_supply.png
 
    Frequency change from its value at VDDA = 3.3 V, at both ends of the
    temperature range and the three process corners (vc bench, CI run on a
-   clean clone of commit 18a26b1, extracted).
+   clean clone of commit 84cf81a, extracted).
 
 .. figure:: frequency_settling.png
 
    FOUT frequency of every period after EN rises, and its deviation from the
    final frequency with the 1% band (system bench, CI run on a clean clone of
-   commit 18a26b1, extracted). The dotted lines mark each corner's settling
+   commit 84cf81a, extracted). The dotted lines mark each corner's settling
    time.
 
 .. figure:: loop_gain.png
 
-   Regulator loop gain and phase with the ring stopped (loop bench, run at
-   the three corners with ``signoff sim signoff/acacia.toml loop`` on the
-   circuit of commit 18a26b1, extracted). That run printed the same
-   pm_inband and step_overshoot figures as the CI run.
+   Regulator loop gain and phase with the ring stopped (loop bench, CI run
+   on a clean clone of commit 84cf81a, extracted).
 
 .. figure:: frequency_mismatch.png
 
    Ring frequency of the 30 local-mismatch samples at tt, 27 C (mc bench,
-   CI run on a clean clone of commit 18a26b1, extracted).
+   CI run on a clean clone of commit 84cf81a, extracted).
 
 6. Model and error budget
 =========================
@@ -619,32 +622,138 @@ quantization is one FOUT edge at the window's ends.
 ----------------------------------
 
 The model bench runs the three blocks through the netlist of its corner,
-fits the parameters, predicts the frequency of the whole chain and
-compares it with the whole chain on transistors (divider to level shifter,
-ring and level shifter extracted), at -40, 27 and 125 C at every corner.
-The table below gives the nine points of MODEL_RUN.
+fits the parameters, predicts the frequency of the whole chain and compares
+it with the whole chain on transistors (divider to level shifter, ring and
+level shifter extracted), at -40, 27 and 125 C at every corner. The table
+below gives the nine points of the CI run on a clean clone of commit
+84cf81a.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 14 14 10
 
-The worst error is MODEL_WORST, against the limit of 2%. It is largest at
-ss_cold, -40 C, where the chain's mean VREG sits 0.42 mV above the model's
-rail, because the ring's current pulses load the regulator differently from
-the DC load of the regulator's block run.
+   * - Corner
+     - Temperature (C)
+     - VREG model (mV)
+     - VREG chain (mV)
+     - f model (MHz)
+     - f chain (MHz)
+     - Error (%)
+   * - ss_cold
+     - -40
+     - 969.69
+     - 970.13
+     - 207.91
+     - 208.33
+     - 0.198
+   * - ss_cold
+     - 27
+     - 969.69
+     - 969.90
+     - 205.33
+     - 205.53
+     - 0.098
+   * - ss_cold
+     - 125
+     - 969.58
+     - 969.28
+     - 210.28
+     - 210.17
+     - 0.054
+   * - tt
+     - -40
+     - 969.66
+     - 969.86
+     - 271.61
+     - 271.79
+     - 0.067
+   * - tt
+     - 27
+     - 969.66
+     - 969.66
+     - 268.70
+     - 268.83
+     - 0.048
+   * - tt
+     - 125
+     - 969.35
+     - 968.97
+     - 271.59
+     - 271.42
+     - 0.063
+   * - ff_hot
+     - -40
+     - 969.61
+     - 969.65
+     - 358.62
+     - 358.82
+     - 0.054
+   * - ff_hot
+     - 27
+     - 969.60
+     - 969.44
+     - 352.92
+     - 352.91
+     - 0.002
+   * - ff_hot
+     - 125
+     - 968.68
+     - 968.39
+     - 349.79
+     - 349.60
+     - 0.053
+
+The worst error is 0.20% (ss_cold, -40 C), against the limit of 2%. It is
+largest at ss_cold, -40 C, where the chain's mean VREG sits 0.44 mV above
+the model's rail, because the ring's current pulses load the regulator
+differently from the DC load of the regulator's block run.
 
 .. figure:: model_frequency.png
 
    Model frequency against the whole chain on transistors, and the model's
-   error, at the three corners (model bench, MODEL_RUN).
+   error, at the three corners (model bench, the CI run on a clean clone of
+   commit 84cf81a).
 
 6.3 Fitted table
 ----------------
 
 ``make fit`` runs the same bench at every corner and temperature and writes
 ``model/fitted.csv``. The table below gives its main terms, fitted to the
-model's frequencies of MODEL_RUN. The mismatch and supply terms come from
+model's frequencies of the CI run on a clean clone of commit 84cf81a. The mismatch and supply terms come from
 the mc and vc benches of the same run.
 
-FIT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - f27 (MHz)
+     - a1 (ppm/C)
+     - a2 (ppm/C2)
+     - Span (MHz)
+     - S at 27 C
+     - VREG at 27 C (mV)
+   * - ss_cold
+     - 205.33
+     - -11.6
+     - 2.63
+     - 4.95
+     - 3.02
+     - 969.69
+   * - tt
+     - 268.70
+     - -51.4
+     - 1.65
+     - 2.91
+     - 2.58
+     - 969.65
+   * - ff_hot
+     - 352.92
+     - -180.0
+     - 0.91
+     - 8.84
+     - 2.17
+     - 969.60
 
 6.4 Code to process position
 ----------------------------
@@ -656,14 +765,36 @@ and the fast corner (+1):
 ::
 
     f = CODE x f_CLK_REF / 2^14
-    p = (f - OFFSET_MHZ MHz) / GAIN_MHZ MHz
+    p = (f - 275.65 MHz) / 73.80 MHz
 
-The conversion is linear, so the typical corner reads TT_POSITION rather
-than 0. The errors of p from each term of the model are given below, for a
-die at tt, 27 C, read at an unknown temperature and supply. Their sum is a
-worst case.
+The conversion is linear, so the typical corner reads -0.094 rather than 0.
+The errors of p from each term of the model are given below, for a die at
+tt, 27 C, read at an unknown temperature and supply. Their sum is a worst
+case.
 
-BUDGET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Term
+     - Error of p
+   * - Temperature, half the largest span of the model over -40, 27 and
+       125 C
+     - 0.0599
+   * - VDDA 2.7 to 3.6 V, half the vc bench's largest change
+     - 0.0014
+   * - Local mismatch, 3 sigma (0.683% sigma/mean)
+     - 0.0746
+   * - Counter quantization, one LSB
+     - 0.00004
+   * - CLK_REF error of 50 ppm
+     - 0.0002
+   * - Noise, 3 sigma (estimate)
+     - 0.0003
+   * - Model error, worst of the nine points
+     - 0.0072
+   * - Sum
+     - 0.144
 
 6.5 Noise, an estimate
 ----------------------
@@ -672,12 +803,14 @@ ngspice has no periodic noise analysis, so the noise below is an estimate
 from .noise runs and is labelled as such wherever it appears. The ring's own
 noise comes from one stage of the extracted ring at its switching point,
 where its noise current is highest, taken as white and integrated over each
-transition (sigma_T^2 = S_i / (2 f I_ring^2) a period, added as a random walk
-over the window). The regulator's noise is VREG's output noise from 10 Hz,
-mostly flicker noise of the OTA, weighted by the window's sinc response and
-multiplied by S. The stages' flicker noise is left out. At tt, 27 C the
-estimates are NOISE_TEXT. Both are small against the 3 sigma mismatch of a
-single die, and repeated reads of one die scatter by the regulator's term.
+transition (sigma_T^2 = S_i / (2 f I_ring^2) a period, added as a random
+walk over the window). The regulator's noise is VREG's output noise from 10
+Hz, mostly flicker noise of the OTA, weighted by the window's sinc response
+and multiplied by S. The stages' flicker noise is left out. At tt, 27 C the
+estimates are a period jitter of 1.22 ps, 0.10 LSB rms of code noise from
+the ring and 2.57 LSB rms from the regulator, against a CODE of 88048 (W =
+14, CLK_REF 50 MHz). Both are small against the 3 sigma mismatch of a single
+die, and repeated reads of one die scatter by the regulator's term.
 
 7. Counter interface and timing
 ===============================
@@ -845,7 +978,7 @@ and CODE cross between the clocks through synchronisers, and each crossing
 is held to one FOUT period with hold unchecked. The routed counter has 345
 cells (79 flip-flops) on a 159 um square die.
 
-The table below gives the counter's rows from COUNTER_RUN.
+The table below gives the counter's rows from the CI run on a clean clone of commit 84cf81a.
 
 .. list-table::
    :header-rows: 1
@@ -896,7 +1029,7 @@ at all three corners with the W = 6, SETTLE = 128 build (section 4.2).
 The ring and the level shifter are drawn with the PDK's parametric cells.
 Each has its own sign-off configuration with one row on the extracted
 layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
-18a26b1. The table below gives their figures from that run.
+84cf81a. The table below gives their figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -942,16 +1075,14 @@ the whole block is not known yet.
 9. Open items
 =============
 
-The block is not signed off. The CI run on a clean clone of commit 18a26b1
-ended SIGNOFF OPEN for the monitor, with every failure on the open list,
-while the drawn ring and level shifter each ended SIGNOFF PASS.
+The CI run on a clean clone of commit 84cf81a ended SIGNOFF PASS for the
+monitor and for the drawn ring and level shifter, with nothing on the open
+list. It took 1779 s, 21 s inside the 30 minutes set for it.
 
-The counter has no self-checking bench and no reset test in Icarus yet, and
-it has not been taken through the stock OpenROAD flow, so its function at the
-shipped W = 14, its reset behaviour and all its timing rows are open. The
-counter bench is also to include a FOUT to CLK_REF ratio of 40 with W = 14,
-to show that CODE saturates rather than wraps. The Python model is not
-written, so the model row, the fit of its process gain and offset across
-corners, and the ring jitter estimate from .noise are open. Two planted
-faults are still to be added, one in a circuit that moves a figure of the
-model and one in the counter's logic.
+Three points are known and are covered by no row. VREG dips below VSS by
+up to 0.37 V for a short time when the bias-ready detector releases at
+enable (regulator-only run). A fast VDDA step of 0.3 V in 50 ns moved the
+frequency by up to 2.1% and it had not recovered 0.45 us later, so VDDA
+should be held steady while a measurement runs. The divider, the OTA and
+the pass device with its load capacitor are not drawn, so the block's area
+is not known.

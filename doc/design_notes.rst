@@ -786,8 +786,9 @@ checks fail on it.
 Icarus spends about 20 us of CPU on each FOUT edge of the counter, so the
 bench's run time follows the edge count of its cases (a 660,000-edge window
 alone took 12.9 s). The EN and RST_N cases run at a ratio of 3.3, and the
-10 MHz case at 20.55. A whole run takes 85 to 101 CPU-s, of which the reset
-test is 2 s. The saturation case alone needs more than 2^20 edges.
+10 MHz case at 20.55. A whole run took 85 to 101 CPU-s, of which the reset
+test is 2 s, while the saturation case alone needed more than 2^20 edges.
+Section 12.2 moved that case to a build with a short count.
 
 11.3 A ring that starts late
 ----------------------------
@@ -867,3 +868,14 @@ Nothing of the circuit or of a row changed. The trims were:
   5 us settling limit that its post script needs.
 - The monitor's configuration runs with four jobs more than there are cores,
   so that its last runs share the cores.
+
+12.3 Result
+-----------
+
+The CI run on a clean clone of commit 84cf81a (8 cores, empty HOME) took
+1779 s, 21 s inside the 30 minutes, and ended SIGNOFF PASS for all three
+configurations. The monitor's rows took 1683 s and its planted faults 69 s.
+The logic, flow and model runs started at 1478 to 1523 s and ran beside one
+another, the model runs taking 130 to 147 s each and the flow 199 s, which
+ended last at 1682 s. The margin is small, and a slower machine may take
+longer than 30 minutes.

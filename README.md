@@ -45,9 +45,9 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 18a26b1, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1553 s of wall time, within the 30 minutes set for CI. The monitor's run ended SIGNOFF OPEN, so it is not signed off: the counter's logic bench, reset test and flow and the model are not built yet, and `signoff/pending` lists them with every other open item. The drawn ring and level shifter each ended SIGNOFF PASS in their own configurations. Only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of commit 84cf81a, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1779 s of wall time, 21 s inside the 30 minutes set for CI. All three configurations ended SIGNOFF PASS, and `signoff/pending` is empty. Only SIGNOFF PASS is signed off.
 
-In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256.
+In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ In every bench of the monitor the ring and level shifter are simulated from thei
 | phase_margin, worse of ring stopped and running | at least 45 deg | 48.50 / 53.35 / 45.44 deg | tt / ss_cold / ff_hot | extracted |
 | settling, enable to 1 % | at most 5 us | 3.41 / 3.35 / 3.68 us | tt / ss_cold / ff_hot | extracted |
 | mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.68 % | tt | extracted |
-| supply_current, VDDA and VDDD | at most 150 uA | 108.1 uA | tt | extracted |
+| supply_current, VDDA and VDDD, settled | at most 150 uA | 112.3 uA | tt | extracted |
 | level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted level shifter |
 | ring_area (stretch) | no limit | 216.25 um2 | drawn ring | layout |
 | lshift_area (stretch) | no limit | 322.58 um2 | drawn level shifter | layout |
@@ -73,9 +73,18 @@ In every bench of the monitor the ring and level shifter are simulated from thei
 | fout_peak, FOUT after enable (project row) | at most 500 MHz | 350.0 MHz | ff_hot | extracted |
 | pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 48.80 / 47.76 / 51.20 deg | tt / ss_cold / ff_hot | extracted |
 | step_overshoot, 1% VREF step (project row) | at most 10 % | 0.15 % worst | ff_hot | extracted |
+| vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 0.59 mV worst | ff_hot | extracted |
 | start_overshoot, ring start (project row) | at most 10 % | 2.27 % worst | ss_cold | extracted |
+| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.198 % worst | ss_cold, -40 C | model |
+| counter_bench, failed checks of the testbench (W = 14, SETTLE = 256) | 0 | 0 of 26 | Icarus Verilog | RTL |
+| counter_reset, outputs unknown after reset | 0 | 0 | Icarus Verilog | RTL |
+| counter_setup_slack, 5% derate | at least 0 ns | 0.252 ns | slow corner | routed |
+| counter_hold_slack, 5% derate | at least 0 ns | 0.114 ns | fast corner | routed |
+| counter_route, routing and DRC violations | 0 | 0 | stock flow | routed |
+| counter_clock (stretch), FOUT constraint | no limit | 400 MHz | constraints | routed |
 | goal discrimination | at least 3 | 16.24 | from the rows above | extracted |
 | goal ls_speed | at least 1 | 1.393 | from the rows above | extracted |
+| goal counter_speed, FOUT constraint over fmax_ff | at least 1 | 1.115 | from the rows above | routed |
 
 The mc bench of the same run splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt.
 
@@ -95,7 +104,7 @@ The drawn cells' own configurations gave the figures below in the same run. The 
 
 ![Ring frequency against temperature at ss, tt and ff](doc/frequency_temperature.png)
 
-The plot is drawn by `python3 doc/plot_results.py --run build/signoff/acacia` from the tc bench of the run above.
+The plot is drawn with the datasheet's other curves by `make plots` (`doc/plot_results.py`) from the run above. The datasheet, `doc/datasheet.rst`, gives every row with its curves, the model and its error budget, and the counter's interface and timing.
 
 The corner crossings (`make crossings`) are recorded in `crossings/results.csv`, with the command and commit that made them (commit 3fcf07f, the regulator of this table, with the ring and level shifter extracted and the regulator from its schematic). Every row held at every crossing. The tightest were the phase margin (45.68 deg) and the in-band phase clearance (45.70 deg), both at ff, -40 C, 3.6 V.
 
