@@ -5,9 +5,7 @@ import math
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
 VZTC = 0.970
-STAGES = 21
 COUNT_BITS = 20
 
 
@@ -103,9 +101,8 @@ def mismatch_sigma(sensitivity, offset_sigma_v, rail, divider_sigma, ring_sigma)
 # Counter
 # ------------------------------------------------------------------------------
 # CODE counts FOUT edges over 2^W CLK_REF cycles, saturating at 2^20 - 1.
-# Quantization is one edge either way of the window's ends, taken as a
-# uniform error of one LSB, so sigma 1/sqrt(12) LSB; a CLK_REF error of e
-# moves CODE by -e.
+# Quantization is one edge at the window's ends, and a relative CLK_REF
+# error of e moves CODE by -e.
 
 def window_s(width, clock_hz):
     return (1 << width) / clock_hz
@@ -118,8 +115,6 @@ def code(frequency, width, clock_hz):
 def code_frequency(value, width, clock_hz):
     return value / window_s(width, clock_hz)
 
-
-QUANTIZATION_SIGMA_LSB = 1.0 / math.sqrt(12.0)
 
 
 # ------------------------------------------------------------------------------

@@ -119,6 +119,11 @@ def fit(points, measured):
         / 100 * frequency / gain,
     }
     add("mismatch.sigma", 100 * sigma, "%", "sigma/mean of f, mc bench")
+    shares = model.mismatch_sigma(tt27["sensitivity"], 1e-3 * measured["offset_sigma"],
+                                  1e-3 * tt27["vreg_model_mv"],
+                                  measured["mismatch_divider"] / 100 / tt27["sensitivity"],
+                                  measured["mismatch_ring"])
+    add("mismatch.from_shares", 100 * shares, "%", "root sum of the three shares, with the model's S")
     add("mismatch.offset_sigma", measured["offset_sigma"], "mV", "regulator offset sigma, mc bench")
     add("mismatch.divider_share", measured["mismatch_divider"], "%", "divider share, mc bench")
     add("mismatch.ring_share", 100 * measured["mismatch_ring"], "%", "ring share, mc bench")
