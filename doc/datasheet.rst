@@ -755,6 +755,11 @@ the mc and vc benches of the same run.
      - 2.17
      - 969.60
 
+Local mismatch is given by the mc bench's shares: a regulator offset sigma
+of 1.16 mV, a divider share of 0.068% and a ring share of 0.634%. Added in
+power with the model's S of 2.58 they give 0.708% sigma/mean, against the
+0.683% of the 30 samples themselves.
+
 6.4 Code to process position
 ----------------------------
 
