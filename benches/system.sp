@@ -50,7 +50,7 @@ xclock   fout_a    0         cparasitic c=10f
 * window closed; with the 60 kohm bleeder it ran through with either. The
 * counter here opens its window after 128 CLK_REF cycles instead of the
 * product's 256, to keep the run short. Settling is measured on FOUT
-* against the last 64 periods of the record, which ends 5.25 us after EN,
+* against the last 64 periods of the record, which ends 5.05 us after EN,
 * just past the settling limit, since the short window opens before the
 * regulator has settled.
 

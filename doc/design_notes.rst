@@ -734,9 +734,11 @@ In the regulator run the kit's rppd units of the divider (body thermal and
 bleeder's resistors all reported noise, and in the ring-stage run both
 sg13_lv transistors did. The bench fails if the divider's resistors or the
 transistors report none. At tt, 27 C the regulator's output noise was
-1.7 uV/rtHz at 10 Hz, mostly flicker noise, which puts about 2.6 LSB rms on
-a 14-bit window at 50 MHz, while the ring's own white noise adds about
-0.1 LSB. Both are estimates (section 6 of the datasheet).
+1.7 uV/rtHz at 10 Hz, mostly flicker noise (``regulator.sp`` run alone on
+the tt netlist of commit 2561500, schematic regulator). The model bench of
+the CI run on commit 84cf81a turns it into about 2.6 LSB rms on a 14-bit
+window at 50 MHz, while the ring's own white noise adds about 0.1 LSB
+(extracted ring stage). Both are estimates (section 6 of the datasheet).
 
 10.4 Line steps
 ---------------
@@ -786,7 +788,8 @@ checks fail on it.
 Icarus spends about 20 us of CPU on each FOUT edge of the counter, so the
 bench's run time follows the edge count of its cases (a 660,000-edge window
 alone took 12.9 s). The EN and RST_N cases run at a ratio of 3.3, and the
-10 MHz case at 20.55. A whole run took 85 to 101 CPU-s, of which the reset
+10 MHz case at 20.55. A whole run of ``python3 rtl/tb/logic.py`` on commit
+2561500 with the bench added took 85 to 101 CPU-s, of which the reset
 test is 2 s, while the saturation case alone needed more than 2^20 edges.
 Section 12.2 moved that case to a build with a short count.
 
@@ -814,7 +817,8 @@ which leaves the synchroniser inputs and CODE with no timing bound. Each
 crossing is now held to one FOUT period (2.5 ns, clock latency aside) with
 hold unchecked, and EN and RST_N into the FOUT domain to one CLK_REF period.
 The flow's slacks did not move (0.252 ns setup at slow, 0.114 ns hold at
-fast). The worst setup path runs from ``count[9]`` through the saturation
+fast, ``bash flow/run.sh`` before and after the change, on commit 2561500
+with the flow added, and again in the CI run on commit 84cf81a). The worst setup path runs from ``count[9]`` through the saturation
 detect into the count enable of ``count[0]``.
 
 11.6 Corners are scenes in this OpenROAD

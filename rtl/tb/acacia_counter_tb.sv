@@ -270,18 +270,14 @@ module acacia_counter_tb #(
             @(negedge clk_ref);
     endtask
 
-    task automatic pulse_en(input real low_ns);
+    // EN or RST_N low for low_ns
+    task automatic pulse_low(input bit drop_en, input real low_ns);
         #(ref_period / 4.0);
-        en = 1'b0;
+        if (drop_en) en = 1'b0;
+        else         rst_n = 1'b0;
         #(low_ns);
-        en = 1'b1;
-    endtask
-
-    task automatic pulse_rst(input real low_ns);
-        #(ref_period / 4.0);
-        rst_n = 1'b0;
-        #(low_ns);
-        rst_n = 1'b1;
+        if (drop_en) en = 1'b1;
+        else         rst_n = 1'b1;
     endtask
 
     // Waits out the model's window, then VALID, which is due within about four
@@ -383,8 +379,7 @@ module acacia_counter_tb #(
         start_measurement();
         await_edge(at_edge);
         ready = ref_edges == at_edge && valid === 1'b0;
-        if (drop_en) pulse_en(low_ns);
-        else         pulse_rst(low_ns);
+        pulse_low(drop_en, low_ns);
         complete_measurement(NORMAL, ok);
         report(name, ok && ready);
     endtask
@@ -396,8 +391,7 @@ module acacia_counter_tb #(
         start_measurement();
         complete_measurement(NORMAL, first_ok);
         @(negedge clk_ref);
-        if (drop_en) pulse_en(1000.0);
-        else         pulse_rst(40.0);
+        pulse_low(drop_en, drop_en ? 1000.0 : 40.0);
         complete_measurement(NORMAL, ok);
         report(name, first_ok && ok);
     endtask
