@@ -161,7 +161,8 @@ untrimmed.
 
 VREF sets VREG directly, and the ring frequency follows VREG with a
 sensitivity S = dln f / dln VREG of 2.60 at tt (mean of the 30 samples of
-the mc bench, 2.57 to 2.63). An error of 0.1% on VREF therefore moves the
+the mc bench in the CI run on a clean clone of commit 84cf81a, 2.57 to
+2.63, extracted ring). An error of 0.1% on VREF therefore moves the
 frequency by about 0.26%. The reference and bias are applied in every
 testbench through a source resistance (100 ohm on VREF, 100 Mohm across the
 IBIAS source), and the logic inputs through 50 ohm with 100 ps edges.
@@ -755,7 +756,8 @@ the mc and vc benches of the same run.
      - 2.17
      - 969.60
 
-Local mismatch is given by the mc bench's shares: a regulator offset sigma
+Local mismatch is given by the mc bench's shares in the same CI run
+(extracted ring, schematic regulator): a regulator offset sigma
 of 1.16 mV, a divider share of 0.068% and a ring share of 0.634%. Added in
 power with the model's S of 2.58 they give 0.708% sigma/mean, against the
 0.683% of the 30 samples themselves.
