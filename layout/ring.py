@@ -6,23 +6,27 @@ import os
 import pya
 
 GDS   = "build/gds/ring.gds"
-PITCH = 1.5
+PITCH      = 1.5
+WIDTH      = 0.86    # NMOS PCell; both PCells are symmetric about WIDTH / 2
+GAP        = PITCH - WIDTH
+NAND_WIDTH = 1.42    # two-finger NMOS PCell
 
 # ------------------------------------------------------------------------------
 # Row heights (um)
 # ------------------------------------------------------------------------------
 # Every NMOS hangs from one top edge, so the gate pads and the stage-to-stage
-# wires sit at the same height in the NAND and in the inverters.
+# tracks sit at the same height in the NAND and in the inverters.
 
 VSS_TOP   = 0.78
 NMOS_TOP  = 2.30
-PAD_Y     = 2.70
+PAD_Y     = 2.81
 PMOS_Y    = 3.30
 NTAP_Y    = 4.40
 NTAP_H    = 1.00
-LOOP_Y    = 0.39
-JUMPER_Y  = 3.45
-VIA_OUT_Y = 2.00
+TRACK_A   = 2.30    # forward stages, below the pads
+TRACK_B   = 3.32    # returning stages, above the pads
+LINK_Y    = 2.75
+OUT_Y     = 3.58
 DUMMY_N_Y = 2.52
 DUMMY_P_Y = 3.08
 
@@ -85,6 +89,8 @@ def pcell(name, **parameters):
 NMOS   = pcell("nmos", model="sg13_lv_nmos", w="0.5u", l="0.18u", ng="1")
 NSTACK = pcell("nmos", model="sg13_lv_nmos", w="1.0u", l="0.18u", ng="1")
 PMOS   = pcell("pmos", model="sg13_lv_pmos", w="0.25u", l="0.18u", ng="1")
+NSTACK2 = pcell("nmos", model="sg13_lv_nmos", w="2.0u", l="0.18u", ng="2")
+PSHARED = pcell("pmos", model="sg13_lv_pmos", w="0.5u", l="0.18u", ng="2")
 
 
 def place(cell, x, y):
@@ -92,61 +98,75 @@ def place(cell, x, y):
 
 
 # ------------------------------------------------------------------------------
-# Device columns
+# Columns
 # ------------------------------------------------------------------------------
-# A column is one gate: NMOS below, PMOS above on the same poly line, and a
-# poly contact left of the line in the gap. Strips are the source and drain
-# Metal1 of each device, left (0.07 to 0.23) and right (0.63 to 0.79) of x.
+# A column is one gate: NMOS below, PMOS above on the same poly line. Its
+# shapes are given across the column (u, 0 at the left edge of the NMOS
+# PCell). A forward column has its gate pad on the left and its output on
+# the right; a returning column is the mirror image, so that every stage
+# wire spans the same length whichever way it runs.
 
-def column(x, nmos_width, nmos=NMOS):
-    nmos_y = NMOS_TOP - nmos_width
-    place(nmos, x, nmos_y)
-    place(PMOS, x - 0.03, PMOS_Y)
+class Column:
+    def __init__(self, x, forward=True):
+        self.x = x
+        self.forward = forward
 
-    box("GatPoly", x + 0.34, NMOS_TOP, x + 0.52, PMOS_Y)
-    box("GatPoly", x + 0.04, PAD_Y - 0.15, x + 0.52, PAD_Y + 0.15)
-    square("Cont", x + 0.19, PAD_Y, 0.16)
-    square("Metal1", x + 0.19, PAD_Y, 0.30)
-    return nmos_y
+    def at(self, u):
+        return self.x + (u if self.forward else WIDTH - u)
+
+    def box(self, name, u1, y1, u2, y2):
+        box(name, self.at(u1), y1, self.at(u2), y2)
+
+    @property
+    def pad_x(self):
+        return self.at(0.19)
+
+    @property
+    def out_x(self):
+        return self.at(0.725)
+
+    def devices(self, nmos_width, nmos=NMOS):
+        self.nmos_y = NMOS_TOP - nmos_width
+        place(nmos, self.x, self.nmos_y)
+        place(PMOS, self.x - 0.03, PMOS_Y)
+        self.box("GatPoly", 0.34, NMOS_TOP, 0.52, PMOS_Y)
+
+    def gate_pad(self, y=PAD_Y):
+        self.box("GatPoly", 0.04, y - 0.15, 0.52, y + 0.15)
+        square("Cont", self.pad_x, y, 0.16)
+        square("Metal1", self.pad_x, y, 0.30)
+
+    # source strips run from the near edge (left) or far edge (right) of the
+    # devices to the rails
+    def to_vss(self, side):
+        left = 0.07 if side == "left" else 0.63
+        self.box("Metal1", left, VSS_TOP, left + 0.16, self.nmos_y + 0.1)
+
+    def to_vreg(self, side):
+        left = 0.04 if side == "left" else 0.66
+        self.box("Metal1", left, PMOS_Y + 0.2, left + 0.16, NTAP_Y)
+
+    def output_strip(self, top_y=PMOS_Y + 0.28):
+        self.box("Metal1", 0.63, self.nmos_y, 0.82, top_y)
 
 
-def to_vss(x, nmos_y, side):
-    left = x + (0.07 if side == "left" else 0.63)
-    box("Metal1", left, VSS_TOP, left + 0.16, nmos_y + 0.1)
-
-
-def to_vreg(x, side):
-    left = x + (0.04 if side == "left" else 0.66)
-    box("Metal1", left, PMOS_Y + 0.2, left + 0.16, NTAP_Y)
-
-
-def output_strip(x, nmos_y):
-    box("Metal1", x + 0.63, nmos_y, x + 0.82, PMOS_Y + 0.28)
-
-
-def stage_wire(x):
-    box("Metal1", x + 0.63, PAD_Y - 0.15, x + PITCH + 0.34, PAD_Y + 0.15)
-
-
-# ------------------------------------------------------------------------------
-# Cells of the row
-# ------------------------------------------------------------------------------
-
-def inverter(x, drives_next=True):
-    nmos_y = column(x, 0.5)
-    to_vss(x, nmos_y, "left")
-    to_vreg(x, "left")
-    output_strip(x, nmos_y)
-    if drives_next:
-        stage_wire(x)
+def inverter(x, forward=True):
+    column = Column(x, forward)
+    column.devices(0.5)
+    column.gate_pad()
+    column.to_vss("left")
+    column.to_vreg("left")
+    column.output_strip()
+    return column
 
 
 # Every terminal of a dummy sits on its own rail, so LVS drops it as a
 # shorted device. Its gate line is cut in the gap, and the two pads sit
 # lower and higher than a stage's to keep the poly spacing.
 def dummy(x):
-    nmos_y = NMOS_TOP - 0.5
-    place(NMOS, x, nmos_y)
+    column = Column(x)
+    column.nmos_y = NMOS_TOP - 0.5
+    place(NMOS, x, column.nmos_y)
     place(PMOS, x - 0.03, PMOS_Y)
 
     for gate_y, lower, upper in ((DUMMY_N_Y, NMOS_TOP, DUMMY_N_Y), (DUMMY_P_Y, DUMMY_P_Y, PMOS_Y)):
@@ -155,53 +175,128 @@ def dummy(x):
         square("Cont", x + 0.19, gate_y, 0.16)
         square("Metal1", x + 0.19, gate_y, 0.30)
 
-    to_vss(x, nmos_y, "left")
-    to_vss(x, nmos_y, "right")
-    box("Metal1", x + 0.07, nmos_y, x + 0.23, DUMMY_N_Y)
-    to_vreg(x, "left")
-    to_vreg(x, "right")
+    column.to_vss("left")
+    column.to_vss("right")
+    box("Metal1", x + 0.07, column.nmos_y, x + 0.23, DUMMY_N_Y)
+    column.to_vreg("left")
+    column.to_vreg("right")
     box("Metal1", x + 0.04, DUMMY_P_Y, x + 0.20, PMOS_Y + 0.2)
 
 
-# The enable gate (left) sits at the bottom of the stack and the loop gate
-# (right) next to the output. The left PMOS drain reaches the output through
-# a Metal2 jumper over the PMOS row.
+# The NAND is one two-finger NMOS stack and one two-finger PMOS, enable gate
+# left (bottom of the stack) and loop gate right (next to the output), so the
+# stack's middle node and the shared PMOS drain need no wire. The output drops
+# from the PMOS drain between the gate lines and jogs over the loop gate to the
+# stack's top drain. The loop gate carries no contact: a poly link reaches it
+# from the buffer's gate.
 def nand(x):
-    enable_x = x
-    loop_x = x + PITCH
-    nmos_y = column(enable_x, 1.0, NSTACK)
-    column(loop_x, 1.0, NSTACK)
+    nmos_y = NMOS_TOP - 1.0
+    place(NSTACK2, x, nmos_y)
+    place(PSHARED, x - 0.03, PMOS_Y)
 
-    to_vss(enable_x, nmos_y, "left")
-    box("Metal1", enable_x + 0.63, nmos_y + 0.40, loop_x + 0.23, nmos_y + 0.66)
-    to_vreg(enable_x, "right")
-    to_vreg(loop_x, "left")
-    output_strip(loop_x, nmos_y)
-    stage_wire(loop_x)
+    enable = Column(x)
+    enable.nmos_y = nmos_y
+    enable.box("GatPoly", 0.34, NMOS_TOP, 0.52, PMOS_Y)
+    box("GatPoly", x + 0.90, NMOS_TOP, x + 1.08, PMOS_Y - 0.155)
+    box("GatPoly", x + 0.90, NMOS_TOP + 0.18, x + 1.14, PMOS_Y - 0.155)
+    enable.gate_pad()
+    enable.to_vss("left")
+    enable.to_vreg("left")
+    box("Metal1", x + 1.28, PMOS_Y + 0.2, x + 1.44, NTAP_Y)
 
-    via1(enable_x + 0.12, JUMPER_Y)
-    via1(loop_x + 0.725, JUMPER_Y)
-    box("Metal2", enable_x + 0.12, JUMPER_Y - 0.15, loop_x + 0.725, JUMPER_Y + 0.15)
-    return enable_x + 0.19, loop_x + 0.19
+    jog = NMOS_TOP + 0.18
+    box("Metal1", x + 0.66, jog, x + 0.82, PMOS_Y + 0.28)
+    box("Metal1", x + 0.66, jog, x + 1.35, jog + 0.16)
+    box("Metal1", x + 1.13, NMOS_TOP - 0.155, x + 1.44, jog + 0.16)
+
+    loop = Column(x + 0.56)
+    loop.nmos_y = nmos_y
+    return enable, loop
+
+
+def stage_wire(source, target, track, trims):
+    """Metal2 from one column's output to another column's gate pad, with
+    dead-end stubs in the gaps beside the source column, the first on the
+    side the wire runs to."""
+    via1(source.out_x, track)
+    via1(target.pad_x, PAD_Y)
+    box("Metal2", target.pad_x - 0.15, PAD_Y, target.pad_x + 0.15, track)
+    box("Metal2", source.out_x, track - 0.15, target.pad_x, track + 0.15)
+    box("Metal2", source.out_x - 0.15, track - 0.15, source.out_x + 0.15, track + 0.15)
+    box("Metal2", target.pad_x - 0.15, track - 0.15, target.pad_x + 0.15, track + 0.15)
+
+    right = source.x + WIDTH + GAP / 2
+    left = source.x - GAP / 2
+    gaps = (right, left) if target.x > source.x else (left, right)
+    for x, length in zip(gaps, trims):
+        box("Metal2", min(x, source.out_x) - 0.15, track - 0.15, max(x, source.out_x) + 0.15, track + 0.15)
+        stub(x, track, length)
+
+
+def stub(x, track, length):
+    """Dead-end Metal2 away from the pads: down from track A, up from track B."""
+    end = track - 0.15 - length if track == TRACK_A else track + 0.15 + length
+    box("Metal2", x - 0.15, track, x + 0.15, end)
 
 
 # ------------------------------------------------------------------------------
-# Row: dummy, NAND, 20 inverters, output buffer, dummy
+# Row: dummy, NAND, buffer, 20 interleaved inverters, dummy
 # ------------------------------------------------------------------------------
+# The stages run out to the right on every other column (forward) and come
+# back on the columns between (returning), so every stage drives a gate two
+# columns away: NAND, n20, n1, n19, n2, ... The buffer sits between the NAND
+# and the last stage, whose output reaches it on Metal1 as in a plain row.
 
 STAGES = 20
 dummy(0.0)
-enable_pad, loop_pad = nand(PITCH)
-first = 3 * PITCH
-for index in range(STAGES):
-    inverter(first + index * PITCH)
-last_stage = first + (STAGES - 1) * PITCH
-buffer_x = last_stage + PITCH
-inverter(buffer_x, drives_next=False)
-dummy(buffer_x + PITCH)
+enable, loop = nand(PITCH)
+
+buffer = inverter(PITCH + NAND_WIDTH + GAP, forward=False)
+first = buffer.x + PITCH
+columns = {}
+for stage in range(1, STAGES + 1):
+    if stage <= STAGES // 2:
+        position = 2 * stage - 1
+    else:
+        position = 2 * (STAGES - stage)
+    columns[stage] = inverter(first + position * PITCH, forward=stage <= STAGES // 2)
+columns[0] = loop
+
+last_x = first + (STAGES - 1) * PITCH
+dummy(last_x + PITCH)
 
 row_left = -0.40
-row_right = buffer_x + PITCH + 0.86 + 0.40
+row_right = last_x + PITCH + WIDTH + 0.40
+
+# ------------------------------------------------------------------------------
+# Stage wires
+# ------------------------------------------------------------------------------
+# The stubs (um of dead-end Metal2, by driving stage) bring every stage net to
+# the same extracted capacitance as the NAND output, which carries the stack's
+# own drains and crosses the buffer. n20 has no track: it gets a via and a stub
+# on the last stage's output. Set from signoff extract on this layout.
+
+TRIM = {stage: (1.37,) for stage in range(1, STAGES // 2)}
+TRIM.update({stage: (1.13,) for stage in range(STAGES // 2 + 1, STAGES - 1)})
+TRIM.update({
+    STAGES // 2 - 1: (1.9,),
+    STAGES // 2:     (1.55, 1.55),
+    STAGES - 1:      (1.1,),
+    STAGES:          (1.65,),
+})
+
+for stage in range(STAGES):
+    source, target = columns[stage], columns[stage + 1]
+    track = TRACK_A if target.forward else TRACK_B
+    stage_wire(source, target, track, TRIM.get(stage, ()))
+
+# n20 reaches the buffer's pad on Metal1, and the loop gate through a poly
+# link from the buffer's gate line under both output strips.
+last = columns[STAGES]
+box("Metal1", buffer.pad_x, PAD_Y - 0.15, last.out_x, PAD_Y + 0.15)
+box("GatPoly", loop.at(0.34), LINK_Y - 0.09, buffer.at(0.34), LINK_Y + 0.09)
+via1(last.out_x, TRACK_B)
+stub(last.out_x, TRACK_B, TRIM[STAGES][0])
 
 # ------------------------------------------------------------------------------
 # Rails and ties
@@ -221,24 +316,16 @@ box("pSD", row_left, PMOS_Y - 0.275, row_right, PMOS_Y + 0.575)
 box("NWell", row_left - 0.24, PMOS_Y - 0.31, row_right + 0.24, NTAP_Y + NTAP_H + 0.24)
 
 # ------------------------------------------------------------------------------
-# Loop return, enable and output on Metal2
+# Enable and output on Metal2
 # ------------------------------------------------------------------------------
-# The loop return runs over the VSS rail, which shields it from the substrate
-# and keeps it clear of the stage wires.
 
-loop_out_x = last_stage + 0.725
-via1(loop_out_x, VIA_OUT_Y)
-via1(loop_pad, PAD_Y)
-box("Metal2", loop_out_x - 0.15, LOOP_Y - 0.15, loop_out_x + 0.15, VIA_OUT_Y)
-box("Metal2", loop_pad - 0.15, LOOP_Y - 0.15, loop_pad + 0.15, PAD_Y)
-box("Metal2", loop_pad - 0.15, LOOP_Y - 0.15, loop_out_x + 0.15, LOOP_Y + 0.15)
+via1(enable.pad_x, PAD_Y)
+box("Metal2", enable.pad_x - 0.15, TRACK_A, enable.pad_x + 0.15, PAD_Y)
+box("Metal2", row_left, TRACK_A - 0.15, enable.pad_x + 0.15, TRACK_A + 0.15)
 
-via1(enable_pad, PAD_Y)
-box("Metal2", row_left, PAD_Y - 0.15, enable_pad, PAD_Y + 0.15)
-
-out_x = buffer_x + 0.725
-via1(out_x, VIA_OUT_Y)
-box("Metal2", out_x - 0.15, VIA_OUT_Y - 0.15, row_right, VIA_OUT_Y + 0.15)
+via1(buffer.out_x, OUT_Y)
+box("Metal2", buffer.out_x - 0.15, OUT_Y, buffer.out_x + 0.15, NTAP_Y + NTAP_H / 2)
+box("Metal2", row_left, NTAP_Y + NTAP_H / 2 - 0.15, buffer.out_x + 0.15, NTAP_Y + NTAP_H / 2 + 0.15)
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -246,8 +333,8 @@ box("Metal2", out_x - 0.15, VIA_OUT_Y - 0.15, row_right, VIA_OUT_Y + 0.15)
 
 label("M1", "vss", row_left + 0.3, VSS_TOP / 2)
 label("M1", "vreg", row_left + 0.3, NTAP_Y + NTAP_H / 2)
-label("M2", "en", row_left + 0.2, PAD_Y)
-label("M2", "out", row_right - 0.2, VIA_OUT_Y)
+label("M2", "en", row_left + 0.2, TRACK_A)
+label("M2", "out", row_left + 0.2, NTAP_Y + NTAP_H / 2)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
