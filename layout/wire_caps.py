@@ -11,7 +11,7 @@ SCALE = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
 }
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?")
 
 
 class NetlistError(Exception):
@@ -23,7 +23,9 @@ class NetlistError(Exception):
 # ------------------------------------------------------------------------------
 
 def value(text):
-    """SPICE number with its scale suffix (0.12f, 6.5e-17, 1.2fF)."""
+    """SPICE number with its scale suffix (0.12f, 6.5e-17, 1.2fF). Any other
+    letters are refused rather than dropped as ngspice would, so that a
+    corrupted value can't pass as farads."""
     match = NUMBER.fullmatch(text.lower())
     if not match:
         raise ValueError(text)
