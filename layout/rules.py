@@ -138,14 +138,43 @@ def latch_up(dbu, regions):
 # Wide-metal spacing
 # ------------------------------------------------------------------------------
 
+def facing_pairs(metal, wide, distance):
+    """Edge pairs of metal facing wide metal closer than distance, split into
+    pairs of horizontal edges and pairs of vertical edges."""
+    along, across = [], []
+    for pair in metal.separation_check(wide, distance, False, db.Metrics.Projection).each():
+        edge = pair.first
+        group = along if abs(edge.dx()) >= abs(edge.dy()) else across
+        group.append(pair)
+    return along, across
+
+
+# The run is taken over every piece where the same two lines face each other
+# closer than twice the space, so a notch or a jog in either edge no longer
+# splits it. The kit's own KLayout deck is laxer here. Its rules M1.e, M1.f,
+# Mn.e, Mn.f and TM2.bR (sections 5.16, 5.17 and 5.25) run metal.sep(wide,
+# space, projection_limits(run + 0.001, nil)), which judges each edge pair
+# alone, and it passes the notch and jog cases of the tests.
 def wide_space(dbu, metal, width, run, space):
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half) & metal
-    pairs = metal.separation_check(
-        wide, round(space / dbu), False, db.Metrics.Projection, None,
-        round(run / dbu) + 1, None)
-    distances = [pair.distance() * dbu for pair in pairs]
-    return len(distances), min(distances, default=None)
+    close = facing_pairs(metal, wide, round(space / dbu))
+    if not any(close):
+        return 0, None
+    facing = facing_pairs(metal, wide, round(2 * space / dbu))
+
+    found = []
+    for spots, stretches, horizontal in zip(close, facing, (True, False)):
+        for stretch in db.Region([pair.polygon(0) for pair in stretches]).merged().each():
+            box = stretch.bbox()
+            if (box.width() if horizontal else box.height()) <= round(run / dbu):
+                continue
+            inside = db.Region(stretch)
+            distances = [pair.distance() for pair in spots
+                         if not (inside & db.Region(pair.polygon(0))).is_empty()]
+            if distances:
+                found.append(min(distances) * dbu)
+    return len(found), min(found, default=None)
 
 
 def wide_metal(dbu, regions):
