@@ -10,7 +10,7 @@ import pya
 # picture size in pixels, fitted to each cell's aspect
 SIZES = {
     "ring":   (960, 170),
-    "lshift": (640, 330),
+    "lshift": (480, 380),
 }
 
 # cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py

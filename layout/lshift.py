@@ -28,26 +28,31 @@ LAYERS = {
 # ------------------------------------------------------------------------------
 # Floorplan, um
 # ------------------------------------------------------------------------------
-# The NMOS row sits below a channel of horizontal Metal2 tracks and the PMOS
-# row above it. Every device has its own column, so that the Metal1 stubs of
-# the two rows never meet in the channel.
+# The bottom row holds every NMOS and the two VREG PMOS, the top row the VDDD
+# PMOS, with a channel of horizontal Metal2 tracks between them. VREG and VSS
+# come in along the bottom edge and VDDD along the top edge, so no strap along
+# one edge can join VREG to VDDD.
 
 ACTIVE_WIDTH = 0.81       # one finger of l = 0.13 um, as the PCell draws it
-NMOS_EDGE    = 0.0        # channel side of the NMOS active areas
-PMOS_EDGE    = 6.4        # channel side of the PMOS active areas
+BOTTOM_EDGE  = 0.0        # channel side of the bottom row
+TOP_EDGE     = 5.0        # channel side of the top row
 TRACK_FIRST  = 1.0
 TRACK_PITCH  = 0.6
-VSS_RAIL     = (-2.6, -1.4)
-SUPPLY_RAIL  = (9.3, 10.1)
-WELL_SPAN    = (PMOS_EDGE - 0.31, PMOS_EDGE + 2.31)
-TAP_BOTTOM   = PMOS_EDGE + 0.5
+LEFT_END     = -0.31
+RIGHT_END    = 15.1
+BOTTOM_RAIL  = (-3.5, -2.3)
+VDDD_RAIL    = (TOP_EDGE + 2.9, TOP_EDGE + 3.7)
+VREG_RAIL_END  = 3.92
+VSS_RAIL_START = 4.2
+PTAP_FIRST   = 4.3
 PTAP_STEP    = 3.0
+PIN_LENGTH   = 0.4
 
-TRACKS = ["in", "inb", "inp", "na", "nb", "enb", "en", "out"]
-
-# Both latch nodes get one track span. The nb track runs on unconnected to
-# the output NOR, so that it carries as much wire as na.
-LATCH_NODES = ("na", "nb")
+# Tracks from the bottom row up. Nets whose spans do not overlap share a
+# track. EN runs from the left edge through the latch, between nb and na.
+# inp lies along nb and nothing along na, which makes up for the NOR gate
+# pads on na, so the two latch nodes carry equal wiring.
+TRACKS = [("in", "out"), ("inb", "enb"), ("inp",), ("nb",), ("en",), ("na",)]
 
 # strip and gate-pad centres across a finger, in the device's own frame
 LEFT_STRIP  = (0.07, 0.23)
@@ -56,34 +61,37 @@ RIGHT_STRIP = (0.58, 0.74)
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# The left strip (the gate contact's side) always leaves away from the channel,
-# to a rail or to a jog beside its partner. The A and B halves of the latch
-# are mirror images about the line between XPLIMA and XPLIMB.
+# The gate contact sits beside the channel over the left strip. The latch
+# halves are mirror images about the line between XPCCB and XPCCA. Each
+# cross-coupled load sits beside its limiter, so xa and xb stay short jogs,
+# and na and nb cross over on their own tracks with EN between them.
 
-# name      kind    w     x      mirror  gate   left    right
+# name      kind    row       w    x      mirror  gate   left    right
 DEVICES = [
-    ("XNIN1",  "nmos", 0.5,  1.3,   False, "in",  "vss",  "inb"),
-    ("XPIN1",  "pmos", 1.0,  2.5,   False, "in",  "vreg", "inb"),
-    ("XNIN2",  "nmos", 1.0,  3.7,   False, "inb", "vss",  "inp"),
-    ("XPIN2",  "pmos", 2.0,  4.9,   False, "inb", "vreg", "inp"),
-    ("XNPDA",  "nmos", 1.0,  6.6,   False, "inp", "vss",  "na"),
-    ("XPCCA",  "pmos", 0.6,  8.3,   False, "nb",  "vddd", "xa"),
-    ("XPLIMA", "pmos", 0.6,  9.5,   False, "inp", "xa",   "na"),
-    ("XPLIMB", "pmos", 0.6,  10.7,  True,  "inb", "xb",   "nb"),
-    ("XPCCB",  "pmos", 0.6,  11.9,  True,  "na",  "vddd", "xb"),
-    ("XNPDB",  "nmos", 1.0,  13.6,  True,  "inb", "vss",  "nb"),
-    ("XNENB",  "nmos", 0.3,  16.0,  False, "en",  "vss",  "enb"),
-    ("XPENB",  "pmos", 0.5,  17.2,  False, "en",  "vddd", "enb"),
-    ("XNNORE", "nmos", 0.5,  18.4,  False, "enb", "vss",  "out"),
-    ("XPNORE", "pmos", 2.0,  19.6,  False, "enb", "vddd", "ynor"),
-    ("XPNORA", "pmos", 2.0,  20.8,  False, "na",  "ynor", "out"),
-    ("XNNORA", "nmos", 1.0,  22.0,  False, "na",  "vss",  "out"),
+    ("XPIN1",  "pmos", "bottom", 1.0, 1.6,   False, "in",  "vreg", "inb"),
+    ("XPIN2",  "pmos", "bottom", 2.0, 2.8,   False, "inb", "vreg", "inp"),
+    ("XNIN1",  "nmos", "bottom", 0.5, 4.3,   False, "in",  "vss",  "inb"),
+    ("XNIN2",  "nmos", "bottom", 1.0, 5.5,   False, "inb", "vss",  "inp"),
+    ("XNPDB",  "nmos", "bottom", 1.0, 6.7,   True,  "inb", "vss",  "nb"),
+    ("XPLIMB", "pmos", "top",    0.6, 6.7,   True,  "inb", "xb",   "nb"),
+    ("XPCCB",  "pmos", "top",    0.6, 7.9,   True,  "na",  "vddd", "xb"),
+    ("XPCCA",  "pmos", "top",    0.6, 9.1,   False, "nb",  "vddd", "xa"),
+    ("XPLIMA", "pmos", "top",    0.6, 10.3,  False, "inp", "xa",   "na"),
+    ("XNPDA",  "nmos", "bottom", 1.0, 10.3,  False, "inp", "vss",  "na"),
+    ("XPNORA", "pmos", "top",    2.0, 11.5,  False, "na",  "ynor", "out"),
+    ("XNNORA", "nmos", "bottom", 1.0, 11.5,  False, "na",  "vss",  "out"),
+    ("XPNORE", "pmos", "top",    2.0, 12.7,  True,  "enb", "vddd", "ynor"),
+    ("XNNORE", "nmos", "bottom", 0.5, 12.7,  False, "enb", "vss",  "out"),
+    ("XPENB",  "pmos", "top",    0.5, 13.9,  False, "en",  "vddd", "enb"),
+    ("XNENB",  "nmos", "bottom", 0.3, 13.9,  False, "en",  "vss",  "enb"),
 ]
 
-# n-well ties: x of the 1 um ntap1 and its supply
-NTAPS = [(0.0, "vreg"), (14.8, "vddd"), (23.4, "vddd")]
+# The NOR gates of na sit beside the drains of XPLIMA and XNPDA and take na
+# from them by a short Metal1 jumper, not from the channel.
+JUMPERS = {"XPNORA": "XPLIMA", "XNNORA": "XNPDA"}
 
-SUPPLY_OF = {"nmos": "vss", "vreg": "vreg", "vddd": "vddd"}
+# n-well ties: x and y of the 1 um ntap1 and its supply
+NTAPS = [(0.0, -1.5, "vreg"), (5.0, TOP_EDGE + 0.5, "vddd")]
 
 # ------------------------------------------------------------------------------
 # Layout and helpers
@@ -109,13 +117,14 @@ def place(pcell, params, trans):
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
-def frame(kind, w, x, mirror):
+def frame(row, w, x, mirror):
     """Own frame to layout: active [0, 0.81] x [0, w], channel side at y = w."""
-    if kind == "nmos":
+    shift = ACTIVE_WIDTH if mirror else 0
+    if row == "bottom":
         code = db.DTrans.M90 if mirror else db.DTrans.R0
-        return db.DTrans(code, db.DVector(x + (ACTIVE_WIDTH if mirror else 0), NMOS_EDGE - w))
+        return db.DTrans(code, db.DVector(x + shift, BOTTOM_EDGE - w))
     code = db.DTrans.R180 if mirror else db.DTrans.M0
-    return db.DTrans(code, db.DVector(x + (ACTIVE_WIDTH if mirror else 0), PMOS_EDGE + w))
+    return db.DTrans(code, db.DVector(x + shift, TOP_EDGE + w))
 
 
 def via(x, y):
@@ -123,19 +132,24 @@ def via(x, y):
     rect("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
+TRACK_OF = {net: index for index, nets in enumerate(TRACKS) for net in nets}
+
+
 def track_y(net):
-    return TRACK_FIRST + TRACK_PITCH * TRACKS.index(net)
+    return TRACK_FIRST + TRACK_PITCH * TRACK_OF[net]
 
 
 taps = {}           # net -> [(x, y)] in the channel
-jogs = {}           # net -> [(x, far edge)] beside the active areas
+jogs = {}           # net -> [(x1, x2, far edge)] beside the active areas
+drains = {}         # device -> (x, y) of its channel-side strip end
+pads = {}           # device -> (x, y) of its gate contact
 
 # ------------------------------------------------------------------------------
 # Transistors, gate contacts and strips
 # ------------------------------------------------------------------------------
 
-for name, kind, w, x, mirror, gate, left, right in DEVICES:
-    trans = frame(kind, w, x, mirror)
+for name, kind, row, w, x, mirror, gate, left, right in DEVICES:
+    trans = frame(row, w, x, mirror)
     place(kind, {"w": f"{w}u", "l": "0.13u", "ng": 1}, trans)
 
     def own(name, x1, y1, x2, y2):
@@ -153,17 +167,21 @@ for name, kind, w, x, mirror, gate, left, right in DEVICES:
     def centre(edges):
         return (trans * db.DPoint(sum(edges) / 2, 0)).x
 
-    taps.setdefault(gate, []).append((centre(LEFT_STRIP), (trans * db.DPoint(0, w + 0.35)).y))
-    if right in TRACKS:
-        taps.setdefault(right, []).append((centre(RIGHT_STRIP), near))
+    pads[name] = (centre(LEFT_STRIP), (trans * db.DPoint(0, w + 0.35)).y)
+    drains[name] = (centre(RIGHT_STRIP), near)
+    if name not in JUMPERS:
+        taps.setdefault(gate, []).append(pads[name])
+    if right in TRACK_OF:
+        taps.setdefault(right, []).append(drains[name])
 
     for net, edges in ((left, LEFT_STRIP), (right, RIGHT_STRIP)):
-        if net in TRACKS:
+        if net in TRACK_OF:
             continue
         x1, x2 = sorted([(trans * db.DPoint(edges[0], 0)).x, (trans * db.DPoint(edges[1], 0)).x])
-        if net in ("vss", "vreg", "vddd"):
-            rail = VSS_RAIL[1] if kind == "nmos" else SUPPLY_RAIL[0]
-            rect("Metal1", x1, far, x2, rail)
+        if net in ("vss", "vreg"):
+            rect("Metal1", x1, far, x2, BOTTOM_RAIL[1])
+        elif net == "vddd":
+            rect("Metal1", x1, far, x2, VDDD_RAIL[0])
         else:
             jogs.setdefault(net, []).append((x1, x2, far))
 
@@ -171,15 +189,25 @@ for name, kind, w, x, mirror, gate, left, right in DEVICES:
 # Channel: Metal1 stubs, vias and one Metal2 track a net
 # ------------------------------------------------------------------------------
 
+PINS = {"in": LEFT_END, "en": LEFT_END, "out": RIGHT_END}
+
 for net, points in taps.items():
     y = track_y(net)
     for x, start in points:
         rect("Metal1", x - 0.08, start, x + 0.08, y)
         via(x, y)
     xs = [x for x, _ in points]
-    if net in LATCH_NODES:
-        xs = [x for node in LATCH_NODES for x, _ in taps[node]]
-    rect("Metal2", min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+    left = min(xs) - 0.145
+    right = max(xs) + 0.145
+    if net in PINS:
+        left = min(left, PINS[net])
+        right = max(right, PINS[net])
+    rect("Metal2", left, y - 0.145, right, y + 0.145)
+
+# na to the NOR gates beside its drains
+for device, neighbour in JUMPERS.items():
+    (x1, _), (x2, y) = drains[neighbour], pads[device]
+    rect("Metal1", x1 - 0.08, y - 0.13, x2 + 0.08, y + 0.13)
 
 # ------------------------------------------------------------------------------
 # Series nodes xa, xb and ynor, jogged on Metal1 past the far edge
@@ -196,54 +224,54 @@ for net, strips in jogs.items():
 # ------------------------------------------------------------------------------
 
 def span(names):
-    xs = [x for name, _k, _w, x, *_ in DEVICES if name in names]
+    xs = [x for name, _k, _r, _w, x, *_ in DEVICES if name in names]
     return min(xs), max(xs) + ACTIVE_WIDTH
 
 
-vreg_left, vreg_right = span({"XPIN1", "XPIN2"})
-vddd_left, vddd_right = span({"XPCCA", "XPNORA"})
-vreg_left = min(vreg_left, NTAPS[0][0])
-vddd_right = max(vddd_right, NTAPS[-1][0] + 1.0)
-left_end = -0.5
-right_end = vddd_right + 0.5
-
-rect("Metal1", left_end, VSS_RAIL[0], right_end, VSS_RAIL[1])
-rect("Metal1", vreg_left, SUPPLY_RAIL[0], vreg_right, SUPPLY_RAIL[1])
-rect("Metal1", vddd_left, SUPPLY_RAIL[0], vddd_right, SUPPLY_RAIL[1])
+rect("Metal1", LEFT_END, BOTTOM_RAIL[0], VREG_RAIL_END, BOTTOM_RAIL[1])
+rect("Metal1", VSS_RAIL_START, BOTTOM_RAIL[0], RIGHT_END, BOTTOM_RAIL[1])
+rect("Metal1", NTAPS[1][0], VDDD_RAIL[0], RIGHT_END, VDDD_RAIL[1])
 
 # separate wells for VREG and VDDD, each under 3 um tall to avoid a buried layer
-rect("NWell", vreg_left - 0.31, WELL_SPAN[0], vreg_right + 0.31, WELL_SPAN[1])
-rect("NWell", vddd_left - 0.31, WELL_SPAN[0], vddd_right + 0.31, WELL_SPAN[1])
+vreg_left, vreg_right = span({"XPIN1", "XPIN2"})
+vddd_left, vddd_right = span({"XPLIMB", "XPENB"})
+rect("NWell", LEFT_END, BOTTOM_EDGE - 2.31, vreg_right + 0.31, BOTTOM_EDGE + 0.31)
+rect("NWell", NTAPS[1][0] - 0.31, TOP_EDGE - 0.31, vddd_right + 0.31, TOP_EDGE + 2.31)
 
-# one implant over neighbouring PMOS, whose own pSD would leave slivers
-for first, last, w in (("XPCCA", "XPCCB", 0.6), ("XPNORE", "XPNORA", 2.0)):
-    x1, x2 = span({first, last})
-    rect("pSD", x1 - 0.18, PMOS_EDGE - 0.30, x2 + 0.18, PMOS_EDGE + w + 0.30)
+# one implant over each PMOS group, whose own pSD would leave slivers
+rect("pSD", vreg_left - 0.18, BOTTOM_EDGE - 2.30, vreg_right + 0.18, BOTTOM_EDGE + 0.30)
+rect("pSD", vddd_left - 0.18, TOP_EDGE - 0.30, vddd_right + 0.18, TOP_EDGE + 2.30)
 
-for x, net in NTAPS:
-    place("ntap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(x, TAP_BOTTOM)))
-    rect("Metal1", x + 0.08, TAP_BOTTOM + 0.5, x + 0.92, SUPPLY_RAIL[0])
+for x, y, net in NTAPS:
+    place("ntap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(x, y)))
+    rail = BOTTOM_RAIL[1] if net == "vreg" else VDDD_RAIL[0]
+    rect("Metal1", x + 0.08, y + 0.5, x + 0.92, rail)
 
-x = 0.0
-while x + 1.0 <= right_end:
-    place("ptap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(x, VSS_RAIL[0] + 0.1)))
+x = PTAP_FIRST
+while x + 1.0 <= RIGHT_END:
+    place("ptap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(x, BOTTOM_RAIL[0] + 0.1)))
     x += PTAP_STEP
 
 # ------------------------------------------------------------------------------
-# Port labels on metal
+# Port labels on metal, each at the cell edge
 # ------------------------------------------------------------------------------
 
 
-def label(name, text, x, y):
-    rect(name, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layer[name]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+def label(name, text, x1, y1, x2, y2):
+    rect(name, x1, y1, x2, y2)
+    text = db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
+    if max(x1, x2) >= RIGHT_END:
+        text.halign = db.HAlign.HAlignRight
+    top.shapes(layer[name]).insert(text)
 
 
-for net in ("in", "en", "out"):
-    label("Metal2.pin", net, min(x for x, _ in taps[net]), track_y(net))
-label("Metal1.pin", "vss", left_end + 0.3, sum(VSS_RAIL) / 2)
-label("Metal1.pin", "vreg", vreg_left + 0.5, sum(SUPPLY_RAIL) / 2)
-label("Metal1.pin", "vddd", vddd_right - 0.5, sum(SUPPLY_RAIL) / 2)
+for net, edge in PINS.items():
+    y = track_y(net)
+    inner = edge + PIN_LENGTH if edge == LEFT_END else edge - PIN_LENGTH
+    label("Metal2.pin", net, edge, y - 0.145, inner, y + 0.145)
+label("Metal1.pin", "vreg", LEFT_END, BOTTOM_RAIL[0], LEFT_END + PIN_LENGTH, BOTTOM_RAIL[1])
+label("Metal1.pin", "vss", RIGHT_END - PIN_LENGTH, BOTTOM_RAIL[0], RIGHT_END, BOTTOM_RAIL[1])
+label("Metal1.pin", "vddd", RIGHT_END - PIN_LENGTH, VDDD_RAIL[0], RIGHT_END, VDDD_RAIL[1])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
