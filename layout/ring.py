@@ -23,8 +23,9 @@ PAD_Y     = 2.81
 PMOS_Y    = 3.30
 NTAP_Y    = 4.40
 NTAP_H    = 1.00
-TRACK_A   = 2.30    # forward stages, below the pads
-TRACK_B   = 3.32    # returning stages, above the pads
+TRACK_A   = 2.10    # rightward stage wires, over the NMOS drains
+TRACK_B   = 3.60    # leftward stage wires, over the PMOS drains
+TRACK_W   = 0.20
 LINK_Y    = 2.75
 OUT_Y     = 3.58
 DUMMY_N_Y = 2.52
@@ -214,29 +215,30 @@ def nand(x):
     return enable, loop
 
 
-def stage_wire(source, target, track, trims):
-    """Metal2 from one column's output to another column's gate pad, with
-    dead-end stubs in the gaps beside the source column, the first on the
-    side the wire runs to."""
-    via1(source.out_x, track)
-    via1(target.pad_x, PAD_Y)
-    box("Metal2", target.pad_x - 0.15, PAD_Y, target.pad_x + 0.15, track)
-    box("Metal2", source.out_x, track - 0.15, target.pad_x, track + 0.15)
-    box("Metal2", source.out_x - 0.15, track - 0.15, source.out_x + 0.15, track + 0.15)
-    box("Metal2", target.pad_x - 0.15, track - 0.15, target.pad_x + 0.15, track + 0.15)
-
-    right = source.x + WIDTH + GAP / 2
-    left = source.x - GAP / 2
-    gaps = (right, left) if target.x > source.x else (left, right)
-    for x, length in zip(gaps, trims):
-        box("Metal2", min(x, source.out_x) - 0.15, track - 0.15, max(x, source.out_x) + 0.15, track + 0.15)
-        stub(x, track, length)
-
-
 def stub(x, track, length):
     """Dead-end Metal2 away from the pads: down from track A, up from track B."""
-    end = track - 0.15 - length if track == TRACK_A else track + 0.15 + length
-    box("Metal2", x - 0.15, track, x + 0.15, end)
+    half = TRACK_W / 2
+    end = track - half - length if track == TRACK_A else track + half + length
+    box("Metal2", x - half, track, x + half, end)
+
+
+def stage_wire(source, target, track, via_y=None, trim=0.0):
+    """Metal2 from one column's output strip to another column's gate pad.
+    The via on the strip sits on the track unless via_y is given."""
+    half = TRACK_W / 2
+    via_y = track if via_y is None else via_y
+    via1(source.out_x, via_y)
+    via1(target.pad_x, PAD_Y)
+    box("Metal2", source.out_x - half, via_y, source.out_x + half, track)
+    box("Metal2", target.pad_x - half, PAD_Y, target.pad_x + half, track)
+    box("Metal2", source.out_x, track - half, target.pad_x, track + half)
+    for x in (source.out_x, target.pad_x):
+        box("Metal2", x - half, track - half, x + half, track + half)
+    if trim:
+        # off the gap's middle, so the stub keeps M2.b from the via's pad
+        gap_x = source.x + WIDTH + GAP / 2 + 0.02 if target.x > source.x else source.x - GAP / 2 - 0.02
+        box("Metal2", min(gap_x, source.out_x) - half, track - half, max(gap_x, source.out_x) + half, track + half)
+        stub(gap_x, track, trim)
 
 
 # ------------------------------------------------------------------------------
@@ -271,24 +273,33 @@ row_right = last_x + PITCH + WIDTH + 0.40
 # ------------------------------------------------------------------------------
 # Stage wires
 # ------------------------------------------------------------------------------
-# The stubs (um of dead-end Metal2, by driving stage) bring every stage net to
-# the same extracted capacitance as the NAND output, which carries the stack's
-# own drains and crosses the buffer. n20 has no track: it gets a via and a stub
-# on the last stage's output. Set from signoff extract on this layout.
+# Rightward wires run on track A and leftward ones on track B, each over the
+# one column between driver and load. The turn at the right end (n10) spans
+# no column, so its via sits on track A and the wire climbs to track B on the
+# driver's side to make up the length. The stubs (um of dead-end Metal2 in
+# the gap beside the driver) bring every net up to the NAND output, which
+# carries the stack's own drains and crosses the buffer. n20 has no track
+# and gets a via and a stub on the last stage's output. Set from signoff
+# extract on this layout.
 
-TRIM = {stage: (1.37,) for stage in range(1, STAGES // 2)}
-TRIM.update({stage: (1.13,) for stage in range(STAGES // 2 + 1, STAGES - 1)})
+TRIM = {stage: 1.75 for stage in range(1, STAGES // 2 - 1)}
+TRIM.update({stage: 1.2 for stage in range(STAGES // 2 + 1, STAGES - 1)})
 TRIM.update({
-    STAGES // 2 - 1: (1.9,),
-    STAGES // 2:     (1.55, 1.55),
-    STAGES - 1:      (1.1,),
-    STAGES:          (1.65,),
+    STAGES // 2 - 1: 1.3,
+    STAGES // 2:     1.0,
+    STAGES - 1:      1.3,
+    STAGES:          1.0,
 })
 
 for stage in range(STAGES):
     source, target = columns[stage], columns[stage + 1]
-    track = TRACK_A if target.forward else TRACK_B
-    stage_wire(source, target, track, TRIM.get(stage, ()))
+    trim = TRIM.get(stage, 0.0)
+    if target.x > source.x:
+        stage_wire(source, target, TRACK_A, trim=trim)
+    elif stage == STAGES // 2:
+        stage_wire(source, target, TRACK_B, via_y=TRACK_A, trim=trim)
+    else:
+        stage_wire(source, target, TRACK_B, trim=trim)
 
 # n20 reaches the buffer's pad on Metal1, and the loop gate through a poly
 # link from the buffer's gate line under both output strips.
@@ -296,7 +307,7 @@ last = columns[STAGES]
 box("Metal1", buffer.pad_x, PAD_Y - 0.15, last.out_x, PAD_Y + 0.15)
 box("GatPoly", loop.at(0.34), LINK_Y - 0.09, buffer.at(0.34), LINK_Y + 0.09)
 via1(last.out_x, TRACK_B)
-stub(last.out_x, TRACK_B, TRIM[STAGES][0])
+stub(last.out_x, TRACK_B, TRIM[STAGES])
 
 # ------------------------------------------------------------------------------
 # Rails and ties
