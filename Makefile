@@ -56,7 +56,7 @@ pictures: $(GDS)
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
 
-run: rtl
+run: rtl gds
 	signoff sim signoff/acacia.toml system --corner tt
 
 # ------------------------------------------------------------------------------
@@ -121,6 +121,9 @@ test: rtl gds
 	for config in $(CELL_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	cat $(BUILD)/cells.status; \
 	test "$$(awk '$$2 == 0' $(BUILD)/cells.status | wc -l)" -eq $(words $(CELL_CONFIGS)) || status=1; \
+	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/ring/netlists/ring.spice || status=1; \
+	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/lshift/netlists/lshift.spice \
+	  --nets na,nb --tolerance 5 || status=1; \
 	exit $$status
 
 clean:

@@ -7,9 +7,11 @@
 * ------------------------------------------------------------------------------
 * Pass device
 * ------------------------------------------------------------------------------
-* W/L 10 still carries the ring's current at ss, -40 C, 2.7 V, and its
-* smaller gate load keeps the loop phase clear of -180 below the crossover
-xmpp    mid   gate  vdda  vdda sg13_hv_pmos w=10u l=1u
+* W/L 4 still carries the ring and the bleeder at ss, -40 C, 2.7 V. A
+* smaller pass device lifts the loop phase at the running crossover (49 deg
+* at W = 10 um, 58 deg at 4 um, worst corner of the .ac with the ring's
+* load), at the cost of about 2 mV of VREG at ff, 125 C.
+xmpp    mid   gate  vdda  vdda sg13_hv_pmos w=4u l=1u
 * Gate at VSS parks MID one |Vtp| above VSS while disabled, so the pass
 * device never sees all of VDDA. Own n-well on MID.
 xmps    vreg  vss   mid   mid  sg13_hv_pmos w=20u l=0.5u
@@ -38,10 +40,10 @@ xcl2    vreg   vss    cap_cmim w=57.7u l=57.7u
 * ------------------------------------------------------------------------------
 * Bleeder
 * ------------------------------------------------------------------------------
-* 60 kohm, 16 uA while enabled, and pulls VREG to VSS while disabled. The
+* 42 kohm, 23 uA while enabled, and pulls VREG to VSS while disabled. The
 * heavier bleeder holds the output pole up with the ring stopped, which sets
 * the in-band phase at ff, -40 C.
-xrbl    vreg   vss    vss rhigh w=1u l=43u
+xrbl    vreg   vss    vss rhigh w=1u l=30u
 
 * ------------------------------------------------------------------------------
 * Wire loads

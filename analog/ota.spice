@@ -47,12 +47,15 @@ xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=28u l=1u
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* 9 pF from VREG into the low-impedance fold node (cascode compensation), in
-* two devices. 1.5 pF left the loop phase within 3 deg of -180 below the
-* crossover at ss, -40 C. The VREG slew rate is the tail current over Cc,
-* about 0.45 V/us, hence the slew boost below.
-xcc1    vreg  fold2 cap_cmim w=54.8u l=54.8u
-xcc2    vreg  fold2 cap_cmim w=54.8u l=54.8u
+* 10.8 pF between VREG and the low-impedance fold node (cascode
+* compensation), in two devices. 1.5 pF left the loop phase within 3 deg of
+* -180 below the crossover at ss, -40 C, and 9 pF within 45 deg at ff,
+* -40 C, 3.6 V. The bottom plates (second terminal) sit on VREG, since
+* their 55 fF to substrate on the fold node costs phase at the crossover.
+* The VREG slew rate is the tail current over Cc, about 0.4 V/us, hence
+* the slew boost below.
+xcc1    fold2 vreg  cap_cmim w=60u l=60u
+xcc2    fold2 vreg  cap_cmim w=60u l=60u
 
 * ------------------------------------------------------------------------------
 * PMOS cascode loads
@@ -96,18 +99,44 @@ xmnh2   dishs nrdy  vss   vss  sg13_hv_nmos w=1u  l=1u
 xmnvr   vreg  nrdy  vss   vss  sg13_hv_nmos w=2u  l=1u
 
 * ------------------------------------------------------------------------------
+* VREG clamp
+* ------------------------------------------------------------------------------
+* The fold node floats up to 1.3 to 2 V while disabled and falls to about
+* 0.8 V as the sinks come up, which pulls VREG below VSS through Cc. A
+* mirror of the bias diode with its source on VREG sources current whenever
+* VREG falls below VSS, and is off once VREG is above a few tenths of a volt.
+* It draws nothing while disabled, since IBIAS is shorted then. NC cascodes
+* it, so that it never sees all of VDDA. At W = 4 um and L = 1 um the
+* operating point failed at ff, -40 C, 3.6 V with cap bcs.
+xmncl   clc   ibias vreg  vss  sg13_hv_nmos w=8u  l=2u
+xmncc   vdda  nc    clc   vss  sg13_hv_nmos w=4u  l=1u
+
+* ------------------------------------------------------------------------------
+* Bias kick
+* ------------------------------------------------------------------------------
+* While EN is high and NRDY still high, a few microamperes from VDDA charge
+* the IBIAS gates, which at the low end of IBIAS would take about 2 us
+* alone. The stack is cut by EN while disabled and by NRDY once the bias is
+* up, and NC keeps VDDA off the lower two.
+xmkn    vdda  nc    kn    vss  sg13_hv_nmos w=1u  l=1u
+xmke    kn    en    ke    vss  sg13_hv_nmos w=1u  l=1u
+xmkr    ke    nrdy  ibias vss  sg13_hv_nmos w=1u  l=4u
+
+* ------------------------------------------------------------------------------
 * Slew boost
 * ------------------------------------------------------------------------------
-* LOW is high while VREG is below about one NMOS threshold, and then a second
-* sink of about 12 uA pulls on the fold node, which raises the VREG slew rate
-* fourfold. LOW must trip below VREG's final value at every corner, since a
-* boost left on is a large offset.
-xrlow   vdda  low   vss   rhigh w=0.5u l=1100u
-xmnl1   low   low   low1  vss  sg13_hv_nmos w=1u  l=2u
-xmnl2   low1  low1  vss   vss  sg13_hv_nmos w=1u  l=2u
-* wide, so that LOW trips at 0.5 to 0.7 V of VREG
-xmnlv   low   vreg  vss   vss  sg13_hv_nmos w=10u l=1u
-xmnbw   fold2 low   bst   vss  sg13_hv_nmos w=2u  l=1u
+* BON is high while VREG is more than 25 to 70 mV below VTAP, and then a
+* second sink of about 12 uA pulls on the fold node, which raises the VREG
+* slew rate fourfold. UP sits one PMOS threshold above VTAP, held by a
+* follower fed 0.8 to 1.6 uA from VDDA, and the detector from UP to BON,
+* with VREG on its gate, is a tenth of the follower. At VREG = VTAP it
+* carries at most 0.16 uA against a pull-down of IBIAS/4.5, so BON sits at
+* VSS and the boost is off, since any boost left on is an offset.
+xrup    vdda  up    vss   rhigh w=0.5u l=550u
+xmpuf   vss   vtap  up    up   sg13_hv_pmos w=20u l=2u
+xmpud   bon   vreg  up    up   sg13_hv_pmos w=2u  l=2u
+xmnud   bon   ibias vss   vss  sg13_hv_nmos w=1u  l=30u
+xmnbw   fold2 bon   bst   vss  sg13_hv_nmos w=2u  l=1u
 * W/L about seven times the bias diode's, short since its match does not matter
 xmnbs   bst   ibias vss   vss  sg13_hv_nmos w=2u  l=2u
 
@@ -136,6 +165,8 @@ xw_pbc   pbc   vss cparasitic c=1f
 xw_enb   enb   vss cparasitic c=2f
 xw_dish  dish  vss cparasitic c=2f
 xw_nrdy  nrdy  vss cparasitic c=2f
-xw_low   low   vss cparasitic c=2f
+xw_bon   bon   vss cparasitic c=1f
+xw_up    up    vss cparasitic c=1f
+xw_clc   clc   vss cparasitic c=1f
 
 .ends ota

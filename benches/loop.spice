@@ -6,13 +6,20 @@
 * Run parameters
 * ------------------------------------------------------------------------------
 * The ring start, the tones and the VREF step are switched per analysis with
-* alterparam. The defaults hold the ring stopped, with no tones, and step
-* VREF by 1% at 50 ns for the loop bench; the pm bench sets the step to 0.
+* alterparam. The defaults hold the ring stopped, with no tones and no
+* load, and step VREF by 1% at 50 ns for the loop bench; the pm bench sets
+* the step to 0.
 
-.param tring  = 1
-.param amp    = 0
-.param base   = 1meg
-.param vstep  = 12m
+.param tring     = 1
+.param amp       = 0
+.param iamp      = 0
+.param base      = 1meg
+.param ton       = 0
+.param toff      = 1
+.param iload     = 0
+.param vload     = 0.97
+.param vstep     = 12m
+.param ibias_src = 2u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -22,7 +29,7 @@ vvdda    vdda     0         {vdd}
 vvddd    vddd     0         {vddd}
 vvref    vref_in  0         pwl(0 1.2 50n 1.2 60n {1.2 + vstep})
 rvref    vref_in  vref      100
-ibias    0        ibias     2u
+ibias    0        ibias     {ibias_src}
 rbias    ibias    0         100meg
 
 * regulator enabled from the operating point, ring started at tring
@@ -36,17 +43,26 @@ rrun     run_in   run       1k
 * ------------------------------------------------------------------------------
 * VFB drives the loop and VREG is where it returns. Both the OTA's input
 * gate and its compensation capacitor hang on VFB, so the pin is not an ideal
-* injection point. The .ac run therefore adds a current injection (IINJ) and
-* combines the two, while the transient has the voltage injection alone.
+* injection point. The .ac run and the pm bench's tones therefore add a
+* current injection (IINJ) and combine the two.
 
 xdivider vref     vtap      0                        divider
 xota     vtap     vfb       gate  ibias en vdda 0    ota
 xldo     gate     vreg      vdda  0                  ldo
 
-vinj2    vfb      inj5      dc 0  ac 1  sin(0 {amp} {2*base})
-iinj     0        vreg      dc 0  ac 0
-vinj5    inj5     inj11     dc 0        sin(0 {amp} {5*base})
-vinj11   inj11    vreg      dc 0        sin(0 {amp} {11*base})
+* Tones at 4 and 5 times the base. The voltage tones run from TON and are
+* cancelled from TOFF by their negatives, and the current tones start at TOFF.
+vinj     vfb      inj5      dc 0  ac 1  sin(0 {amp}  {4*base} {ton})
+vinj5    inj5     off4      dc 0        sin(0 {amp}  {5*base} {ton})
+voff4    off4     off5      dc 0        sin(0 {-amp} {4*base} {toff})
+voff5    off5     vreg      dc 0        sin(0 {-amp} {5*base} {toff})
+iinj     0        vreg      dc 0  ac 0  sin(0 {iamp} {4*base} {toff})
+iinj5    0        vreg      dc 0        sin(0 {iamp} {5*base} {toff})
+
+* Ring load for the tone plan alone: the oscillating ring's mean current and
+* its slope, I ~ VREG^(S + 1) with S about 2.6, in a .ac run with the ring
+* stopped. ILOAD is zero in every run that is read as a measurement.
+bload    vreg     0         i = {iload}*pow(min(max(v(vreg), 0), 2)/{vload}, 3.6)
 
 * ------------------------------------------------------------------------------
 * Ring, level shifter and counter clock input

@@ -4,10 +4,11 @@ mc bench: ring frequency with local mismatch, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-* The ring's frequency is back within 0.2% about 0.21 us after the ring starts
-* at tt, and the record holds 64 periods or more of the slowest sample.
+* VREG is back within 0.75 mV (0.2% of frequency) 0.24 us after the ring
+* starts at tt, and the record holds 32 periods or more of the slowest
+* sample.
 .param tsettle = 0.3u
-.param trecord = 0.26u
+.param trecord = 0.18u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import edges, runlog, shares  # noqa: E402
 
 # periods in the frequency record
-PERIODS = 64
+PERIODS = 32
 # the divider's design tap, the reference of the shares
 VTAP_DESIGN_MV = 970.0
 # ring start in mc.sp
@@ -21,7 +21,7 @@ START_UP = 40e-9
 
 
 def measure(path, level, settled):
-    """Frequency and mean VREG over the last 64 periods, and S from the dip.
+    """Frequency and mean VREG over the last 32 periods, and S from the dip.
 
     Each period from the ring's start-up to the settling time gives one pair
     of frequency and mean VREG while VREG recovers from its dip, and S is the

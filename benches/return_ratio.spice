@@ -5,14 +5,14 @@
 * combined as a return ratio, since VFB is not an ideal injection point.
 
 .control
-save v(vfb) v(vreg) v(ring_out) i(vinj2)
+save v(vfb) v(vreg) v(ring_out) i(vinj)
 
 ac dec 40 10 100meg
 let tv = -v(vreg)/v(vfb)
-alter @vinj2[acmag] = 0
+alter @vinj[acmag] = 0
 alter @iinj[acmag]  = 1
 ac dec 40 10 100meg
-let ti = (1 + i(vinj2))/i(vinj2)
+let ti = (1 + i(vinj))/i(vinj)
 let loop     = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db  = db(loop)
 let loop_deg = 180/pi*cph(loop)

@@ -6,7 +6,7 @@ ring_tc bench: drawn ring over temperature on VREG at VZTC, level shifter load
 
 .param vreg     = 0.970
 .param tsettle  = 50n
-.param trecord  = 0.35u
+.param trecord  = 0.21u
 
 * ------------------------------------------------------------------------------
 * VREG as the regulator delivers it
@@ -43,7 +43,7 @@ xclock   clock     0        cparasitic c=10f
 * Temperature sweep
 * ------------------------------------------------------------------------------
 * Trapezoidal integration with a 20 ps maximum step, because a coarser step
-* reads the ring slow. The record holds 64 periods or more at every corner.
+* reads the ring slow. The record holds 32 periods or more at every corner.
 
 .control
 set wr_singlescale

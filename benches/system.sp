@@ -4,10 +4,11 @@ system bench: whole monitor from enable to code, counter in d_cosim
 * ==============================================================================
 .include ../analog/acacia_pmon.spice
 
-.param fref    = 50e6
-.param ten     = 200n
-.param trst    = 50n
-.param tstop   = 5.25u
+.param fref      = 50e6
+.param ten       = 200n
+.param trst      = 50n
+.param tstop     = 5.25u
+.param ibias_src = 2u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -17,7 +18,7 @@ vvdda    vdda      0         {vdd}
 vvddd    vddd      0         {vddd}
 vvref    vref_in   0         1.2
 rvref    vref_in   vref      100
-ibias    0         ibias     2u
+ibias    0         ibias     {ibias_src}
 rbias    ibias     0         100meg
 
 * ------------------------------------------------------------------------------
@@ -81,12 +82,13 @@ save fout clk_ref_a window_a valid_a en vvdda#branch vvddd#branch
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 * sg13_hv terminals: python3 benches/system_post.py --nodes
-save ibias vdda xdut.gate xdut.vreg xdut.vtap xdut.xldo.clamp1
-+ xdut.xldo.clamp2 xdut.xldo.mid xdut.xota.bst xdut.xota.dish xdut.xota.dish1
-+ xdut.xota.dishs xdut.xota.enb xdut.xota.enb1 xdut.xota.fold1 xdut.xota.fold2
-+ xdut.xota.load1 xdut.xota.load2 xdut.xota.low xdut.xota.low1 xdut.xota.mir
-+ xdut.xota.nc xdut.xota.nc1 xdut.xota.nrdy xdut.xota.nrdy1 xdut.xota.pb
-+ xdut.xota.pbc xdut.xota.pc xdut.xota.pcc xdut.xota.tail
+save ibias vdda xdut.gate xdut.vreg xdut.vtap xdut.xldo.clamp1 xdut.xldo.clamp2
++ xdut.xldo.mid xdut.xota.bon xdut.xota.bst xdut.xota.clc xdut.xota.dish
++ xdut.xota.dish1 xdut.xota.dishs xdut.xota.enb xdut.xota.enb1 xdut.xota.fold1
++ xdut.xota.fold2 xdut.xota.ke xdut.xota.kn xdut.xota.load1 xdut.xota.load2
++ xdut.xota.mir xdut.xota.nc xdut.xota.nc1 xdut.xota.nrdy xdut.xota.nrdy1
++ xdut.xota.pb xdut.xota.pbc xdut.xota.pc xdut.xota.pcc xdut.xota.tail
++ xdut.xota.up
 tran 100p $&tstop 0 20p
 
 * code and strobe at the end of the run

@@ -92,6 +92,7 @@ def main():
     stress = read_stress(folder / "stress.txt")
     after = stress["time"] >= summary["enable"]
     print(f"vreg_peak_v = {np.max(stress['xdut.vreg'][after]):.4f}")
+    print(f"vreg_low_mv = {1e3 * np.min(stress['xdut.vreg'][after]):.2f}")
 
     # largest terminal voltage of any sg13_hv device
     peak, device, pair = hvstress.worst_stress(hv_devices(), stress)

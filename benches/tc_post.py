@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import edges  # noqa: E402
 
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+# periods read at the end of each record
+PERIODS = 32
 
 
 def main():
@@ -17,7 +19,7 @@ def main():
     frequencies = []
     for temperature in TEMPERATURES:
         time, fout = edges.read_wrdata(folder / f"tc_{temperature}.txt", 1, single_scale=True)
-        frequencies.append(edges.frequency(time, fout, level, periods=64))
+        frequencies.append(edges.frequency(time, fout, level, periods=PERIODS))
         label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
         print(f"f_{label}c_mhz = {frequencies[-1] / 1e6:.4f}")
 

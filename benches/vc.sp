@@ -4,11 +4,13 @@ vc bench: ring frequency over VDDA, divider to level shifter
 * ==============================================================================
 .include chain.spice
 
-* The ring's frequency is back within 0.2% about 0.31 us after the ring starts
-* at ff, 125 C, and the record holds 64 periods or more at the slowest corner
-* with the extracted ring (208 MHz at ss, -40 C).
-.param tsettle = 0.4u
-.param trecord = 0.35u
+* VREG is back within 0.75 mV (0.2% of frequency) 0.24 us after the ring
+* starts at tt and ss, -40 C, and 0.14 us at ff, 125 C, but at 0.3 us the
+* frequencies at -40 and 125 C still read 0.04% apart from a longer wait,
+* which moves the box TC at tt by 3 ppm/C. The record holds 32 periods or
+* more at the slowest corner (about 170 MHz at ss, -40 C).
+.param tsettle = 0.35u
+.param trecord = 0.21u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import edges  # noqa: E402
 
 SUPPLIES = ("2.7", "3.0", "3.3", "3.6")
+# periods read at the end of each record
+PERIODS = 32
 
 
 def main():
@@ -17,7 +19,7 @@ def main():
     frequencies = {}
     for supply in SUPPLIES:
         time, fout = edges.read_wrdata(folder / f"vc_{supply}.txt", 1, single_scale=True)
-        frequencies[supply] = edges.frequency(time, fout, level, periods=64)
+        frequencies[supply] = edges.frequency(time, fout, level, periods=PERIODS)
         print(f"f_{supply.replace('.', 'v')}_mhz = {frequencies[supply] / 1e6:.4f}")
 
     spread = max(frequencies.values()) - min(frequencies.values())

@@ -72,12 +72,37 @@ def read_values(path):
         return {(line["row"], line["where"]): line for line in csv.DictReader(handle)}
 
 
+def run_folder(where, figure):
+    folder = where.replace(" ", "_").replace("=", "_")
+    return ROOT / OUT / "spec" / figure.split(".", 1)[0] / folder
+
+
+def netlists(folder):
+    """Which cells a run simulated extracted and which from their schematics,
+    from the headers that signoff writes into the run's cells.spice."""
+    path = folder / "cells.spice"
+    if not path.exists():
+        return "no cells.spice in the run folder"
+    extracted, schematic = [], []
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\* (\S+?)(, extracted by Magic)?", line.strip())
+        if match and not line.startswith("* The cells of"):
+            (extracted if match.group(2) else schematic).append(match.group(1))
+    if not extracted and not schematic:
+        return "unread cells.spice"
+    parts = []
+    if extracted:
+        parts.append("extracted " + " ".join(extracted))
+    if schematic:
+        parts.append("schematic " + " ".join(schematic))
+    return "; ".join(parts)
+
+
 def read_post(name, where, figure):
     """A figure from a run's own post log, for a row that signoff left out
     because another of its runs failed."""
-    folder = where.replace(" ", "_").replace("=", "_")
     bench, key = figure.split(".", 1)
-    post = ROOT / OUT / "spec" / bench / folder / "post.log"
+    post = run_folder(where, figure) / "post.log"
     if not post.exists():
         return None
     try:
@@ -125,19 +150,21 @@ def main():
             row = rows[name]
             status = statuses.get(name, "not in the table")
             found = values.get((name, where))
+            simulated = netlists(run_folder(where, row["figure"]))
             if found is None:
                 value = read_post(name, where, row["figure"])
                 if value is not None:
                     writer.writerow([name, where, f"{float(value):.6g}", row.get("unit", ""),
-                                     limit_text(row), "from the run's post log", status])
+                                     limit_text(row), f"{simulated}, from the run's post log",
+                                     status])
                     continue
             if found is None or found["value"] in ("", "nan"):
                 writer.writerow([name, where, "no figure", row.get("unit", ""),
-                                 limit_text(row), "", status])
+                                 limit_text(row), simulated, status])
                 missed += 1
                 continue
             writer.writerow([name, where, f"{float(found['value']):.6g}", found["unit"],
-                             limit_text(row), found["netlist"], status])
+                             limit_text(row), simulated, status])
         missed += sum(not status.startswith(("met", "measured"))
                       for status in statuses.values())
 

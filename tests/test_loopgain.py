@@ -3,14 +3,15 @@
 # ==============================================================================
 import math
 import pathlib
+import re
 import shutil
 
 import numpy as np
 import pytest
 
 import pm_post
-from measure.loopgain import (Tone, check_tone_plan, loop_gain, phase_margin,
-                              product_hits, spur_ratio_db, tone_phasors)
+from measure.loopgain import (Tone, check_tone_plan, combine, current_loop_gain, loop_gain,
+                              phase_margin, product_hits, spur_ratio_db, tone_phasors)
 
 # two-pole loop: DC gain 1000, poles at 1 kHz and 2 MHz
 GAIN = 1000.0
@@ -221,35 +222,103 @@ def test_spur_ratio_needs_tones_on_the_base():
 
 
 # ------------------------------------------------------------------------------
+# Voltage and current injection combined
+# ------------------------------------------------------------------------------
+# With source and load impedances Zs and Zl at the injection point, voltage
+# injection reads T_v = T (1 + Zs/Zl) + Zs/Zl and current injection
+# T_i = T (1 + Zl/Zs) + Zl/Zs, and the return ratio gives T back.
+RATIO = 0.4 * np.exp(1j * np.radians(35))
+
+
+def injected_gains(frequency, ratio=RATIO):
+    loop = true_gain(frequency)
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
+def as_tones(frequencies, gains):
+    return [Tone(float(f), float(abs(g)), float(np.degrees(np.angle(g))))
+            for f, g in zip(frequencies, gains)]
+
+
+def test_combined_gain_is_the_loop_gain():
+    frequencies = np.array([0.5e6, 1.2e6, 3e6])
+    voltage, current = injected_gains(frequencies)
+    for tone, frequency in zip(combine(as_tones(frequencies, voltage),
+                                       as_tones(frequencies, current)), frequencies):
+        assert tone.gain == pytest.approx(true_gain(frequency), rel=1e-9)
+    # voltage injection alone reads a different loop
+    assert abs(voltage[1] - true_gain(1.2e6)) > 0.2 * abs(true_gain(1.2e6))
+
+
+def test_combined_gain_needs_the_same_tones():
+    voltage, current = injected_gains(np.array([1e6, 2e6]))
+    with pytest.raises(ValueError):
+        combine(as_tones([1e6, 2e6], voltage), as_tones([1e6, 2.5e6], current))
+
+
+def test_current_gain_from_waveforms():
+    frequency = 1.5e6
+    _, expected = injected_gains(frequency)
+    time = np.linspace(0, 4e-6, 40001)
+    injected = 2e-6 * np.sin(2 * np.pi * frequency * time)
+    phasor = tone_phasors(time, injected, [frequency], (0, 4e-6))[0]
+    through = phasor / (expected - 1)
+    i_x = abs(through) * np.cos(2 * np.pi * frequency * time + np.angle(through))
+    tone = current_loop_gain(time, i_x, injected, [frequency], (0, 4e-6))[0]
+    assert tone.gain == pytest.approx(expected, rel=1e-3)
+    # the current through the injection point with its sign turned over
+    flipped = current_loop_gain(time, -i_x, injected, [frequency], (0, 4e-6))[0]
+    assert abs(flipped.gain - expected) > 0.5 * abs(expected)
+    with pytest.raises(ValueError):
+        current_loop_gain(time, i_x, 0 * injected, [frequency], (0, 4e-6))
+
+
+# ------------------------------------------------------------------------------
 # Bench script on a synthetic run folder
 # ------------------------------------------------------------------------------
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CURRENT = 2e-6
 
 
-def run_folder(folder, stopped_deg, base, ring_hz=300.37e6):
-    """A run.log and pm_tones.dat as pm.sp writes them, for the two-pole loop."""
-    start = 0.5e-6
-    stop = start + pm_post.WINDOW_PERIODS / base
+def run_folder(folder, stopped_deg, base, ring_hz=300.37e6, ratio=RATIO):
+    """A run.log and pm_tones.dat as pm.sp writes them, for the two-pole loop
+    seen through an injection point with source and load impedances."""
+    voltage_window = 1000e-9
+    tones_off = voltage_window + 1 / base
+    current_window = math.ceil(tones_off * 1e9 + 100) * 1e-9
     (folder / "run.log").write_text(
         f"pm_stopped_deg = {stopped_deg}\n"
         f"tone_base_khz = {base / 1e3:g}\n"
-        f"window_start_us = {start * 1e6:g}\n"
-        f"window_stop_us = {stop * 1e6:g}\n")
-    time = np.arange(start - 2e-9, stop + 2e-9, 40e-12)
+        f"window_v_ns = {voltage_window * 1e9:g}\n"
+        f"window_i_ns = {current_window * 1e9:g}\n"
+        f"tone_off_ns = {tones_off * 1e9:.6f}\n"
+        f"tone_current_ua = {CURRENT * 1e6:g}\n")
+    time = np.arange(voltage_window - 2e-9, current_window + 1 / base + 2e-9, 40e-12)
     v_x = np.full(time.shape, 0.97)
     v_y = np.full(time.shape, 0.97)
+    i_x = np.zeros(time.shape)
+    voltage_on = time < tones_off
     for multiple in pm_post.HARMONICS:
         frequency = multiple * base
-        response = -true_gain(frequency) * 2e-3
-        v_x += 2e-3 * np.cos(2 * np.pi * frequency * time)
-        v_y += abs(response) * np.cos(2 * np.pi * frequency * time + np.angle(response))
+        voltage, current = injected_gains(frequency, ratio)
+        response = -voltage * 1e-3
+        v_x += np.where(voltage_on, 1e-3 * np.cos(2 * np.pi * frequency * time), 0)
+        v_y += np.where(voltage_on, abs(response) * np.cos(2 * np.pi * frequency * time
+                                                           + np.angle(response)), 0)
+        # the injected current is CURRENT sin(2 pi f (t - tones_off)), whose phasor
+        # is -j CURRENT e^(-j 2 pi f tones_off) against cos(2 pi f t)
+        injected = -1j * CURRENT * np.exp(-2j * np.pi * frequency * tones_off)
+        through = injected / (current - 1)
+        i_x += np.where(voltage_on, 0, abs(through) * np.cos(2 * np.pi * frequency * time
+                                                             + np.angle(through)))
+        v_y += np.where(voltage_on, 0, 0.5e-3 * np.cos(2 * np.pi * frequency * time))
     ring = 0.97 * (np.sin(2 * np.pi * ring_hz * time) > 0)
-    columns = [time, v_x, time, v_y, time, ring]
+    columns = [time, v_x, time, v_y, time, i_x, time, ring]
     np.savetxt(folder / "pm_tones.dat", np.column_stack(columns), fmt="%.12e")
 
     # ring start: 20 mV dip, 2 mV overshoot
-    time = np.arange(0.0, start, 10e-12)
+    time = np.arange(0.0, 0.5e-6, 10e-12)
     after = time - pm_post.RING_START
     vreg = np.interp(after, [0.0, 50e-9, 100e-9, 200e-9], [0.97, 0.95, 0.972, 0.97])
     ring = np.where(after > 0, 0.97 * (np.sin(2 * np.pi * ring_hz * after) > 0), 0.0)
@@ -261,22 +330,29 @@ def figures(text):
                 (line.split("=") for line in text.splitlines() if "=" in line))
 
 
+def bench_base():
+    crossing, _ = true_margin()
+    return 1e3 * math.floor(crossing / math.sqrt(20) / 1e3)
+
+
 @pytest.mark.parametrize("stopped_deg", [80.0, 30.0])
 def test_bench_script_takes_the_worse_margin(tmp_path, monkeypatch, capsys, stopped_deg):
-    run_folder(tmp_path, stopped_deg, 0.25e6)
+    run_folder(tmp_path, stopped_deg, bench_base())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     pm_post.main()
     printed = figures(capsys.readouterr().out)
     true_crossing, true_pm = true_margin()
-    assert printed["ugf_ring_mhz"] == pytest.approx(true_crossing / 1e6, rel=0.05)
-    assert printed["pm_ring_deg"] == pytest.approx(true_pm, abs=3.0)
+    assert printed["ugf_ring_mhz"] == pytest.approx(true_crossing / 1e6, rel=0.01)
+    assert printed["pm_ring_deg"] == pytest.approx(true_pm, abs=0.5)
+    assert abs(printed["pm_ring_voltage_deg"] - true_pm) > 2.0
+    assert printed["tone_spacing"] == pytest.approx(1.25)
     assert printed["pm_deg"] == pytest.approx(min(stopped_deg, printed["pm_ring_deg"]), abs=0.01)
     assert printed["ring_mhz"] == pytest.approx(300.37, rel=1e-3)
     assert printed["start_overshoot_pct"] == pytest.approx(10.0, abs=0.5)
 
 
 def test_bench_script_fails_without_a_bracket(tmp_path, monkeypatch, capsys):
-    # tones at 4, 10 and 22 MHz, all above the crossover
+    # tones at 8 and 10 MHz, both above the crossover
     run_folder(tmp_path, 80.0, 2e6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as failure:
@@ -286,26 +362,29 @@ def test_bench_script_fails_without_a_bracket(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("damage", ["no_data", "garbled_data", "no_figure", "ring_stalled",
-                                    "window_not_one_period", "ring_stops_midway",
-                                    "no_start_data"])
+                                    "tones_off_elsewhere", "current_window_early",
+                                    "ring_stops_midway", "no_start_data"])
 def test_bench_script_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
-    run_folder(tmp_path, 80.0, 0.25e6)
+    base = bench_base()
+    run_folder(tmp_path, 80.0, base)
+    log = (tmp_path / "run.log").read_text()
     if damage == "no_data":
         (tmp_path / "pm_tones.dat").unlink()
     elif damage == "garbled_data":
         shutil.copy(CASES / "pm_tones_garbled.dat", tmp_path / "pm_tones.dat")
     elif damage == "no_figure":
-        log = (tmp_path / "run.log").read_text().replace("pm_stopped_deg", "pm_stopped")
-        (tmp_path / "run.log").write_text(log)
-    elif damage == "window_not_one_period":
-        log = (tmp_path / "run.log").read_text().replace("window_stop_us = 8.5", "window_stop_us = 8.4")
-        (tmp_path / "run.log").write_text(log)
+        (tmp_path / "run.log").write_text(log.replace("pm_stopped_deg", "pm_stopped"))
+    elif damage == "tones_off_elsewhere":
+        (tmp_path / "run.log").write_text(log.replace("tone_off_ns = ", "tone_off_ns = 1"))
+    elif damage == "current_window_early":
+        early = re.sub(r"window_i_ns = .*", "window_i_ns = 1100", log)
+        (tmp_path / "run.log").write_text(early)
     elif damage == "ring_stops_midway":
         data = np.loadtxt(tmp_path / "pm_tones.dat")
-        data[data[:, 0] > 2.5e-6, 5] = 0.0
+        data[data[:, 0] > 1.1e-6, 7] = 0.0
         np.savetxt(tmp_path / "pm_tones.dat", data, fmt="%.12e")
     elif damage == "ring_stalled":
-        run_folder(tmp_path, 80.0, 0.25e6, ring_hz=5e6)
+        run_folder(tmp_path, 80.0, base, ring_hz=5e6)
     elif damage == "no_start_data":
         (tmp_path / "pm_start.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -1,13 +1,18 @@
 # ==============================================================================
 # loopgain.py  Loop gain and phase margin from Middlebrook tones
 # ==============================================================================
-"""Loop gain from a transient voltage injection (Middlebrook).
+"""Loop gain from transient voltage and current injection (Middlebrook).
 
-The injection source sits in series in the loop. ``v_x`` is the node on the
+The voltage source sits in series in the loop. ``v_x`` is the node on the
 side that drives the rest of the loop, ``v_y`` the node that the loop returns
-to, so ``v_x = v_y + v_inj`` and the loop gain is ``T = -V_y / V_x`` at each
-tone. With this sign T is positive at DC for negative feedback, and the phase
-margin is 180 deg plus the phase of T where |T| crosses 1.
+to, so ``v_x = v_y + v_inj`` and the voltage loop gain is
+``T_v = -V_y / V_x`` at each tone. The current source injects into the return
+node, and ``i_x``, the current through the voltage source towards it, gives
+``T_i = (I_inj + I_x) / I_x``. Neither is the loop gain where the injection
+point is not ideal, and the return ratio is
+``T = (T_v T_i - 1) / (T_v + T_i + 2)``. With these signs T is positive at DC
+for negative feedback, and the phase margin is 180 deg plus the phase of T
+where |T| crosses 1.
 """
 from __future__ import annotations
 
@@ -21,6 +26,8 @@ import numpy as np
 PERIOD_TOLERANCE = 1e-3
 # smallest injected tone on v_x that counts, in volts
 MINIMUM_TONE = 1e-6
+# smallest injected current tone that counts, in amperes
+MINIMUM_CURRENT = 1e-9
 # highest order of a harmonic or two-tone product that must miss every tone
 PRODUCT_ORDER = 3
 
@@ -147,15 +154,37 @@ def tone_phasors(time, signal, frequencies, window) -> np.ndarray:
     return np.asarray(phasors)
 
 
+def _tones(frequencies, gains) -> list[Tone]:
+    return [Tone(float(f), float(abs(g)), float(np.degrees(np.angle(g))))
+            for f, g in zip(np.atleast_1d(frequencies), gains)]
+
+
 def loop_gain(time, v_x, v_y, frequencies, window) -> list[Tone]:
-    """Loop gain T = -V_y / V_x at each tone."""
+    """Voltage loop gain T_v = -V_y / V_x at each tone."""
     x = tone_phasors(time, v_x, frequencies, window)
     y = tone_phasors(time, v_y, frequencies, window)
     if np.any(np.abs(x) < MINIMUM_TONE):
         raise ValueError("no injected tone on v_x")
-    gain = -y / x
-    return [Tone(float(f), float(abs(g)), float(np.degrees(np.angle(g))))
-            for f, g in zip(np.atleast_1d(frequencies), gain)]
+    return _tones(frequencies, -y / x)
+
+
+def current_loop_gain(time, i_x, i_injected, frequencies, window) -> list[Tone]:
+    """Current loop gain T_i = (I_inj + I_x) / I_x at each tone."""
+    injected = tone_phasors(time, i_injected, frequencies, window)
+    x = tone_phasors(time, i_x, frequencies, window)
+    if np.any(np.abs(injected) < MINIMUM_CURRENT):
+        raise ValueError("no injected current tone")
+    if np.any(np.abs(x) < 1e-6 * np.abs(injected)):
+        raise ValueError("no tone in the current through the injection point")
+    return _tones(frequencies, (injected + x) / x)
+
+
+def combine(voltage: list[Tone], current: list[Tone]) -> list[Tone]:
+    """Return ratio from the voltage and current loop gains at the same tones."""
+    if [tone.frequency for tone in voltage] != [tone.frequency for tone in current]:
+        raise ValueError("voltage and current loop gains are read at different tones")
+    gains = [(v.gain * i.gain - 1) / (v.gain + i.gain + 2) for v, i in zip(voltage, current)]
+    return _tones([tone.frequency for tone in voltage], gains)
 
 
 def spur_ratio_db(time, v_y, frequencies, window, base: float, highest: int) -> float:

@@ -6,11 +6,11 @@ model chain: divider to level shifter at one temperature
 .include cells.spice
 .include chain.spice
 
-* The ring is back within 0.2% 0.31 us after it starts at ff, 125 C. The
-* record holds 24 periods at the slowest corner (208 MHz at ss, -40 C), since
+* VREG is back within 0.75 mV 0.24 us after the ring starts. The record
+* holds 24 periods at the slowest corner (about 165 MHz at ss, -40 C), since
 * the row's limit is 2%.
-.param tsettle = 0.35u
-.param trecord = 0.125u
+.param tsettle = 0.3u
+.param trecord = 0.16u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias

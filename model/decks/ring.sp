@@ -10,7 +10,7 @@ model ring: ring and level shifter on a stepped VREG
 .param vlow   = 0.955
 .param vhigh  = 0.985
 .param tstart = 110n
-.param tdwell = 75n
+.param tdwell = 90n
 .param tramp  = 2n
 
 * ------------------------------------------------------------------------------
