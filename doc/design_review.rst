@@ -221,3 +221,84 @@ lists what that found.
        time, and the results table says so beside the function rows.
      - the README's results table, and the logic bench, which runs the
        shipped build at FOUT to CLK_REF ratios from 0.5 to 70
+
+4. Findings on the drawn ring and level shifter
+===============================================
+
+The monitor with the ring and level shifter drawn and extracted met every
+row. Its netlists, layout scripts, extracted netlists and recorded
+waveforms were then read again. The table below lists what that found in
+the regulator and the layout, and what now covers each finding. The model
+and counter findings of the same review (DR-25 to DR-29) are open and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - The running margin at ff_hot read 45.44 deg from a straight line
+       between tones 2.5 times apart, which the method's own error could
+       move below 45 deg. Cc's bottom plates hung on the fold node.
+     - serious
+     - The pm bench reads two tones 1.25 times apart around the running
+       crossover, with voltage and then current injection combined into
+       the return ratio. The pass device went from W/L 10 to 4, Cc from
+       9 to 10.8 pF and the bleeder from 60 to 42 kohm, with a design
+       target of 50 deg. Cc's bottom plates are on VREG.
+     - row ``phase_margin`` and the project row ``pm_inband`` at every
+       corner (CI_RUN) and at every crossing and both IBIAS ends
+       (CROSS_RUN); the pm bench prints the crossover and both tones
+   * - DR-20
+     - VREG fell to -0.13 to -0.37 V after enable, because the fold node
+       floats to 1.3 to 2 V while disabled and falls to 0.8 V through Cc
+       as the sinks come up.
+     - serious
+     - A mirror of the IBIAS diode with its source on VREG, cascoded from
+       VDDA, sources current whenever VREG falls below VSS. It is off
+       once VREG is up and draws nothing while disabled.
+     - project row ``vreg_low`` (at least -50 mV) of the system bench at
+       every corner (CI_RUN) and at the crossings (CROSS_RUN)
+   * - DR-21
+     - IBIAS was simulated at 2 uA only, and at 1.5 uA the regulator took
+       5.5 us to settle at ff, 125 C, 2.7 V with cap wcs.
+     - serious
+     - The IBIAS range is stated as 1.5 to 2.5 uA. A bias kick charges
+       the IBIAS gates until the bias is ready, and the slew boost now
+       holds until VREG is 25 to 70 mV below VTAP instead of turning off
+       at one NMOS threshold.
+     - system, loop and pm benches at both IBIAS ends in ``make
+       crossings`` (CROSS_RUN)
+   * - DR-22
+     - The loop return carried 4.74 fF of wire against 0.65 fF on every
+       other stage output.
+     - serious
+     - The ring is drawn interleaved, so that every stage drives a gate
+       two columns away, with short trim stubs. Every stage output carries
+       1.270 to 1.379 fF (8.6%), and the least TC stays at 0.970 V.
+     - ``layout/wire_caps.py`` on the extracted netlist of the ring's own
+       sign-off run, in ``make test`` (CI_RUN)
+   * - DR-23
+     - The level shifter's na and nb carried 6.58 and 5.21 fF on adjacent
+       tracks, its pins sat inside the cell, and the VREG and VDDD rails
+       shared the top edge.
+     - minor
+     - The halves are routed alike with EN between na and nb (2.458 and
+       2.445 fF), every pin is on the cell edge, and VREG and VSS come in
+       along the bottom edge with VDDD along the top.
+     - ``layout/wire_caps.py --nets na,nb --tolerance 5`` on the extracted
+       netlist of the level shifter's sign-off run, in ``make test``
+       (CI_RUN)
+   * - DR-24
+     - The rule script measured a wide-metal run one straight edge at a
+       time, so a notch or a jog let a short gap pass.
+     - minor
+     - The run is measured over the joined edge pieces. The kit's own
+       deck judges each edge pair alone, so the script is stricter there.
+     - notch, jog and split-line cases in ``tests/cases``, run by
+       ``tests/test_rules.py``
