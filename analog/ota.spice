@@ -128,7 +128,7 @@ xmkr    ke    nrdy  ibias vss  sg13_hv_nmos w=1u  l=4u
 * BON is high while VREG is more than 25 to 70 mV below VTAP, and then a
 * second sink of about 12 uA pulls on the fold node, which raises the VREG
 * slew rate fourfold. UP sits one PMOS threshold above VTAP, held by a
-* follower fed 0.8 to 1.6 uA from VDDA, and the detector from UP to BON,
+* follower fed about 1 uA from VDDA, and the detector from UP to BON,
 * with VREG on its gate, is a tenth of the follower. At VREG = VTAP it
 * carries at most 0.16 uA against a pull-down of IBIAS/4.5, so BON sits at
 * VSS and the boost is off, since any boost left on is an offset.

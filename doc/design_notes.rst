@@ -538,13 +538,73 @@ divider is unchanged.
 -------------------------------------------------
 
 The first level shifter that passed LVS carried 5.53 fF of wiring on NA and
-2.89 fF on NB, because NA's track runs on to the output NOR's gates. NB now
-shares NA's track span and runs on, unconnected, to the same end. The
-extracted loads are 6.58 and 5.21 fF, and the series nodes XA and XB stay
-equal at 0.313 fF. The difference left comes from NA's Metal1 stubs at the
-NOR. The sign-off run of the level shifter after the change
-(``signoff run signoff/lshift.toml``) passed, with no missed edge at any of
-its 12 points and 23.67 fF of wiring in all.
+2.89 fF on NB, because NA's track ran on to the output NOR's gates. Giving
+NB a dead run to NA's length left 6.58 and 5.21 fF, with NA and NB on
+adjacent tracks coupled by 2.59 fF. The level shifter was redrawn with each
+cross-coupled load beside its limiter, EN's track between NA and NB, and
+the NOR gates fed from NA's drains by short jumpers. INP's track lies along
+NB to make up for the NOR gate pads on NA. Of three track orders tried, the
+kept one gave 2.458 and 2.445 fF on NA and NB (0.5% apart), coupled by
+0.099 fF, against 2.526 and 2.517 fF and 2.670 and 2.459 fF for the
+others. The redrawn cell is 188.00 um2 with 17.46 fF of wiring
+(``signoff run signoff/lshift.toml`` on commit e6e8d45, 0 missed edges at
+its 12 points).
+
+7.7 VREG and VDDD rails on one edge
+-----------------------------------
+
+Both rails of the level shifter ran along its top edge 2.59 um apart, where
+a strap could join them, and its pins sat inside the cell. The VREG PMOS
+now sit in the bottom row with the NMOS, so VREG and VSS come in along the
+bottom edge and VDDD along the top, and every pin is labelled at the cell
+edge.
+
+7.8 Loop return of the ring
+---------------------------
+
+In one straight row the loop return (n20) ran 35 um of Metal2 back over the
+row and carried 4.74 fF, against 0.65 fF on every other stage output and
+1.13 fF on the NAND output. The row is now interleaved (NAND, buffer, then
+stage 20, 1, 19, 2, ... 11, 10), so every stage drives a gate two columns
+away. Wires running right and left use their own Metal2 tracks, and the
+returning columns are mirror images. The NAND is one two-finger NMOS stack
+and one two-finger PMOS with a shared drain.
+
+Interleaving costs about 0.45 fF a stage from coupling to the columns that
+a track crosses, and the NAND output carries its stack's drains and the
+buffer's gate, about 0.27 fF more than a plain stage. Short dead-end trim
+stubs (1.0 to 1.75 um of Metal2) bring every other net up to it. Faults on
+the way were an LVS short of n0 into a returning net while the track was
+chosen by the source column's side (it is now chosen by the direction of
+travel), M1.b where n0's via pad sat under its jog, Cnt.f and Gat.d where a
+widened loop-gate poly ran into the PMOS PCell, and M2.b notches of
+0.205 um between 0.20 um stubs and the via pads. A first cut with the stage
+tracks beside the pad row carried 1.40 to 1.51 fF a net and slowed the
+ring by 17%. With the tracks moved over the drains and narrowed to 0.20 um,
+every stage output carries 1.270 to 1.379 fF (mean 1.287 fF, spread 8.6%,
+``layout/wire_caps.py`` on the extracted netlist of ``signoff extract
+signoff/ring.toml ring``, commit b5818be). Without stubs the spread was 26%,
+because of the NAND output, and moving the buffer to the far side of the
+NAND dragged n20 across it (47 to 52%).
+
+The ring alone (``signoff run signoff/ring.toml`` on commit b5818be, with
+the 64-period record of that time) ran at 232.1 MHz at tt and 305.9 MHz at
+ff_hot at 27 C, with a box TC of 75.1 and 135.0 ppm/C. A sweep of VREG at
+tt (``signoff sim signoff/ring.toml tc --corner tt --at
+vreg=0.95,0.96,0.97,0.98,0.99``) gave 137.3, 104.5, 75.1, 91.2 and
+115.8 ppm/C, so the least TC stays at 0.970 V and the divider is unchanged.
+
+7.9 Wide-metal run split by a notch or a jog
+--------------------------------------------
+
+The rule script measured a wide-metal spacing run along one straight edge
+pair at a time, so a 0.18 x 0.04 um notch or a jog let a 0.21 um gap over
+1.82 um pass. It now joins the pieces where the same two lines face each
+other closer than twice the space and judges the joined run, so the notch
+and jog cases fail as they must, and two separate lines end to end still
+pass. The kit's own KLayout deck (M1.e/f, Mn.e/f, TM2.bR, run on the notch
+and jog shapes) judges each edge pair alone and passes both, so the script
+is stricter there.
 
 8. Crossings
 ============
@@ -883,3 +943,205 @@ The logic, flow and model runs started at 1478 to 1523 s and ran beside one
 another, the model runs taking 130 to 147 s each and the flow 199 s, which
 ended last at 1682 s. The margin is small, and a slower machine may take
 longer than 30 minutes.
+
+13. Regulator margins
+=====================
+
+13.1 Phase margin read with bracketing tones
+--------------------------------------------
+
+The pm bench read the running loop from three voltage-injected tones at 2,
+5 and 11 times a base, 2.5 times apart around the crossover, and drew a
+straight line between the two around it. At ff_hot it read 45.44 deg, and a
+quadratic through the same tones gave 43.6 deg, so the reading was not
+closer than its own method error. The bench now places two tones 1.25 times
+apart (4 and 5 times a base) around the running crossover and reads them
+twice in one run: one base period with the voltage tones, which are then
+cancelled by their negatives, and one period with current tones injected
+into VREG, 0.1 us later. The two readings are combined into the return
+ratio as the .ac does, and the bench prints the crossover and the tones
+around it.
+
+The tones are placed from a .ac run with the ring stopped and its mean
+current drawn by a load whose current follows VREG^3.6 (S of about 2.6),
+taken from the ring start that the bench records anyway. That estimate
+only places the tones, and the post script refuses a run whose tones do
+not bracket the crossover. On the circuit of commit bc3180a the estimate
+put the crossover at 24.95 MHz at tt against 24.90 MHz read from the tones.
+
+The table below compares the two readings of the running margin on the
+regulator of commit bc3180a (ring and level shifter extracted, regulator
+schematic). The old figures come from the CI run on commit 84cf81a and, for
+the crossing ff_cold_high (ff, -40 C, 3.6 V), from the crossings run on
+commit 3fcf07f. The new ones come from ``signoff sim`` of the new pm bench
+on that regulator.
+
+==============  =============  ===================  ============
+Corner          Old bench      Voltage tones alone  Combined
+==============  =============  ===================  ============
+tt              48.50 deg      47.85 deg            50.92 deg
+ss_cold         53.35 deg      52.96 deg            56.24 deg
+ff_hot          45.44 deg      44.20 deg            47.01 deg
+ff_cold_high    45.68 deg      45.14 deg            47.86 deg
+==============  =============  ===================  ============
+
+The run costs about 310 CPU-s a corner, against about 370 s before.
+
+13.2 Compensation attempts
+--------------------------
+
+Every attempt kept cascode compensation between VREG and the fold node.
+The figures below are the least over tt, ss_cold, ff_hot, ff at -40 C and
+3.6 V with the passives at bcs, and the seven crossings of ``make
+crossings``, at IBIAS = 2 uA, from a design deck with the interleaved ring
+of the first cut. The deck ran the stopped-ring .ac of the loop bench and
+the .ac with the ring's load that the pm bench uses to place its tones,
+whose margin read 0.1 to 1.2 deg above the tones of the pm bench at tt,
+ss_cold, ff_hot and ff, -40 C, 3.6 V. The deck was a design-time script and
+is not kept in the repository.
+
+===================================  ==========  ============  ============
+Change from commit bc3180a           In-band     Stopped       Running,
+                                     (deg)       margin (deg)  estimate
+===================================  ==========  ============  ============
+none                                 46.3        51.1          47.3
+0.25 pF cap_cmim from VDDA to gate   41.7        42.3          46.3
+0.5 pF from VDDA to gate             -32.7       38.0          44.8
+Cc 10.8 pF                           48.7        49.9          46.2
+load 12.5 pF                         39.4        52.3          49.0
+load 7.5 pF                          50.1        49.6          45.9
+bleeder 42 kohm                      48.3        47.9          46.1
+pass device W/L 7                    46.2        55.8          52.7
+pass device W/L 14                   46.4        46.9          42.6
+tail 3 uA                            47.5        51.5          47.7
+pass W/L 6, Cc 10.8 pF, 42 kohm      52.4        54.0          53.0
+pass W/L 5, Cc 12.7 pF, 42 kohm      53.9        55.9          55.2
+the same as W/L 6, pair degenerated  51.8        51.8          50.9
+===================================  ==========  ============  ============
+
+A capacitor on the pass gate lowered the crossover onto the part of the
+loop where the phase is still falling, so it took margin away. A smaller
+pass device lifted the running margin most, and a larger Cc and a heavier
+bleeder the in-band phase. The degenerated pair would have allowed twice
+the tail current, and so twice the slew rate, but with 10 kohm in each
+source and an 8 uA tail it lost 2 deg of running margin against the same
+regulator undegenerated, and was dropped for the slew boost of section
+13.4.
+
+With the start-up changes of sections 13.3 and 13.4 in place, the kept
+regulator (pass W/L 4, Cc 10.8 pF, 42 kohm) read, in the same deck, 51.6,
+52.6 and 53.1 deg of least in-band phase at IBIAS = 1.5, 2.0 and 2.5 uA,
+and 55.2, 58.9 and 61.8 deg of least running margin. W/L 4 costs VREG at
+ff, 125 C: with the ring running it sits 6.4 mV below VTAP there, against
+3.9 mV at W/L 10, and the box TC at ff_hot rose from 156 to 193 ppm/C
+(``signoff sim signoff/acacia.toml tc --corner ff_hot`` on the kept
+regulator before commit 635b32f). Its pm bench at the monitor's corners gave
+the margins below (``signoff sim signoff/acacia.toml pm`` and ``loop``, the
+same circuit).
+
+=========  ==============  ===============  ==============  =========
+Corner     In-band (deg)   Stopped (deg)    Running (deg)   Crossover
+=========  ==============  ===============  ==============  =========
+tt         56.05           64.97            62.74           20.50 MHz
+ss_cold    57.10           72.23            69.16           18.04 MHz
+ff_hot     58.04           59.05            60.38           20.99 MHz
+=========  ==============  ===============  ==============  =========
+
+13.3 VREG below VSS at enable
+-----------------------------
+
+While disabled the sinks carry no current, and the fold node floats up to
+1.3 V at tt and 2.0 V at ff, -40 C through the input pair and the cascodes.
+As IBIAS charges the sinks' gates it falls to about 0.8 V and pulls VREG
+through Cc, while NRDY, the only hold on VREG, is already weakening. VREG
+fell to -0.134, -0.189, -0.043 and -0.361 V at tt, ss_cold, ff_hot and ff,
+-40 C, 3.6 V with bcs passives (regulator from enable, ring stopped, design
+deck).
+
+Holding the fold node low while disabled was not taken, because the NMOS
+cascode would then carry its full current from the pass gate's pull-up
+while disabled. A mirror of the IBIAS diode now has its source on VREG and
+its drain on VDDA through an NC cascode. It sources current whenever VREG
+falls below VSS, is off once VREG is a few tenths of a volt up, and draws
+nothing while disabled, since IBIAS is shorted then. The first size, W/L 2
+at L = 1 um, left -31 mV at ff, -40 C, 3.6 V. W = 4 um at L = 1 um stopped
+the operating point of the loop bench at ff, -40 C, 3.6 V, cap bcs, res
+wcs (gmin and source stepping failed), and W = 4 um at L = 2 um left -55 mV
+at IBIAS = 2.5 uA. W = 8 um at L = 2 um holds VREG above -12 mV at every
+corner and crossing in the design deck, and at 1.9 mV in the system bench
+at tt.
+
+13.4 Start-up at the low end of IBIAS
+-------------------------------------
+
+At IBIAS = 1.5 uA the regulator was 1% in frequency (3.7 mV of VREG) from
+its final value only 5.5 us after EN at ff, 125 C, 2.7 V, cap wcs, and
+5.0 us at ss, 125 C, 3.6 V (design deck, ring stopped). About 1.7 us went
+into charging the IBIAS gates before the bias-ready release, and 1.5 us
+into slewing VREG at the tail current over Cc once the boost had turned
+off at one NMOS threshold (0.5 V at ff, 125 C).
+
+A bias kick now feeds a few microamperes into IBIAS while EN is high and
+NRDY still high, through a stack that EN cuts while disabled and NRDY once
+the bias is up. Alone it saved 0.3 us. The slew boost is now released by
+a detector referred to VTAP instead of VSS, so it stays on until VREG is
+25 to 70 mV below VTAP. Four detectors failed before the kept one:
+
+* An NMOS follower from VTAP to a node REF, with the detector's source on
+  REF, could not pull the boost node down, because the detector's current
+  had to pass the follower's 0.67 uA sink, no more than the pull-up. The
+  boost stayed on and VREG ran up to VDDA.
+* With a 2 uA sink the boost node could only fall to REF, 0.3 to 0.5 V,
+  and at ff, 125 C the boost switch stayed partly on, 40 mV above VTAP.
+* A PMOS follower one threshold above VTAP, with a detector of a
+  fiftieth, released at 0.5 V of VREG, because the square-law detector
+  needed far more than the expected drive.
+* A detector of a fifth on a follower fed from the tail bias (PB) started
+  late at ss, 125 C, since PB comes up only after the release, and one fed
+  0.6 uA from a resistor collapsed at ss, -40 C, where the resistor carried
+  less than the detector's pull-down.
+
+The kept detector is a tenth of a PMOS follower fed about 1 uA from a
+resistor, against a pull-down of IBIAS/4.5. With the kick, the regulator
+settles within 3.7 mV in 4.0 us at IBIAS = 1.5 uA, 3.5 us at 2 uA and
+3.1 us at 2.5 uA, each at its slowest corner or crossing in the design
+deck (ff, 125 C, 2.7 V, cap wcs). The boost can carry VREG past its final
+value before it lets go, by 31 mV at most (ff_hot, 1.5 uA).
+
+14. Shorter records
+===================
+
+14.1 Periods read and the wait after the ring starts
+----------------------------------------------------
+
+The tc, vc and mc benches read the frequency over the last 64 periods of
+each record, after a wait of 0.4 us (0.3 us in mc) from the ring's start.
+Before trimming, the tc bench at tt was run once with its old record
+(0.4 us wait, 0.35 us record) and once with a 0.3 us wait and a 0.21 us
+record, on the regulator of section 13 with the interleaved ring of the
+first cut (``signoff sim`` of both decks, before commit 635b32f). The table
+below gives the box TC and the frequency at 27 C, read over the last 64,
+32 and 16 periods of each.
+
+===========================  ============  ============  ==============
+Record                       Periods read  TC (ppm/C)    f at 27 C (MHz)
+===========================  ============  ============  ==============
+0.4 us wait, 0.35 us record  64            68.39         223.931
+0.4 us wait, 0.35 us record  32            67.64         223.934
+0.4 us wait, 0.35 us record  16            67.36         223.934
+0.3 us wait, 0.21 us record  32            71.03         223.898
+0.3 us wait, 0.21 us record  16            70.16         223.916
+===========================  ============  ============  ==============
+
+Reading 32 periods instead of 64 moved no frequency by more than 0.01%,
+but the shorter wait moved the frequencies at -40 and 125 C by 0.04% in
+opposite directions and the TC by 3.4 ppm/C, since VREG still creeps at
+0.3 us. The tc and vc benches now wait 0.35 us and read 32 periods of a
+0.21 us record, which holds 32 periods down to about 155 MHz. The mc bench
+keeps its 0.3 us wait, since it fits S to the recovery and its row is a
+spread at one temperature, and reads 32 periods of a 0.18 us record. The
+ring's own tc bench is fed from a source and needs no regulator settling,
+so it keeps its 50 ns wait and reads 32 periods of a 0.21 us record. The
+model's chain record went from 0.125 to 0.16 us, so that its 24 periods
+still fit the slower interleaved ring, and its ring deck dwells 90 ns at
+each VREG level instead of 75 ns for the same reason.

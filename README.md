@@ -17,10 +17,10 @@ The table below lists the blocks and their first-cut design. Every analog block 
 | Block | File | Design |
 |---|---|---|
 | divider | `analog/divider.spice` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py` |
-| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of about 9 pF into the folding node, a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a slew boost while VREG is below one threshold, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
-| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (10/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 60 kohm bleeder |
-| ring | `analog/ring.spice`, `layout/ring.py` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap, drawn in one row with shorted dummies at both ends |
-| lshift | `analog/lshift.spice`, `layout/lshift.py` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low, drawn with mirror-image halves |
+| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of 10.8 pF between VREG and the folding node (bottom plates on VREG), a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a bias kick that charges the IBIAS gates until then, a VREG clamp against the fold node's step at enable, a slew boost until VREG is within 25 to 70 mV of VTAP, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
+| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (4/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 42 kohm bleeder |
+| ring | `analog/ring.spice`, `layout/ring.py` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap, drawn in one interleaved row (every stage drives a gate two columns away) with shorted dummies at both ends |
+| lshift | `analog/lshift.spice`, `layout/lshift.py` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low, drawn with mirror-image halves routed alike, EN between the latch nodes, VREG and VSS on the bottom edge and VDDD on the top |
 | counter | `rtl/acacia_counter.sv` | CLK_REF window of 2^W cycles (W = 14) after SETTLE cycles (256), gate synchronised into the FOUT domain and back, saturating 20-bit count with a parallel-prefix incrementer, EN low resets both domains |
 
 The ring search chose 21 stages, a P/N width ratio of 0.5 and a gate length of 0.18 um, with VZTC at 0.970 V (`python3 search/search.py --jobs 3`, resumed once, as the header of `search/results.csv` records). Shorter gates had a lower TC but could not stay under 400 MHz with 23 stages, and longer gates raised the slow corner's TC.
@@ -35,7 +35,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 | VDDD | supply | 1.08 to 1.32 V | level-shifter output stage, counter |
 | VSS | ground | 0 V | common ground and substrate |
 | VREF | input | 1.20 V | bench reference, loaded by the divider only |
-| IBIAS | input | 2 uA into the pin | bias current, shorted to VSS inside while disabled |
+| IBIAS | input | 1.5 to 2.5 uA into the pin, 2 uA typical | bias current, shorted to VSS inside while disabled |
 | EN | input | VDDD logic | enables the regulator and the ring, starts a measurement, resets it while low |
 | RST_N | input | VDDD logic | chip reset of the counter |
 | CLK_REF | input | 10 to 50 MHz | reference clock of the counter |
@@ -116,12 +116,12 @@ The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the bu
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs beside the monitor's.
+Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs beside the monitor's, and last the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`).
 
 | Command | What it does |
 |---|---|
-| `make` | counter build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | GDS, pytest, rule script, then `signoff run` on every configuration |
+| `make` | counter and GDS build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
+| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
@@ -131,7 +131,7 @@ Two commands cover the work. `make` builds the counter and runs the whole circui
 | `make gds` | draws the ring and the level shifter into `build/gds/` (`layout/ring.py`, `layout/lshift.py`) |
 | `make pictures` | draws `doc/ring_layout.png` and `doc/lshift_layout.png` from the built GDS |
 | `make rules` | measures LU.b and the wide-metal spacing rules on both GDS files (`layout/rules.py`) |
-| `make crossings` | each block's shortest bench at the corner crossings (not part of CI), recorded in `crossings/results.csv` |
+| `make crossings` | each block's shortest bench at the corner crossings, and the system, loop and pm benches at both ends of the IBIAS range (not part of CI), recorded in `crossings/results.csv` |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## 5. Required tools
