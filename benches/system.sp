@@ -14,7 +14,11 @@ system bench: whole monitor from enable to code, counter in d_cosim
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------
 
-vvdda    vdda      0         {vdd}
+* 1 ohm of VDDA source resistance. With an ideal source the run at ff,
+* -40 C, 2.7 V, VDDD 1.08 V stopped on a timestep too small at the VDDA
+* source when CODE was copied, 4.12 us into the run.
+vvdda    vdda_in   0         {vdd}
+rvdda    vdda_in   vdda      1
 vvddd    vddd      0         {vddd}
 vvref    vref_in   0         1.2
 rvref    vref_in   vref      100
