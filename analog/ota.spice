@@ -49,9 +49,10 @@ xmnk2   gate  nc    fold2 vss  sg13_hv_nmos w=28u l=1u
 * ------------------------------------------------------------------------------
 * 10.8 pF between VREG and the low-impedance fold node (cascode
 * compensation), in two devices. 1.5 pF left the loop phase within 3 deg of
-* -180 below the crossover at ss, -40 C, and 9 pF within 45 deg at ff,
-* -40 C, 3.6 V. The bottom plates (second terminal) sit on VREG, since
-* their 55 fF to substrate on the fold node costs phase at the crossover.
+* -180 below the crossover at ss, -40 C, and 9 pF left 45.7 deg of in-band
+* clearance at ff, -40 C, 3.6 V. The bottom plates (second terminal) sit on
+* VREG, since their 55 fF to substrate on the fold node costs phase at the
+* crossover.
 * The VREG slew rate is the tail current over Cc, about 0.4 V/us, hence
 * the slew boost below.
 xcc1    fold2 vreg  cap_cmim w=60u l=60u

@@ -73,7 +73,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic inputs.
      - Reference, loaded by the divider only (about 4 uA)
    * - IBIAS
      - input
-     - 2 uA into the pin
+     - 1.5 to 2.5 uA into the pin
      - Bias current of the OTA, shorted to VSS inside while EN is low
    * - EN
      - input
@@ -147,11 +147,11 @@ untrimmed.
      - V
      - Frequency moves with VREF, see below
    * - IBIAS
-     -
+     - 1.5
      - 2
-     -
+     - 2.5
      - uA
-     - Simulated at 2 uA only
+     - The ends are simulated at the crossings of section 4.3
    * - CLK_REF frequency
      - 10
      -
@@ -160,9 +160,9 @@ untrimmed.
      - Simulated at 50 MHz only
 
 VREF sets VREG directly, and the ring frequency follows VREG with a
-sensitivity S = dln f / dln VREG of 2.60 at tt (mean of the 30 samples of
-the mc bench in the CI run on a clean clone of commit 84cf81a, 2.57 to
-2.63, extracted ring). An error of 0.1% on VREF therefore moves the
+sensitivity S = dln f / dln VREG of 2.62 at tt (mean of the 30 samples of
+the mc bench in the CI run on a clean clone of commit c6d90ba, 2.59 to
+2.64, extracted ring). An error of 0.1% on VREF therefore moves the
 frequency by about 0.26%. The reference and bias are applied in every
 testbench through a source resistance (100 ohm on VREF, 100 Mohm across the
 IBIAS source), and the logic inputs through 50 ohm with 100 ps edges.
@@ -217,9 +217,10 @@ model of section 6.
 4.2 Results
 -----------
 
-The figures below come from the CI run on a clean clone of commit 84cf81a,
+The figures below come from the CI run on a clean clone of commit c6d90ba,
 which ran ``signoff run signoff/acacia.toml`` on every bench and ended
-SIGNOFF PASS. The worst
+SIGNOFF PASS, with IBIAS at 2 uA. The system bench has since gained 1 ohm of
+VDDA source resistance (section 4.3). The worst
 figure over all corners and points of each row is given, with the place where
 it occurs. Rows marked "stretch" are reported and gate nothing. The area
 rows and the drawn cells' own rows are given in section 8.
@@ -266,61 +267,61 @@ the counter's own bench.
      -
    * - Frequency TC, box method over -40 to 125 C (tc)
      - at most 800
-     - 155.90
+     - 200.09
      - ppm/C
      - ff_hot
      - extracted
    * - Frequency TC at typical, stretch (tc_typical)
      - at most 150
-     - 67.76
+     - 71.95
      - ppm/C
      - tt
      - extracted
    * - Frequency at 27 C, slow process (f27_ss)
      - none
-     - 205.55
+     - 176.97
      - MHz
      - ss_cold, 27 C
      - extracted
    * - Frequency at 27 C, fast process (f27_ff)
      - none
-     - 353.01
+     - 305.65
      - MHz
      - ff_hot, 27 C
      - extracted
    * - Temperature span, typical process (span_tt)
      - none
-     - 3.006
+     - 2.755
      - MHz
      - tt
      - extracted
    * - Temperature span, slow process (span_ss)
      - none
-     - 4.752
+     - 3.945
      - MHz
      - ss_cold
      - extracted
    * - Temperature span, fast process (span_ff)
      - none
-     - 9.081
+     - 10.091
      - MHz
      - ff_hot
      - extracted
    * - Highest frequency, fast process (fmax_ff)
      - none
-     - 358.85
+     - 310.76
      - MHz
      - ff_hot, -40 C
      - extracted
    * - Process discrimination (goal discrimination)
      - at least 3
-     - 16.24
+     - 12.75
      -
      - from the rows above
      - extracted
    * - Process discrimination, stretch
      - at least 5
-     - 16.24
+     - 12.75
      -
      - from the rows above
      - extracted
@@ -332,57 +333,63 @@ the counter's own bench.
      -
    * - Frequency change over VDDA 2.7 to 3.6 V (supply)
      - at most 1
-     - 0.076
+     - 0.098
      - %
      - ss_cold, -40 C
      - extracted
    * - Phase margin, worse of ring stopped and running (phase_margin)
      - at least 45
-     - 45.44
+     - 59.05
      - deg
      - ff_hot
      - extracted
    * - Loop phase clearance from -180 deg wherever the loop gain is 1 or
        more, ring stopped (pm_inband)
      - at least 45
-     - 47.76
+     - 56.06
      - deg
-     - ss_cold
+     - tt
      - extracted
    * - VREG overshoot after a 1% VREF step, ring stopped (step_overshoot)
      - at most 10
-     - 0.152
+     - 0.412
      - %
      - ff_hot
      - extracted
    * - VREG overshoot after the ring starts, in percent of the dip
        (start_overshoot)
      - at most 10
-     - 2.27
+     - 1.94
      - %
      - ss_cold
      - extracted
    * - Enable to frequency within 1% of final (settling)
      - at most 5
-     - 3.680
+     - 3.195
      - us
-     - ff_hot
+     - ss_cold
      - extracted
    * - Highest VREG after enable (vreg_peak)
      - at most 1.32
-     - 0.9703
+     - 0.9765
      - V
-     - tt
+     - ff_hot
+     - extracted
+   * - Lowest VREG after enable (vreg_low)
+     - at least -50
+     - 0.59
+     - mV
+     - ss_cold
      - extracted
    * - VREG with the ring stopped, distance from VZTC (vreg_dc)
      - at most 5
-     - 0.59
+     - 1.72
      - mV
      - ff_hot
      - extracted
    * - Highest FOUT over any 8 periods after enable (fout_peak)
      - at most 500
-     - 349.97
+     - 307.21
      - MHz
      - ff_hot
      - extracted
@@ -400,7 +407,7 @@ the counter's own bench.
      -
    * - Supply current, VDDA and VDDD, counter excluded (supply_current)
      - at most 150
-     - 112.25
+     - 108.95
      - uA
      - tt
      - extracted
@@ -424,7 +431,7 @@ the counter's own bench.
      -
    * - Frequency sigma over mean, 30 samples (mismatch)
      - at most 1.5
-     - 0.683
+     - 0.570
      - %
      - tt
      - extracted
@@ -436,19 +443,19 @@ the counter's own bench.
      - extracted
    * - Frequency share of the regulator offset, stretch (mismatch_ota)
      - at most 0.7
-     - 0.310
+     - 0.312
      - %
      - tt
      - extracted
    * - Frequency share of the divider, stretch (mismatch_divider)
      - at most 0.3
-     - 0.068
+     - 0.069
      - %
      - tt
      - extracted
    * - Ring frequency referred to 970 mV, stretch (mismatch_ring)
      - at most 0.8
-     - 0.634
+     - 0.558
      - %
      - tt
      - extracted
@@ -473,7 +480,7 @@ the counter's own bench.
      - extracted
    * - Test frequency over fmax_ff (goal ls_speed)
      - at least 1
-     - 1.393
+     - 1.582
      -
      - from the rows above
      - extracted
@@ -523,7 +530,7 @@ the counter's own bench.
      - routed
    * - Counter clock over fmax_ff (goal counter_speed)
      - at least 1
-     - 1.115
+     - 1.266
      -
      -
      - routed
@@ -536,28 +543,112 @@ the counter's own bench.
    * - Model frequency against the transistors, at -40, 27 and 125 C
        (model)
      - at most 2
-     - 0.198
+     - 0.949
      - %
-     - ss_cold, -40 C
+     - ss_cold, 125 C
      - model
 
-The frequency TC was 67.76, 140.11 and 155.90 ppm/C at tt, ss_cold and
-ff_hot, and the ring ran at 268.83 MHz at tt, 27 C. The discrimination is the
-SS-to-FF span at 27 C divided by the largest temperature span, (353.01 -
-205.55) / 9.081.
+The frequency TC was 71.95, 135.10 and 200.09 ppm/C at tt, ss_cold and
+ff_hot, and the ring ran at 232.02 MHz at tt, 27 C. The discrimination is the
+SS-to-FF span at 27 C divided by the largest temperature span, (305.65 -
+176.97) / 10.091. At ff, 125 C the pass device needs more gate drive with
+the ring running, and VREG sits about 6 mV below VTAP there, which accounts
+for most of the TC at ff_hot.
 
-With the ring stopped, the regulator loop crossed over at 17.5, 15.1 and
-19.4 MHz (tt, ss_cold, ff_hot) with 59.0, 66.6 and 51.4 deg of margin. With
-the ring running, it crossed over at 22.4, 20.6 and 23.1 MHz with 48.50,
-53.35 and 45.44 deg. The running margin is read by a transient injection of
-voltage alone at the regulator's feedback input. With the ring stopped,
-voltage injection alone read the margin 4.4 to 6.3 deg below the combined
-voltage and current injection at the same corners, so the running margin is
-likely understated by a similar amount.
+The running margin is read by two tones 1.25 times apart around the running
+crossover, each read with voltage and then with current injection at the
+regulator's feedback input and combined into the return ratio, as the .ac
+does with the ring stopped. The table below gives the loop at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 18 22 18
+
+   * - Corner
+     - Ring stopped (.ac)
+     - Running crossover
+     - Tones
+     - Running margin
+   * - tt
+     - 64.96 deg at 15.97 MHz
+     - 20.53 MHz
+     - 18.40 and 23.00 MHz
+     - 62.45 deg
+   * - ss_cold
+     - 72.23 deg at 13.54 MHz
+     - 18.08 MHz
+     - 16.29 and 20.37 MHz
+     - 69.14 deg
+   * - ff_hot
+     - 59.05 deg at 17.88 MHz
+     - 21.01 MHz
+     - 18.82 and 23.52 MHz
+     - 60.40 deg
 
 The supply current is averaged over the last microsecond of the system
 bench's record, 4.05 to 5.05 us after EN, once the ring has settled.
 
+4.3 IBIAS range and crossings
+-----------------------------
+
+IBIAS may lie anywhere from 1.5 to 2.5 uA. ``make crossings`` runs the
+system, loop and pm benches at both ends at tt, ss_cold and ff_hot, and at
+1.5 uA at ff, -40 C, 3.6 V (the least in-band phase) and at ff, 125 C,
+2.7 V with cap wcs (the slowest start). It also runs each block's shortest
+bench at seven crossings of process, temperature, VDDA and the passives.
+Its results are in ``crossings/results.csv``.
+
+The crossings run on commit cc6d3b8 met every row at every point. The
+table below gives the worst point of each row there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 31 31
+
+   * - Row
+     - Limit
+     - Seven crossings
+     - IBIAS ends
+   * - settling
+     - at most 5 us
+     - 3.33 us (ff, 125 C, 2.7 V, cap wcs)
+     - 3.85 us (ss_cold, 1.5 uA)
+   * - hv_stress
+     - at most 3.3 V
+     - 3.144 V (ss, 125 C, 3.6 V)
+     - 3.242 V (ff_hot, 1.5 uA)
+   * - vreg_peak
+     - at most 1.32 V
+     - 0.9705 V
+     - 0.9958 V (ff_hot, 1.5 uA)
+   * - vreg_low
+     - at least -50 mV
+     - 0.96 mV
+     - 0.57 mV (ss_cold, 1.5 uA)
+   * - fout_peak
+     - at most 500 MHz
+     - 311.0 MHz
+     - 318.3 MHz (ff_hot, 1.5 uA)
+   * - phase_margin
+     - at least 45 deg
+     - 60.10 deg (ff, -40 C, 3.6 V)
+     - 54.95 deg (ff_hot, 1.5 uA)
+   * - pm_inband
+     - at least 45 deg
+     - 52.60 deg (ff, -40 C, 3.6 V)
+     - 51.58 deg (ff, -40 C, 3.6 V, 1.5 uA)
+   * - tc
+     - at most 800 ppm/C
+     - 204.95 ppm/C (ff, 125 C, 2.7 V, cap wcs)
+     - not run
+   * - function, level_shifter
+     - at most 1 LSB, 0 edges
+     - 1 LSB, 0 edges
+     - 0 LSB, not run
+
+The system bench used there carries 1 ohm of VDDA source resistance, which
+a timestep failure at ff, -40 C, 2.7 V, VDDD 1.08 V needed. At the three
+corners of section 4.2 it gave the same figures to four digits.
 5. Typical performance curves
 =============================
 
@@ -569,30 +660,30 @@ run.
 
    Ring frequency against temperature at the three process corners, each at
    its own VDDA and VDDD (tc bench, CI run on a clean clone of commit
-   84cf81a, extracted).
+   c6d90ba, extracted).
 
 .. figure:: frequency_supply.png
 
    Frequency change from its value at VDDA = 3.3 V, at both ends of the
    temperature range and the three process corners (vc bench, CI run on a
-   clean clone of commit 84cf81a, extracted).
+   clean clone of commit c6d90ba, extracted).
 
 .. figure:: frequency_settling.png
 
    FOUT frequency of every period after EN rises, and its deviation from the
    final frequency with the 1% band (system bench, CI run on a clean clone of
-   commit 84cf81a, extracted). The dotted lines mark each corner's settling
+   commit c6d90ba, extracted). The dotted lines mark each corner's settling
    time.
 
 .. figure:: loop_gain.png
 
    Regulator loop gain and phase with the ring stopped (loop bench, CI run
-   on a clean clone of commit 84cf81a, extracted).
+   on a clean clone of commit c6d90ba, extracted).
 
 .. figure:: frequency_mismatch.png
 
    Ring frequency of the 30 local-mismatch samples at tt, 27 C (mc bench,
-   CI run on a clean clone of commit 84cf81a, extracted).
+   CI run on a clean clone of commit c6d90ba, extracted).
 
 6. Model and error budget
 =========================
@@ -627,7 +718,7 @@ fits the parameters, predicts the frequency of the whole chain and compares
 it with the whole chain on transistors (divider to level shifter, ring and
 level shifter extracted), at -40, 27 and 125 C at every corner. The table
 below gives the nine points of the CI run on a clean clone of commit
-84cf81a.
+c6d90ba.
 
 .. list-table::
    :header-rows: 1
@@ -642,86 +733,89 @@ below gives the nine points of the CI run on a clean clone of commit
      - Error (%)
    * - ss_cold
      - -40
-     - 969.69
-     - 970.13
-     - 207.91
-     - 208.33
-     - 0.198
+     - 969.67
+     - 970.04
+     - 179.12
+     - 179.42
+     - 0.168
    * - ss_cold
      - 27
-     - 969.69
-     - 969.90
-     - 205.33
-     - 205.53
-     - 0.098
+     - 969.72
+     - 969.62
+     - 176.87
+     - 176.88
+     - 0.003
    * - ss_cold
      - 125
-     - 969.58
-     - 969.28
-     - 210.28
-     - 210.17
-     - 0.054
+     - 972.17
+     - 968.42
+     - 182.49
+     - 180.78
+     - 0.949
    * - tt
      - -40
-     - 969.66
-     - 969.86
-     - 271.61
-     - 271.79
-     - 0.067
+     - 969.63
+     - 969.87
+     - 234.53
+     - 234.77
+     - 0.102
    * - tt
-     - 27
-     - 969.66
-     - 969.66
-     - 268.70
-     - 268.83
-     - 0.048
-   * - tt
-     - 125
-     - 969.35
-     - 968.97
-     - 271.59
-     - 271.42
-     - 0.063
-   * - ff_hot
-     - -40
-     - 969.61
-     - 969.65
-     - 358.62
-     - 358.82
-     - 0.054
-   * - ff_hot
      - 27
      - 969.60
-     - 969.44
-     - 352.92
-     - 352.91
+     - 969.51
+     - 231.97
+     - 231.97
      - 0.002
+   * - tt
+     - 125
+     - 966.85
+     - 967.70
+     - 233.47
+     - 233.94
+     - 0.203
+   * - ff_hot
+     - -40
+     - 969.58
+     - 969.63
+     - 310.67
+     - 310.77
+     - 0.033
+   * - ff_hot
+     - 27
+     - 969.42
+     - 969.22
+     - 305.67
+     - 305.59
+     - 0.027
    * - ff_hot
      - 125
-     - 968.68
-     - 968.39
-     - 349.79
-     - 349.60
-     - 0.053
+     - 959.85
+     - 963.89
+     - 298.41
+     - 300.72
+     - 0.771
 
-The worst error is 0.20% (ss_cold, -40 C), against the limit of 2%. It is
-largest at ss_cold, -40 C, where the chain's mean VREG sits 0.44 mV above
-the model's rail, because the ring's current pulses load the regulator
-differently from the DC load of the regulator's block run.
+The worst error is 0.95% (ss_cold, 125 C), against the limit of 2%. At
+125 C the model's rail reads 3.8 mV above the chain's mean VREG at ss_cold
+and 4.0 mV below it at ff_hot. There the pass device, W/L 4 since the
+regulator rework, runs with little gate headroom, and the ring's current
+pulses load the regulator differently from the DC load of the regulator's
+block run. With the earlier W/L 10 the worst error was 0.20%.
 
 .. figure:: model_frequency.png
 
    Model frequency against the whole chain on transistors, and the model's
    error, at the three corners (model bench, the CI run on a clean clone of
-   commit 84cf81a).
+   commit c6d90ba).
 
 6.3 Fitted table
 ----------------
 
 ``make fit`` runs the same bench at every corner and temperature and writes
 ``model/fitted.csv``. The table below gives its main terms, fitted to the
-model's frequencies of the CI run on a clean clone of commit 84cf81a. The mismatch and supply terms come from
-the mc and vc benches of the same run.
+model's frequencies of the CI run on a clean clone of commit c6d90ba
+(``python3 model/fit.py --run`` on that run's folder). The mismatch and
+supply terms come from the mc and vc benches of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -735,32 +829,32 @@ the mc and vc benches of the same run.
      - S at 27 C
      - VREG at 27 C (mV)
    * - ss_cold
-     - 205.33
-     - -11.6
-     - 2.63
-     - 4.95
-     - 3.02
-     - 969.69
+     - 176.87
+     - 19.1
+     - 3.11
+     - 5.62
+     - 3.04
+     - 969.72
    * - tt
-     - 268.70
-     - -51.4
-     - 1.65
-     - 2.91
-     - 2.58
-     - 969.65
-   * - ff_hot
-     - 352.92
-     - -180.0
-     - 0.91
-     - 8.84
-     - 2.17
+     - 231.97
+     - -71.0
+     - 1.40
+     - 2.56
+     - 2.60
      - 969.60
+   * - ff_hot
+     - 305.67
+     - -243.4
+     - 0.01
+     - 12.26
+     - 2.21
+     - 969.42
 
 Local mismatch is given by the mc bench's shares in the same CI run
 (extracted ring, schematic regulator): a regulator offset sigma
-of 1.16 mV, a divider share of 0.068% and a ring share of 0.634%. Added in
-power with the model's S of 2.58 they give 0.708% sigma/mean, against the
-0.683% of the 30 samples themselves.
+of 1.16 mV, a divider share of 0.069% and a ring share of 0.558%. Added in
+power with the model's S of 2.60 they give 0.642% sigma/mean, against the
+0.570% of the 30 samples themselves.
 
 6.4 Code to process position
 ----------------------------
@@ -772,9 +866,9 @@ and the fast corner (+1):
 ::
 
     f = CODE x f_CLK_REF / 2^14
-    p = (f - 275.65 MHz) / 73.80 MHz
+    p = (f - 238.17 MHz) / 64.40 MHz
 
-The conversion is linear, so the typical corner reads -0.094 rather than 0.
+The conversion is linear, so the typical corner reads -0.096 rather than 0.
 The errors of p from each term of the model are given below, for a die at
 tt, 27 C, read at an unknown temperature and supply. Their sum is a worst
 case.
@@ -787,11 +881,11 @@ case.
      - Error of p
    * - Temperature, half the largest span of the model over -40, 27 and
        125 C
-     - 0.0599
+     - 0.0952
    * - VDDA 2.7 to 3.6 V, half the vc bench's largest change
-     - 0.0014
-   * - Local mismatch, 3 sigma (0.683% sigma/mean)
-     - 0.0746
+     - 0.0018
+   * - Local mismatch, 3 sigma (0.570% sigma/mean)
+     - 0.0615
    * - Counter quantization, one LSB
      - 0.00004
    * - CLK_REF error of 50 ppm
@@ -799,9 +893,9 @@ case.
    * - Noise, 3 sigma (estimate)
      - 0.0003
    * - Model error, worst of the nine points
-     - 0.0072
+     - 0.0342
    * - Sum
-     - 0.144
+     - 0.193
 
 6.5 Noise, an estimate
 ----------------------
@@ -814,9 +908,10 @@ transition (sigma_T^2 = S_i / (2 f I_ring^2) a period, added as a random
 walk over the window). The regulator's noise is VREG's output noise from 10
 Hz, mostly flicker noise of the OTA, weighted by the window's sinc response
 and multiplied by S. The stages' flicker noise is left out. At tt, 27 C the
-estimates are a period jitter of 1.22 ps, 0.10 LSB rms of code noise from
-the ring and 2.57 LSB rms from the regulator, against a CODE of 88048 (W =
-14, CLK_REF 50 MHz). Both are small against the 3 sigma mismatch of a single
+estimates are a period jitter of 1.43 ps, 0.09 LSB rms of code noise from
+the ring and 2.23 LSB rms from the regulator, against a CODE of 76012 (W =
+14, CLK_REF 50 MHz), in the model bench of the CI run on a clean clone of
+commit c6d90ba. Both are small against the 3 sigma mismatch of a single
 die, and repeated reads of one die scatter by the regulator's term.
 
 7. Counter interface and timing
@@ -979,13 +1074,14 @@ high, CLK_REF stopped, and after EN low following a measurement.
 Timing is closed by the PDK's stock OpenROAD flow (``flow/run.sh``) at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run,
 with a 5% derate, early and late. FOUT is constrained at 400 MHz, the higher
-of 400 MHz and fmax_ff x (1 + 3 sigma) = 358.85 MHz x 1.0205 = 366.2 MHz
-(extracted ring, mismatch sigma 0.683%), and CLK_REF at 50 MHz. The gate
+of 400 MHz and fmax_ff x (1 + 3 sigma) = 310.76 MHz x 1.0171 = 316.1 MHz
+(extracted ring, mismatch sigma 0.570%, CI run on a clean clone of commit
+c6d90ba), and CLK_REF at 50 MHz. The gate
 and CODE cross between the clocks through synchronisers, and each crossing
 is held to one FOUT period with hold unchecked. The routed counter has 345
 cells (79 flip-flops) on a 159 um square die.
 
-The table below gives the counter's rows from the CI run on a clean clone of commit 84cf81a.
+The table below gives the counter's rows from the CI run on a clean clone of commit c6d90ba.
 
 .. list-table::
    :header-rows: 1
@@ -1021,7 +1117,7 @@ The table below gives the counter's rows from the CI run on a clean clone of com
      - constraints
    * - FOUT constraint over fmax_ff (goal counter_speed)
      - at least 1
-     - 1.115
+     - 1.266
      - from the rows above
 
 The worst setup path runs from the count's upper bits through the
@@ -1036,7 +1132,7 @@ at all three corners with the W = 6, SETTLE = 128 build (section 4.2).
 The ring and the level shifter are drawn with the PDK's parametric cells.
 Each has its own sign-off configuration with one row on the extracted
 layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
-84cf81a. The table below gives their figures from that run.
+c6d90ba. The table below gives their figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -1046,8 +1142,8 @@ layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
      - Ring
      - Level shifter
    * - Area (bounding box)
-     - 216.25 um2 (38.14 x 5.67 um)
-     - 322.58 um2
+     - 210.92 um2 (37.20 x 5.67 um)
+     - 188.00 um2 (15.41 x 12.20 um)
    * - DRC, PDK deck in KLayout
      - 0 violations
      - 0 violations
@@ -1055,15 +1151,28 @@ layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
      - match, 46 devices and 4 ports
      - match, 16 devices and 6 ports
    * - Wiring capacitance, extracted
-     - 19.0 fF
-     - 23.7 fF
+     - 24.3 fF
+     - 17.5 fF
+   * - Balance of the extracted wiring
+     - every stage output 1.270 to 1.379 fF, 8.6% (at most 10%)
+     - na 2.458 fF, nb 2.445 fF, 0.5% (at most 5%)
    * - Own row on the extracted layout
-     - tc at most 800 ppm/C: 66.74 / 146.98 / 146.50 ppm/C (tt / ss_cold /
+     - tc at most 800 ppm/C: 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold /
        ff_hot)
      - level_shifter: 0 missed edges at all 12 points
    * - LU.b, farthest N+ from a substrate tie (at most 20 um)
      - 1.520 um
-     - 1.803 um
+     - 2.600 um
+
+The ring is one interleaved row: the NAND and the tap's buffer, then the
+stages in the order 20, 1, 19, 2, ... 11, 10, so that every stage drives a
+gate two columns away and the loop return is as short as any other stage
+wire. Short Metal2 trim stubs bring every stage output up to the NAND
+output's wiring. The level shifter's halves are routed alike, with EN's
+track between the latch nodes, VREG and VSS along the bottom edge, VDDD
+along the top edge and every pin at the cell edge. The balance is printed
+by ``layout/wire_caps.py`` from the extracted netlists of the cells' own
+runs, at the end of ``make test``.
 
 The DRC ran without density rules and without antenna rules. The wide-metal
 spacing rules on Metal1 and Metal2 were measured by the project's own rule
@@ -1073,23 +1182,23 @@ the whole block is not known yet.
 
 .. figure:: ring_layout.png
 
-   Drawn ring, one row of stages between dummies at both ends.
+   Drawn ring, one interleaved row of stages between dummies at both ends.
 
 .. figure:: lshift_layout.png
 
-   Drawn level shifter, with its two halves drawn as mirror images.
+   Drawn level shifter, with its two halves routed alike.
 
 9. Open items
 =============
 
-The CI run on a clean clone of commit 84cf81a ended SIGNOFF PASS for the
-monitor and for the drawn ring and level shifter, with nothing on the open
-list. It took 1779 s, 21 s inside the 30 minutes set for it.
+The CI run on a clean clone of commit c6d90ba ended SIGNOFF PASS for the
+monitor and for the drawn ring and level shifter. ``signoff/pending`` holds
+no signoff row, only the parts of the plan that are not built yet: the
+drawn divider, OTA and pass device, the measurement modes, and the
+review findings on the model and the counter.
 
-Three points are known and are covered by no row. VREG dips below VSS by
-up to 0.37 V for a short time when the bias-ready detector releases at
-enable (regulator-only run). A fast VDDA step of 0.3 V in 50 ns moved the
-frequency by up to 2.1% and it had not recovered 0.45 us later, so VDDA
-should be held steady while a measurement runs. The divider, the OTA and
-the pass device with its load capacitor are not drawn, so the block's area
-is not known.
+A fast VDDA step of 0.3 V in 50 ns moved the frequency by up to 2.1% and it
+had not recovered 0.45 us later (a trial before the regulator rework), so
+VDDA should be held steady while a measurement runs. The divider, the OTA
+and the pass device with its load capacitor are not drawn, so the block's
+area is not known.

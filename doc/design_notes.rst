@@ -1145,3 +1145,86 @@ so it keeps its 50 ns wait and reads 32 periods of a 0.21 us record. The
 model's chain record went from 0.125 to 0.16 us, so that its 24 periods
 still fit the slower interleaved ring, and its ring deck dwells 90 ns at
 each VREG level instead of 75 ns for the same reason.
+
+14.2 Run times
+--------------
+
+The CI run on a clean clone of commit c6d90ba (8 cores, empty HOME) took
+1366 s and ended SIGNOFF PASS for all three configurations. A ``make
+crossings`` run and two single system runs shared the cores with it for
+its first 19 minutes, so its time is an upper bound. The monitor's rows
+took 1283 s and its planted faults 50 s. The table below gives each
+bench's runs in that run, as the time from each run's deck to its last
+file, with the cores shared among the monitor's twelve jobs and the
+drawn cells' two.
+
+==============  =====  ==============  ============
+Bench           Runs   Run-seconds     Longest run
+==============  =====  ==============  ============
+vc              6      2948            521 s
+tc              3      2795            958 s
+system          3      2684            922 s
+mc              30     2671            106 s
+pm              3      1558            532 s
+model           9      1426            165 s
+flow            1      221             221 s
+ls              13     191             17 s
+logic           1      85              85 s
+loop            3      46              19 s
+ring: tc        3      689             243 s
+lshift: ls      12     280             33 s
+==============  =====  ==============  ============
+
+The runs add up to about 15,600 run-seconds, against about 19,000 in the
+CI run on commit 84cf81a.
+
+15. Simulation and build failures
+=================================
+
+15.1 Operating point with EN low
+--------------------------------
+
+With the clamp, the bias kick and the new boost detector, the operating
+point with EN low failed (gmin and source stepping both) in the regulator's
+start-up deck at ff, -40 C, 3.6 V with bcs passives, at ff, -40 C, 2.7 V
+and at tt, -40 C, 3.6 V with cap bcs, and in the first crossings run in the
+system bench at two crossings. Removing one of the new parts moved the
+failures to other corners rather than ending them, so no single node was
+found to blame. The monitor's and the crossings' configurations now put
+1 Tohm from every node to ground (``rshunt=1e12``), 1 pA at 1 V, and every
+start-up deck, loop bench and crossing then found its operating point. The
+loop bench at tt, ss_cold and ff_hot read the same in-band clearance to
+0.01 deg with and without it.
+
+15.2 Timestep at the copy of CODE
+---------------------------------
+
+The crossings run on commit c6d90ba stopped the system bench at ff, -40 C,
+2.7 V, VDDD 1.08 V with a timestep too small at the VDDA source 4.12 us
+into the run, as the counter copied CODE, the same kind of failure as
+section 8.3. Output-bridge edges of 100 ps instead of 50 ps stopped at the
+same point. 1 ohm of VDDA source resistance ran through (settling 2.65 us,
+code error 0, ``signoff sim`` of both trial decks at that point), so the
+system bench keeps it. At tt, ss_cold and ff_hot the bench with the
+resistor gave the figures of the CI run on commit c6d90ba to four digits.
+
+15.3 make on a fresh clone
+--------------------------
+
+``make``, the README's first command, failed on a fresh clone, because its
+``run`` target built the counter but not the GDS that the monitor's
+configuration simulates extracted. ``run`` now depends on the GDS as well,
+and ``make`` on a fresh clone of commit c6d90ba with an empty HOME built
+both and ran the system bench at tt (code error 0). ``make test`` ran on a
+fresh clone of the same commit as part of its CI run.
+
+15.4 Crossings of the reworked regulator
+----------------------------------------
+
+The crossings run on commit cc6d3b8 (``python3 crossings/run.py --jobs 6``)
+met every row at the seven crossings and at both IBIAS ends. The least
+phase margin was 54.95 deg (ff_hot, IBIAS 1.5 uA, ring stopped), the least
+running margin 56.22 deg and the least in-band clearance 51.58 deg (both ff,
+-40 C, 3.6 V, IBIAS 1.5 uA), so the 50 deg design target holds everywhere.
+The slowest settling was 3.85 us (ss_cold, IBIAS 1.5 uA) and the lowest VREG
+after enable 0.57 mV.

@@ -252,8 +252,8 @@ stand in ``signoff/pending``.
        9 to 10.8 pF and the bleeder from 60 to 42 kohm, with a design
        target of 50 deg. Cc's bottom plates are on VREG.
      - row ``phase_margin`` and the project row ``pm_inband`` at every
-       corner (CI_RUN) and at every crossing and both IBIAS ends
-       (CROSS_RUN); the pm bench prints the crossover and both tones
+       corner (CI run on a clean clone of commit c6d90ba) and at every crossing and both IBIAS ends
+       (crossings run on commit cc6d3b8); the pm bench prints the crossover and both tones
    * - DR-20
      - VREG fell to -0.13 to -0.37 V after enable, because the fold node
        floats to 1.3 to 2 V while disabled and falls to 0.8 V through Cc
@@ -263,7 +263,7 @@ stand in ``signoff/pending``.
        VDDA, sources current whenever VREG falls below VSS. It is off
        once VREG is up and draws nothing while disabled.
      - project row ``vreg_low`` (at least -50 mV) of the system bench at
-       every corner (CI_RUN) and at the crossings (CROSS_RUN)
+       every corner (CI run on a clean clone of commit c6d90ba) and at the crossings (crossings run on commit cc6d3b8)
    * - DR-21
      - IBIAS was simulated at 2 uA only, and at 1.5 uA the regulator took
        5.5 us to settle at ff, 125 C, 2.7 V with cap wcs.
@@ -273,7 +273,7 @@ stand in ``signoff/pending``.
        holds until VREG is 25 to 70 mV below VTAP instead of turning off
        at one NMOS threshold.
      - system, loop and pm benches at both IBIAS ends in ``make
-       crossings`` (CROSS_RUN)
+       crossings`` (crossings run on commit cc6d3b8)
    * - DR-22
      - The loop return carried 4.74 fF of wire against 0.65 fF on every
        other stage output.
@@ -282,7 +282,7 @@ stand in ``signoff/pending``.
        two columns away, with short trim stubs. Every stage output carries
        1.270 to 1.379 fF (8.6%), and the least TC stays at 0.970 V.
      - ``layout/wire_caps.py`` on the extracted netlist of the ring's own
-       sign-off run, in ``make test`` (CI_RUN)
+       sign-off run, in ``make test`` (CI run on a clean clone of commit c6d90ba)
    * - DR-23
      - The level shifter's na and nb carried 6.58 and 5.21 fF on adjacent
        tracks, its pins sat inside the cell, and the VREG and VDDD rails
@@ -293,7 +293,7 @@ stand in ``signoff/pending``.
        along the bottom edge with VDDD along the top.
      - ``layout/wire_caps.py --nets na,nb --tolerance 5`` on the extracted
        netlist of the level shifter's sign-off run, in ``make test``
-       (CI_RUN)
+       (CI run on a clean clone of commit c6d90ba)
    * - DR-24
      - The rule script measured a wide-metal run one straight edge at a
        time, so a notch or a jog let a short gap pass.

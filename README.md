@@ -4,7 +4,7 @@ acacia-gauge is a process-monitor hard block for IHP SG13G2 production dies. A N
 
 ```
  VREF 1.20 V ─► divider ─VTAP─► ota ─GATE─► ldo ─VREG (VZTC)─► ring ─► lshift ─FOUT─► counter ─► CODE, VALID
- IBIAS 2 uA ──────────────────► ota                              ▲ EN    ▲ EN           ▲ CLK_REF, EN, RST_N
+ IBIAS 1.5 to 2.5 uA ─────────► ota                              ▲ EN    ▲ EN           ▲ CLK_REF, EN, RST_N
  VDDA 2.7 to 3.6 V: ota, ldo     VDDD 1.08 to 1.32 V: level-shifter output, counter     VSS common
 ```
 
@@ -45,46 +45,55 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 84cf81a, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1779 s of wall time, 21 s inside the 30 minutes set for CI. All three configurations ended SIGNOFF PASS, and `signoff/pending` is empty. Only SIGNOFF PASS is signed off.
+The figures below come from one run of `.ci/run` on a clean clone of commit c6d90ba, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1366 s of wall time, with a `make crossings` run and two single system runs sharing the cores for its first 19 minutes. All three configurations ended SIGNOFF PASS. `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the drawn divider, OTA and pass device, the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after it change the system bench only, by 1 ohm of VDDA source resistance (section 3.2), and the documents.
 
-In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors.
+In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
 | function_typical, \|code - f x window\| (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt | extracted |
 | function (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | ss_cold, tt, ff_hot | extracted |
-| tc, box method | at most 800 ppm/C | 67.76 / 140.11 / 155.90 ppm/C | tt / ss_cold / ff_hot | extracted |
-| tc_typical (stretch) | at most 150 ppm/C | 67.76 ppm/C | tt | extracted |
-| f27 | no limit | 205.5 / 268.8 / 353.0 MHz | ss_cold / tt / ff_hot | extracted |
-| span over -40 to 125 C | no limit | 4.75 / 3.01 / 9.08 MHz | ss_cold / tt / ff_hot | extracted |
-| fmax_ff | no limit | 358.9 MHz | ff_hot | extracted |
-| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.076 % worst | ss_cold, -40 C | extracted |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 48.50 / 53.35 / 45.44 deg | tt / ss_cold / ff_hot | extracted |
-| settling, enable to 1 % | at most 5 us | 3.41 / 3.35 / 3.68 us | tt / ss_cold / ff_hot | extracted |
-| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.68 % | tt | extracted |
-| supply_current, VDDA and VDDD, settled | at most 150 uA | 112.3 uA | tt | extracted |
+| tc, box method | at most 800 ppm/C | 71.95 / 135.10 / 200.09 ppm/C | tt / ss_cold / ff_hot | extracted |
+| tc_typical (stretch) | at most 150 ppm/C | 71.95 ppm/C | tt | extracted |
+| f27 | no limit | 176.97 / 232.02 / 305.65 MHz | ss_cold / tt / ff_hot | extracted |
+| span over -40 to 125 C | no limit | 3.95 / 2.75 / 10.09 MHz | ss_cold / tt / ff_hot | extracted |
+| fmax_ff | no limit | 310.8 MHz | ff_hot | extracted |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.098 % worst | ss_cold, -40 C | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 62.45 / 69.14 / 59.05 deg | tt / ss_cold / ff_hot | extracted |
+| settling, enable to 1 % | at most 5 us | 2.82 / 3.20 / 2.27 us | tt / ss_cold / ff_hot | extracted |
+| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.570 % | tt | extracted |
+| supply_current, VDDA and VDDD, settled | at most 150 uA | 108.95 uA | tt | extracted |
 | level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted level shifter |
-| ring_area (stretch) | no limit | 216.25 um2 | drawn ring | layout |
-| lshift_area (stretch) | no limit | 322.58 um2 | drawn level shifter | layout |
+| ring_area (stretch) | no limit | 210.92 um2 | drawn ring | layout |
+| lshift_area (stretch) | no limit | 188.00 um2 | drawn level shifter | layout |
 | hv_stress (project row) | at most 3.3 V | 3.242 V | ff_hot | extracted |
 | fout_disabled (project row) | at most 0.1 V | 4.4 uV | ff_hot | extracted |
 | iddd_disabled (project row) | at most 1 uA | 0.096 uA | ff_hot | extracted |
-| vreg_peak, VREG after enable (project row) | at most 1.32 V | 0.9703 V | tt | extracted |
-| fout_peak, FOUT after enable (project row) | at most 500 MHz | 350.0 MHz | ff_hot | extracted |
-| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 48.80 / 47.76 / 51.20 deg | tt / ss_cold / ff_hot | extracted |
-| step_overshoot, 1% VREF step (project row) | at most 10 % | 0.15 % worst | ff_hot | extracted |
-| vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 0.59 mV worst | ff_hot | extracted |
-| start_overshoot, ring start (project row) | at most 10 % | 2.27 % worst | ss_cold | extracted |
-| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.198 % worst | ss_cold, -40 C | model |
+| vreg_peak, VREG after enable (project row) | at most 1.32 V | 0.9765 V | ff_hot | extracted |
+| vreg_low, VREG after enable (project row) | at least -50 mV | 0.59 mV | ss_cold | extracted |
+| fout_peak, FOUT after enable (project row) | at most 500 MHz | 307.2 MHz | ff_hot | extracted |
+| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 56.06 / 57.11 / 58.04 deg | tt / ss_cold / ff_hot | extracted |
+| step_overshoot, 1% VREF step (project row) | at most 10 % | 0.41 % worst | ff_hot | extracted |
+| vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 1.72 mV worst | ff_hot | extracted |
+| start_overshoot, ring start (project row) | at most 10 % | 1.94 % worst | ss_cold | extracted |
+| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.949 % worst | ss_cold, 125 C | model |
 | counter_bench, failed checks of the testbench (W = 14, SETTLE = 256) | 0 | 0 of 26 | Icarus Verilog | RTL |
 | counter_reset, outputs unknown after reset | 0 | 0 | Icarus Verilog | RTL |
 | counter_setup_slack, 5% derate | at least 0 ns | 0.252 ns | slow corner | routed |
 | counter_hold_slack, 5% derate | at least 0 ns | 0.114 ns | fast corner | routed |
 | counter_route, routing and DRC violations | 0 | 0 | stock flow | routed |
 | counter_clock (stretch), FOUT constraint | no limit | 400 MHz | constraints | routed |
-| goal discrimination | at least 3 | 16.24 | from the rows above | extracted |
-| goal ls_speed | at least 1 | 1.393 | from the rows above | extracted |
-| goal counter_speed, FOUT constraint over fmax_ff | at least 1 | 1.115 | from the rows above | routed |
+| goal discrimination | at least 3 | 12.75 | from the rows above | extracted |
+| goal ls_speed, test frequency over fmax_ff of a +3 sigma die | at least 1 | 1.582 | from the rows above | extracted |
+| goal counter_speed, FOUT constraint over fmax_ff of a +3 sigma die | at least 1 | 1.266 | from the rows above | routed |
+
+The pm bench reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The table below gives what it printed in the same run.
+
+| Corner | Ring stopped, .ac | Crossover running | Tones | Running margin | Voltage tones alone |
+|---|---|---|---|---|---|
+| tt | 64.96 deg at 15.97 MHz | 20.53 MHz | 18.40 and 23.00 MHz | 62.45 deg | 58.83 deg |
+| ss_cold | 72.23 deg at 13.54 MHz | 18.08 MHz | 16.29 and 20.37 MHz | 69.14 deg | 64.98 deg |
+| ff_hot | 59.05 deg at 17.88 MHz | 21.01 MHz | 18.82 and 23.52 MHz | 60.40 deg | 57.74 deg |
 
 The mc bench of the same run splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt.
 
@@ -92,21 +101,47 @@ The mc bench of the same run splits the frequency sigma into shares, against the
 |---|---|---|
 | offset_sigma, VREG less VTAP with the ring stopped | at most 2.0 mV | 1.16 mV |
 | mismatch_ota, frequency share of that offset | at most 0.7 % | 0.31 % |
-| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.068 % |
-| mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.63 % |
+| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.069 % |
+| mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.56 % |
 
-The drawn cells' own configurations gave the figures below in the same run. The ring's tc bench drives the extracted ring from 0.970 V through 5 ohm and the load capacitors, loaded by the extracted level shifter.
+The drawn cells' own configurations gave the figures below in the same run. The ring's tc bench drives the extracted ring from 0.970 V through 5 ohm and the load capacitors, loaded by the level shifter's schematic. The wire capacitance of each stage output and of the latch nodes comes from `layout/wire_caps.py` on the extracted netlists of those runs.
 
-| Cell | DRC | LVS | Area | Wiring | Row |
-|---|---|---|---|---|---|
-| ring | 0 errors | match | 216.25 um2 | 19.0 fF | tc 66.74 / 146.98 / 146.5 ppm/C (tt / ss_cold / ff_hot) |
-| lshift | 0 errors | match | 322.58 um2 | 23.7 fF | level_shifter 0 missed edges at 12 points |
+| Cell | DRC | LVS | Area | Wiring | Balance | Row |
+|---|---|---|---|---|---|---|
+| ring | 0 errors | match | 210.92 um2 | 24.3 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %) | tc 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold / ff_hot) |
+| lshift | 0 errors | match | 188.00 um2 | 17.5 fF | na 2.458 fF, nb 2.445 fF, 0.5 % (at most 5 %) | level_shifter 0 missed edges at 12 points |
+
+### 3.1 Operating range and crossings
+
+IBIAS may lie anywhere from 1.5 to 2.5 uA (2 uA typical). Both ends are run by `make crossings` for the system, loop and pm benches, at tt, ss_cold and ff_hot and at the two crossings where the loop and the start are slowest.
+
+The crossings run on commit cc6d3b8 (`python3 crossings/run.py --jobs 6`, ring and level shifter extracted, regulator from its schematic, system bench with its 1 ohm VDDA source resistance) met every row at every point. Its figures are in `crossings/results.csv`, whose netlist column names the cells that each run simulated extracted and from their schematics. The table below gives the worst point of each row.
+
+| Row | Limit | Seven crossings | IBIAS ends |
+|---|---|---|---|
+| function | at most 1 LSB | 1 LSB (tt, -40 C, 3.6 V, cap bcs, VDDD 1.08 V) | 0 LSB |
+| settling | at most 5 us | 3.33 us (ff, 125 C, 2.7 V, cap wcs, VDDD 1.08 V) | 3.85 us (ss_cold, 1.5 uA) |
+| hv_stress | at most 3.3 V | 3.144 V (ss, 125 C, 3.6 V) | 3.242 V (ff_hot, 1.5 uA) |
+| vreg_peak | at most 1.32 V | 0.9705 V | 0.9958 V (ff_hot, 1.5 uA) |
+| vreg_low | at least -50 mV | 0.96 mV (ff, -40 C, 2.7 V) | 0.57 mV (ss_cold, 1.5 uA) |
+| fout_peak | at most 500 MHz | 311.0 MHz (ff, -40 C, 3.6 V, cap bcs) | 318.3 MHz (ff_hot, 1.5 uA) |
+| phase_margin | at least 45 deg | 60.10 deg (ff, -40 C, 3.6 V) | 54.95 deg (ff_hot, 1.5 uA) |
+| pm_inband | at least 45 deg | 52.60 deg (ff, -40 C, 3.6 V) | 51.58 deg (ff, -40 C, 3.6 V, 1.5 uA) |
+| step_overshoot | at most 10 % | 0.94 % | 1.85 % (ff, 125 C, 2.7 V, cap wcs, 1.5 uA) |
+| start_overshoot | at most 10 % | 1.98 % | 3.27 % (ss_cold, 2.5 uA) |
+| tc | at most 800 ppm/C | 204.95 ppm/C (ff, 125 C, 2.7 V, cap wcs) | not run |
+| level_shifter | 0 edges | 0 | not run |
+
+The running margin alone was 56.22 deg at its lowest (ff, -40 C, 3.6 V, 1.5 uA), so the phase margin and the in-band clearance hold the 50 deg design target at every corner, crossing and IBIAS end.
+
+### 3.2 System bench source resistance
+
+In the crossings run on commit c6d90ba the system bench at ff, -40 C, 2.7 V and VDDD 1.08 V stopped 4.12 us into the run with a timestep too small at the VDDA source, as CODE was copied. With 1 ohm of VDDA source resistance the same point ran through (settling 2.65 us, code error 0), and the system bench keeps the resistor. The CI run above was made before the change. The system bench with the resistor, rerun at tt, ss_cold and ff_hot (`signoff sim signoff/acacia.toml system` on commit cc6d3b8), gave the figures of the table above to the digits shown.
 
 ![Ring frequency against temperature at ss, tt and ff](doc/frequency_temperature.png)
 
-The plot is drawn with the datasheet's other curves by `make plots` (`doc/plot_results.py`) from the run above. The datasheet, `doc/datasheet.rst`, gives every row with its curves, the model and its error budget, and the counter's interface and timing.
+The plot is drawn with the datasheet's other curves by `make plots` (`doc/plot_results.py`) from the CI run on commit c6d90ba. The datasheet, `doc/datasheet.rst`, gives every row with its curves, the model and its error budget, and the counter's interface and timing.
 
-The corner crossings (`make crossings`) are recorded in `crossings/results.csv`, with the command and commit that made them (commit 3fcf07f, the regulator of this table, with the ring and level shifter extracted and the regulator from its schematic). Every row held at every crossing. The tightest were the phase margin (45.68 deg) and the in-band phase clearance (45.70 deg), both at ff, -40 C, 3.6 V.
 
 ![Drawn ring](doc/ring_layout.png)
 
