@@ -2,6 +2,13 @@
 * loop.spice  Regulator loop opened at VFB, loaded by the ring
 * ==============================================================================
 
+* blocks from their schematics, where signoff supplies no netlist of its own
+.include ../analog/divider.spice
+.include ../analog/ota.spice
+.include ../analog/ldo.spice
+.include ../analog/ring.spice
+.include ../analog/lshift.spice
+
 * ------------------------------------------------------------------------------
 * Run parameters
 * ------------------------------------------------------------------------------
