@@ -56,16 +56,13 @@ def netlist(vtap: float, units: int = UNITS) -> str:
         f"* VTAP {VREF * halves / (2 * units):.4f} V of VREF {VREF:.2f} V, "
         f"{units} equal units, step {VREF / (2 * units) * 1e3:.0f} mV, "
         f"about {units * 5:.0f} kohm.",
-        "* The layout interleaves the upper and lower units along one row.",
+        "* layout/divider.py interleaves the upper and lower units along one row,",
+        "* and the extracted netlist carries the wiring.",
         "",
         ".subckt divider vref vtap vss",
         "",
     ]
     tail = [
-        "",
-        f"* string wiring, {units} units at 3 um pitch",
-        "xwire_vref vref vss cparasitic c=10f",
-        "xwire_vtap vtap vss cparasitic c=10f",
         "",
         ".ends divider",
         "",
