@@ -35,22 +35,30 @@ $(BUILD):
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------
-# Drawn ring and level shifter
+# Drawn cells
 # ------------------------------------------------------------------------------
 
-GDS      := $(BUILD)/gds/ring.gds $(BUILD)/gds/lshift.gds
+CELLS    := divider ota ldo ring lshift
+GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 gds: $(GDS)
 
+# KLayout exits with 0 when a script raises SystemExit with a message, so
+# the rule fails on a missing GDS instead.
 $(BUILD)/gds/%.gds: layout/%.py
+	rm -f $@
 	$(KLAYOUT) -r $<
+	test -f $@ || { echo "$< wrote no $@"; exit 1; }
+
+# the divider's script draws the chain that the netlist gives
+$(BUILD)/gds/divider.gds: analog/divider.spice
 
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
 pictures: $(GDS)
-	for cell in ring lshift; do $(KLAYOUT) -rd cell=$$cell -r layout/cell_png.py; done
+	for cell in $(CELLS); do $(KLAYOUT) -rd cell=$$cell -r layout/cell_png.py; done
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -97,13 +105,13 @@ crossings: rtl gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The drawn cells' configurations run with two jobs beside the monitor's, and
-# their logs follow the monitor's verdict. Each has its own verdict and status.
-# The monitor's runs start in the order of its rows, so the model bench, whose
-# row comes last, starts last. The monitor takes four jobs more than there are
-# cores, so that its last runs share the cores rather than wait for a job.
+# The drawn cells' configurations all start at once beside the monitor's,
+# with three jobs each so that every corner of a three-corner bench starts
+# at once, and their logs follow the monitor's verdict. Each has its own
+# verdict and status. The monitor's runs start in the order of its rows, so
+# the model bench, whose row comes last, starts last.
 CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
-CELL_JOBS    := 2
+CELL_JOBS    := 3
 MONITOR_JOBS := $(shell expr $(JOBS) + 4)
 
 test: rtl gds
@@ -111,13 +119,13 @@ test: rtl gds
 	$(PYTHON) layout/rules.py $(GDS)
 	rm -f $(BUILD)/cells.status
 	status=0; \
-	( for config in $(CELL_CONFIGS); do \
-	    log=$(BUILD)/$$(basename $$config .toml).log; \
+	for config in $(CELL_CONFIGS); do \
+	  ( log=$(BUILD)/$$(basename $$config .toml).log; \
 	    signoff run $$config -j $(CELL_JOBS) > $$log 2>&1; \
-	    echo "$$config $$?" >> $(BUILD)/cells.status; \
-	  done ) & cells=$$!; \
+	    echo "$$config $$?" >> $(BUILD)/cells.status ) & \
+	done; \
 	signoff run signoff/acacia.toml -j $(MONITOR_JOBS) || status=1; \
-	wait $$cells || status=1; \
+	wait || status=1; \
 	for config in $(CELL_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	cat $(BUILD)/cells.status; \
 	test "$$(awk '$$2 == 0' $(BUILD)/cells.status | wc -l)" -eq $(words $(CELL_CONFIGS)) || status=1; \

@@ -10,8 +10,8 @@ settle bench: regulator, ring and level shifter from enable, no counter
 .include ../analog/lshift.spice
 .include ../analog/acacia_pmon.spice
 
-.param ten   = 200n
-.param tstop = 5.25u
+.param ten   = 20n
+.param tstop = 5.07u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -50,8 +50,8 @@ xclock   clock     0         cparasitic c=10f
 set wr_singlescale
 save fout en
 tran 100p $&tstop 0 20p
-meas tran enable when v(en)=0.6 rise=1
-echo "enable = $&enable" > enable.txt
+meas tran ten_cross when v(en)=0.6 rise=1
+echo "enable = $&ten_cross" > enable.txt
 wrdata settle.txt v(fout)
 .endc
 
