@@ -45,11 +45,4 @@ xcl2    vreg   vss    cap_cmim w=57.7u l=57.7u
 * the in-band phase at ff, -40 C.
 xrbl    vreg   vss    vss rhigh w=1u l=30u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xw_gate gate  vss cparasitic c=3f
-xw_mid  mid   vss cparasitic c=2f
-xw_vreg vreg  vss cparasitic c=8f
-
 .ends ldo
