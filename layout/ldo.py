@@ -30,7 +30,7 @@ LAYERS = {
 # Floorplan, um
 # ------------------------------------------------------------------------------
 # The OTA sits on the left, so every port comes out on the left edge. From the
-# bottom up: the VDDA rail, the 150 um follower under it, a substrate tie row
+# bottom up: the VDDA rail, the 150 um follower above it, a substrate tie row
 # on VSS, then the pass block beside the two load capacitors, and a VREG rail
 # on TopMetal1 along the top edge, which ties the top plates together and is
 # where the ring and the level shifter take VREG.
@@ -61,13 +61,13 @@ PIN_LENGTH   = 0.4
 # drop through the gap between two neighbours: a diode's gate contact sits in
 # the gap on its left, on the same net as the source bus of its left neighbour.
 
-# name     w     l     ng  x      y      low     high    contacts
+# name     w      l     ng  x      y      low       high      contacts
 DEVICES = [
-    ("XMPP",  4.0,  1.0,  4,  2.60,  11.5,  "vdda",  "mid",   "both"),
-    ("XMPG3", 10.0, 1.0,  2,  10.02, 11.5,  "clamp2", "gate", "left"),
-    ("XMPG2", 10.0, 1.0,  2,  14.68, 11.5,  "clamp1", "clamp2", "left"),
-    ("XMPG1", 10.0, 1.0,  2,  19.34, 11.5,  "vdda",  "clamp1", "left"),
-    ("XMPS",  20.0, 0.5,  4,  2.60,  21.0,  "mid",   "vreg",  "right"),
+    ("XMPP",  4.0,   1.0,  4,  2.60,  11.5,  "vdda",   "mid",    "both"),
+    ("XMPG3", 10.0,  1.0,  2,  10.02, 11.5,  "clamp2", "gate",   "left"),
+    ("XMPG2", 10.0,  1.0,  2,  14.68, 11.5,  "clamp1", "clamp2", "left"),
+    ("XMPG1", 10.0,  1.0,  2,  19.34, 11.5,  "vdda",   "clamp1", "left"),
+    ("XMPS",  20.0,  0.5,  4,  2.60,  21.0,  "mid",    "vreg",   "right"),
 ]
 
 DIODES = {"XMPG1", "XMPG2", "XMPG3"}
@@ -193,7 +193,7 @@ for name, width, length, fingers, x, y, low, high, contacts in DEVICES:
 
     shapes[name] = {
         "left": x, "right": right, "strips": strips, "pads": pads,
-        "low_bus": low_bus, "high_bus": high_bus, "low": low, "high": high,
+        "low_bus": low_bus, "high_bus": high_bus,
     }
 
 # ------------------------------------------------------------------------------
@@ -250,6 +250,8 @@ rect("Metal1", MID_STRAP[0], mid_bottom, shapes["XMPS"]["right"], mid_top)
 fx, fy = FOLLOWER
 place(pcell("nmosHV", w="0.5u", l="150u", ng="1"), fx, fy)
 follower_right = fx + 150.68
+
+# thick oxide grown over the gate pad below
 rect("ThickGateOx", fx - 0.27, fy - 0.9, follower_right + 0.27, fy + 1.02)
 
 # gate pad under the channel, near the drain
@@ -333,6 +335,8 @@ for x in (21.2, 24.2, 27.2):
 rect("TopMetal1", VREG_STRAP[0], strap_y - 1.05, VREG_STRAP[1], VREG_RAIL[1])
 rect("TopMetal1", 0.0, VREG_RAIL[0], RIGHT_EDGE, VREG_RAIL[1])
 
+# The tabs onto the top plates cross the MIM edge square on, so MIM.e (TopMetal1
+# 0.6 um from MIM) finds no facing edge. The rail itself keeps 1.7 um.
 for x in CAP_X:
     place(pcell("cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u"), x, CAP_Y)
     rect("TopMetal1", x + 5.0, CAP_Y + CAP_SIZE - 1.5, x + CAP_SIZE - 5.0, VREG_RAIL[0])
