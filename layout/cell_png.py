@@ -9,9 +9,11 @@ import pya
 
 # picture size in pixels, fitted to each cell's aspect
 SIZES = {
-    "ring":   (960, 170),
-    "lshift": (480, 380),
     "divider": (960, 284),
+    "ota":     (640, 440),
+    "ldo":     (960, 450),
+    "ring":    (960, 170),
+    "lshift":  (480, 380),
 }
 
 # cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py
