@@ -149,25 +149,4 @@ xmnsb   ibias enb   vss   vss  sg13_hv_nmos w=2u  l=0.6u
 xmppb   pb    dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
 xmpoff  gate  dish  vdda  vdda sg13_hv_pmos w=1u  l=0.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xw_ibias ibias vss cparasitic c=3f
-xw_pb    pb    vss cparasitic c=3f
-xw_tail  tail  vss cparasitic c=3f
-xw_fold1 fold1 vss cparasitic c=2f
-xw_fold2 fold2 vss cparasitic c=4f
-xw_mir   mir   vss cparasitic c=3f
-xw_gate  gate  vss cparasitic c=2f
-xw_nc    nc    vss cparasitic c=2f
-xw_pc    pc    vss cparasitic c=2f
-xw_pcc   pcc   vss cparasitic c=1f
-xw_pbc   pbc   vss cparasitic c=1f
-xw_enb   enb   vss cparasitic c=2f
-xw_dish  dish  vss cparasitic c=2f
-xw_nrdy  nrdy  vss cparasitic c=2f
-xw_bon   bon   vss cparasitic c=1f
-xw_up    up    vss cparasitic c=1f
-xw_clc   clc   vss cparasitic c=1f
-
 .ends ota

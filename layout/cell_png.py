@@ -11,6 +11,7 @@ import pya
 SIZES = {
     "ring":   (960, 170),
     "lshift": (480, 380),
+    "ota":    (640, 440),
 }
 
 # cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py
