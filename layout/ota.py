@@ -390,20 +390,35 @@ for row, row_taps in taps.items():
             x1 = STACK_X
         channel[net] = (x1, x2)
 
+# DISH hangs on a 0.5/20 pull-up of about 1 Mohm while enabled, and the
+# pull-up's gate channel couples it to NC. Side by side with GATE over 47 um
+# it took 8.6 fF, which cost 9 deg of in-band phase at tt, so a quiet net
+# keeps the tracks beside it free over its span.
+QUIET = {"dish"}
+
 tracks = {}         # row -> {net: track index}
 for row, channel in spans.items():
-    ends = []
+    lanes = []      # track -> [(x1, x2, net)]
     assigned = tracks.setdefault(row, {})
     for net in sorted(channel, key=lambda n: channel[n][0]):
         x1, x2 = channel[net]
-        for number, end in enumerate(ends):
-            if x1 - 0.15 > end + 0.15 + 0.5:
-                ends[number] = x2
-                assigned[net] = number
-                break
-        else:
-            ends.append(x2)
-            assigned[net] = len(ends) - 1
+
+        def fits(number):
+            if number < len(lanes) and any(x1 - 0.15 <= b + 0.15 + 0.5 and a - 0.15 <= x2 + 0.15 + 0.5
+                                           for a, b, _ in lanes[number]):
+                return False
+            for side in (number - 1, number + 1):
+                if 0 <= side < len(lanes) and any(
+                        (net in QUIET or other in QUIET) and x1 <= b and a <= x2
+                        for a, b, other in lanes[side]):
+                    return False
+            return True
+
+        number = next(k for k in range(len(lanes) + 2) if fits(k))
+        while len(lanes) <= number:
+            lanes.append([])
+        lanes[number].append((x1, x2, net))
+        assigned[net] = number
 
 # ------------------------------------------------------------------------------
 # Rows moved up over their channels
