@@ -18,7 +18,7 @@ COUNTER    := $(BUILD)/acacia_counter
 # the system bench opens a 64-cycle window after 128 cycles, 2.56 us at 50 MHz
 BENCH_CNT  := $(BUILD)/acacia_counter_w6
 
-.PHONY: all rtl gds rules pictures run test search crossings logic flow fit plots clean
+.PHONY: all rtl gds rules area pictures run test search crossings logic flow fit plots clean
 
 all: rtl
 	$(MAKE) run
@@ -44,8 +44,9 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 gds: $(GDS)
 
-# KLayout exits with 0 when a script raises SystemExit with a message, so
-# the rule fails on a missing GDS instead.
+# KLayout exits with 0 and prints nothing when a script raises SystemExit,
+# so the scripts stop through refuse(), which prints the reason and exits 1,
+# and the rule also fails on a missing GDS.
 $(BUILD)/gds/%.gds: layout/%.py
 	rm -f $@
 	$(KLAYOUT) -r $<
@@ -132,7 +133,12 @@ test: rtl gds
 	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/ring/netlists/ring.spice || status=1; \
 	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/lshift/netlists/lshift.spice \
 	  --nets na,nb --tolerance 5 || status=1; \
+	$(PYTHON) layout/floorplan.py || status=1; \
 	exit $$status
+
+# cell areas and the core's estimate
+area: $(GDS)
+	$(PYTHON) layout/floorplan.py
 
 clean:
 	rm -rf $(BUILD)
