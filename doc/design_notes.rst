@@ -1228,3 +1228,95 @@ running margin 56.22 deg and the least in-band clearance 51.58 deg (both ff,
 -40 C, 3.6 V, IBIAS 1.5 uA), so the 50 deg design target holds everywhere.
 The slowest settling was 3.85 us (ss_cold, IBIAS 1.5 uA) and the lowest VREG
 after enable 0.57 mV.
+
+16. Drawn regulator
+===================
+
+16.1 Divider pitch and implant slivers
+--------------------------------------
+
+Each rppd unit of 1.0 by 18.7 um carries its own SalBlock and EXTBlock
+boxes 0.2 um wider than its body on each side, and a pSD box 0.18 um wider.
+At a 1.4 um pitch the SalBlock and EXTBlock boxes of neighbours abut and
+merge, while any pitch between 1.4 and 1.82 um would leave a gap under the
+0.42 um SalBlock space (Sal.b). At 1.4 um the pSD boxes of neighbours leave
+0.04 um slivers between them, so the divider's script draws one pSD and one
+EXTBlock box over the whole row, and the row of 65 units is 95.62 um long.
+
+16.2 Centroids of the paralleled pairs
+--------------------------------------
+
+A linear gradient along the row moves each half of the chain by the
+centroid of its units weighted by their share of its resistance: 1 for a
+single unit and 1/4 for each unit of a paralleled pair. The upper half's
+pair takes the first mirrored positions and the lower half's pair the
+positions beside the middle, so the plain and the weighted centroids of
+both halves fall on the middle unit. ``layout/divider.py`` computes both
+centroids from the chain it reads from the netlist and refuses a chain
+whose centroids miss the middle, or whose units beside the tap are not
+pairs. The divider's mc row then read 0.940 % over 30 samples with the
+divider extracted (``signoff run signoff/divider.toml`` on commit
+6f132b6).
+
+16.3 Wire loads in the regulator's schematics
+---------------------------------------------
+
+The divider's generator, the OTA and the pass device's schematic carried
+cparasitic wire loads for the schematic runs, as the ring had (section
+7.4). LVS refuses ideal elements, so they left the three schematics when
+the cells were drawn, and the extracted netlists carry the wiring: 250.5 fF
+in the divider, 115.76 fF in the pass device and load.
+
+16.4 Quiet node beside the OTA's gate track
+-------------------------------------------
+
+In the loop bench of the monitor with every block extracted, the first
+drawn OTA (commit 34755b2) gave an in-band clearance of 47.81 / 51.85 /
+49.77 deg (tt / ss_cold / ff_hot), against 56.06 / 57.11 / 58.04 deg in the
+CI run on commit c6d90ba with the regulator from its schematic. The
+channel router had put DISH, the up-shifted enable that gates the pass
+gate's pull-up, on the track beside GATE over 47 um, 8.6 fF between them.
+While enabled DISH sits at VDDA on a 0.5/20 um PMOS pull-up of about
+1 Mohm whose gate is NC, so the coupling reached NC as well. Removing the
+DISH couplings from the extracted netlist gave 57.00 deg at tt. The router
+now keeps the tracks on either side of DISH free over its span, which
+costs one track and 1.2 um of height (187.20 by 129.72 um), and the loop
+bench on commit 865d9b0 read 56.15 / 60.33 / 55.61 deg with every block
+extracted (``signoff sim signoff/acacia.toml loop`` at each corner).
+
+16.5 The crossover rests on NC's impedance
+------------------------------------------
+
+NC, the gate of the folding cascodes and of the enable up-shift's cascodes,
+is a diode-connected node fed from VDDA through 1100 um of rhigh. Its
+impedance is part of the loop's high-frequency gain: with about 5 pF of
+cap_cmim from NC to VSS added to the schematic, the loop bench at tt on
+the schematic (commit 865d9b0, ``signoff sim signoff/acacia.toml loop
+--corner tt --schematic``) moved the ring-stopped crossover from 16.1 to
+26.2 MHz and the in-band clearance from 55.93 to 26.20 deg. The NC node is
+not bypassed, and its wiring in the drawn OTA (66.0 fF) is what the
+extracted runs above include. No larger NC wire load than that was run;
+the compensation's reliance on this node stays an open point of the
+design rather than a failed row.
+
+16.6 KLayout scripts that refuse
+--------------------------------
+
+A layout script that stopped with ``raise SystemExit("reason")`` exited 0
+from ``klayout -zz -r`` and printed nothing, so a refused divider chain
+showed only as a missing GDS. The scripts now print the reason to stderr
+and exit 1 through ``refuse()``, and the Makefile's rule still fails on a
+missing GDS. The planted divider fault checks that the reason is printed.
+
+16.7 Planted faults with the cells drawn
+----------------------------------------
+
+With the OTA and divider simulated from their layouts, a fault patched
+into a schematic alone no longer reaches the simulated netlist. The
+compensation-capacitor fault now draws its slip in the layout too, with the
+short capacitor at the top of its area so that LVS still matches; in a
+copy with that patch the loop bench read 44.36 deg in-band at ss_cold and
+50.17 deg at tt (``signoff sim signoff/acacia.toml loop`` on the patched
+copy of commit 865d9b0). The divider's series-wired half unit is refused
+by the layout script (section 16.2), so that fault is now caught by
+``make gds`` and its printed reason.

@@ -8,7 +8,7 @@ acacia-gauge is a process-monitor hard block for IHP SG13G2 production dies. A N
  VDDA 2.7 to 3.6 V: ota, ldo     VDDD 1.08 to 1.32 V: level-shifter output, counter     VSS common
 ```
 
-VZTC, the stage count, the P/N width ratio and the gate length come from the ring search (`make search`, results in `search/results.csv` and `search/results.png`). The five analog blocks are hand-written SPICE subcircuits under `analog/`, one block a file, connected by `analog/acacia_pmon.spice`. The counter is synthesisable SystemVerilog in `rtl/acacia_counter.sv` and runs inside ngspice through d_cosim on Icarus Verilog.
+VZTC, the stage count, the P/N width ratio and the gate length come from the ring search (`make search`, results in `search/results.csv` and `search/results.png`). The five analog blocks are hand-written SPICE subcircuits under `analog/`, one block a file, connected by `analog/acacia_pmon.spice`, and each is drawn from the kit's PCells by its own script under `layout/`. The counter is synthesisable SystemVerilog in `rtl/acacia_counter.sv` and runs inside ngspice through d_cosim on Icarus Verilog.
 
 ## 1. Blocks
 
@@ -16,9 +16,9 @@ The table below lists the blocks and their first-cut design. Every analog block 
 
 | Block | File | Design |
 |---|---|---|
-| divider | `analog/divider.spice` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py` |
-| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of 10.8 pF between VREG and the folding node (bottom plates on VREG), a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a bias kick that charges the IBIAS gates until then, a VREG clamp against the fold node's step at enable, a slew boost until VREG is within 25 to 70 mV of VTAP, enable up-shift and disable switches, IBIAS shorted but never opened while disabled |
-| ldo | `analog/ldo.spice` | sg13_hv PMOS pass device (4/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 42 kohm bleeder |
+| divider | `analog/divider.spice`, `layout/divider.py` | 60 equal rppd units of 5 kohm, tap at 97 half units (0.970 V of 1.20 V), 10 mV step, 4 uA; written by `analog/divider.py`; drawn as 63 identical 1 x 18.7 um units and two dummies in one row, the units above and below the tap interleaved so that both halves' plain and weighted centroids fall on the middle unit |
+| ota | `analog/ota.spice` | sg13_hv folded cascode with a PMOS input pair (60/2 um), cascode compensation of 10.8 pF between VREG and the folding node (bottom plates on VREG), a bias-ready detector that holds the pass gate at VDDA and VREG at VSS until the bias is up, a bias kick that charges the IBIAS gates until then, a VREG clamp against the fold node's step at enable, a slew boost until VREG is within 25 to 70 mV of VTAP, enable up-shift and disable switches, IBIAS shorted but never opened while disabled; drawn in rows over their own routing channels, the input pair as a common-centroid quad with dummies, the folding sinks and PMOS loads interdigitated, Cc as two stacked cap_cmim of 3,600 um2 beside the rows |
+| ldo | `analog/ldo.spice`, `layout/ldo.py` | sg13_hv PMOS pass device (4/1 um) in series with a PMOS whose gate is at VSS, so no device sees all of VDDA while disabled, 10 pF of cap_cmim in two devices, 42 kohm bleeder; drawn with the pass device as four parallel fingers, the load as two cap_cmim of 3,329 um2 with their bottom plates on VSS, and a VREG rail on TopMetal1 along the top edge |
 | ring | `analog/ring.spice`, `layout/ring.py` | one NAND and 20 inverters in sg13_lv, NMOS 0.5 um and PMOS 0.25 um at L = 0.18 um, one buffer inverter on the tap, drawn in one interleaved row (every stage drives a gate two columns away) with shorted dummies at both ends |
 | lshift | `analog/lshift.spice`, `layout/lshift.py` | tapered VREG driver, current-limited cross-coupled stage on VDDD, output NOR that holds FOUT low while EN is low, drawn with mirror-image halves routed alike, EN between the latch nodes, VREG and VSS on the bottom edge and VDDD on the top |
 | counter | `rtl/acacia_counter.sv` | CLK_REF window of 2^W cycles (W = 14) after SETTLE cycles (256), gate synchronised into the FOUT domain and back, saturating 20-bit count with a parallel-prefix incrementer, EN low resets both domains |
@@ -151,21 +151,22 @@ The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the bu
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs beside the monitor's, and last the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`).
+Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with three jobs each beside the monitor's, then the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`), and last the cells' areas and the core's estimate (`layout/floorplan.py`).
 
 | Command | What it does |
 |---|---|
 | `make` | counter and GDS build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks |
+| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
 | `make logic` | the counter's self-checking testbench and reset test in Icarus Verilog (`rtl/tb/logic.py`) |
 | `make flow` | the counter through the kit's stock OpenROAD flow at the slow and fast corners (`flow/run.sh`) |
 | `make fit` | the model bench at every corner and temperature, and the fitted table `model/fitted.csv` (`model/fit.py`) |
-| `make gds` | draws the ring and the level shifter into `build/gds/` (`layout/ring.py`, `layout/lshift.py`) |
-| `make pictures` | draws `doc/ring_layout.png` and `doc/lshift_layout.png` from the built GDS |
-| `make rules` | measures LU.b and the wide-metal spacing rules on both GDS files (`layout/rules.py`) |
+| `make gds` | draws the divider, OTA, pass device with its load, ring and level shifter into `build/gds/` (`layout/*.py`) |
+| `make pictures` | draws `doc/CELL_layout.png` of each drawn cell from the built GDS |
+| `make rules` | measures LU.b and the wide-metal spacing rules on every GDS file (`layout/rules.py`) |
+| `make area` | each drawn cell's size and area, and the analog core's area as an estimate from a floor plan with 5 um channels (`layout/floorplan.py`) |
 | `make crossings` | each block's shortest bench at the corner crossings, and the system, loop and pm benches at both ends of the IBIAS range (not part of CI), recorded in `crossings/results.csv` |
 | `signoff sim signoff/acacia.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -179,7 +180,7 @@ The project needs the tools below. CI installs the Python packages and stops at 
 | ngspice 45 with XSPICE and d_cosim | every analog bench, the model's block runs |
 | Icarus Verilog (`iverilog`, `vvp`) | the counter inside ngspice, its testbench and reset test |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD, Yosys and KLayout | the counter's stock flow |
-| KLayout with its Python module | drawing the ring and the level shifter from the kit's PCells, the kit's DRC deck |
+| KLayout with its Python module | drawing the five analog blocks from the kit's PCells, the kit's DRC deck, the floor-plan estimate |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy, matplotlib and pytest | post scripts, the model, the plots and the tests |
 | ihp-sg13g2 PDK under `$PDK_ROOT` | device models, PCells, standard cells and their Liberty |
@@ -191,7 +192,7 @@ The project needs the tools below. CI installs the Python packages and stops at 
 | Path | Contents |
 |---|---|
 | `analog/` | block subcircuits and the top level |
-| `layout/` | layout scripts of the ring and the level shifter, their plot scripts, the rule script |
+| `layout/` | layout scripts of the five analog blocks, the picture script, the rule script, the wire-capacitance check and the floor-plan estimate |
 | `crossings/` | corner-crossing configuration, its runner and its recorded results |
 | `rtl/` | counter, and its testbench and reset test under `rtl/tb/` |
 | `flow/` | the counter's stock OpenROAD flow: configuration, constraints, script |
