@@ -107,13 +107,14 @@ crossings: rtl gds
 # ------------------------------------------------------------------------------
 
 # The drawn cells' configurations all start at once beside the monitor's,
-# with three jobs each so that every corner of a three-corner bench starts
-# at once, and their logs follow the monitor's verdict. Each has its own
-# verdict and status. The monitor's runs start in the order of its rows, so
-# the model bench, whose row comes last, starts last.
+# with two jobs each, and their logs follow the monitor's verdict. Each has
+# its own verdict and status. The monitor's runs start in the order of its
+# rows, so the model bench, whose row comes last, starts last. With the whole
+# core extracted, 27 jobs on 8 cores stretched whole-chain runs past their
+# 30-minute time-outs, so the monitor takes one job a core.
 CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
-CELL_JOBS    := 3
-MONITOR_JOBS := $(shell expr $(JOBS) + 4)
+CELL_JOBS    := 2
+MONITOR_JOBS := $(JOBS)
 
 test: rtl gds
 	$(PYTHON) -m pytest -q tests

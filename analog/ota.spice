@@ -21,7 +21,8 @@ xmnpcc  pc    nc    pcc   vss  sg13_hv_nmos w=2u  l=1u
 xmpc    pc    pc    vdda  vdda sg13_hv_pmos w=1u  l=4u
 
 * NMOS cascode bias, resistor fed so that it also holds while disabled
-xrnc    vdda  nc    vss   rhigh w=0.5u l=1100u
+* rhigh drawn as 32 legs of 33.72 um and 31 bends, 1100 um in all
+xrnc    vdda  nc    vss   rhigh w=0.5u l=33.72u b=31
 xmnc1   nc    nc    nc1   vss  sg13_hv_nmos w=2u  l=1u
 xmnc2   nc1   nc1   vss   vss  sg13_hv_nmos w=1u  l=4u
 
@@ -71,7 +72,7 @@ xmpk2   gate  pc    load2 vdda sg13_hv_pmos w=56u l=1u
 * Enable up-shift
 * ------------------------------------------------------------------------------
 * low side, ENB clamped at two NMOS diodes while EN is low
-xren    vdda  enb   vss   rhigh w=0.5u l=1100u
+xren    vdda  enb   vss   rhigh w=0.5u l=33.72u b=31
 xmnen   enb   en    vss   vss  sg13_hv_nmos w=1u  l=1u
 xmnd1   enb   enb   enb1  vss  sg13_hv_nmos w=1u  l=2u
 xmnd2   enb1  enb1  vss   vss  sg13_hv_nmos w=1u  l=2u
@@ -91,7 +92,7 @@ xmnh    dishs enb   vss   vss  sg13_hv_nmos w=1u  l=1u
 * NRDY stays high, and holds DISH low and VREG at VSS, until the IBIAS replica
 * outruns the resistor. The pass gate is then released only once the mirrors
 * carry current, which stops VREG racing up at enable.
-xrrd    vdda  nrdy  vss   rhigh w=0.5u l=1100u
+xrrd    vdda  nrdy  vss   rhigh w=0.5u l=33.72u b=31
 xmnr1   nrdy  nrdy  nrdy1 vss  sg13_hv_nmos w=1u  l=2u
 xmnr2   nrdy1 nrdy1 vss   vss  sg13_hv_nmos w=1u  l=2u
 * twice the bias diode, trips early enough for ff, 125 C
@@ -133,7 +134,8 @@ xmkr    ke    nrdy  ibias vss  sg13_hv_nmos w=1u  l=4u
 * with VREG on its gate, is a tenth of the follower. At VREG = VTAP it
 * carries at most 0.16 uA against a pull-down of IBIAS/4.5, so BON sits at
 * VSS and the boost is off, since any boost left on is an offset.
-xrup    vdda  up    vss   rhigh w=0.5u l=550u
+* 16 legs and 15 bends, 550 um in all
+xrup    vdda  up    vss   rhigh w=0.5u l=33.74u b=15
 xmpuf   vss   vtap  up    up   sg13_hv_pmos w=20u l=2u
 xmpud   bon   vreg  up    up   sg13_hv_pmos w=2u  l=2u
 xmnud   bon   ibias vss   vss  sg13_hv_nmos w=1u  l=30u

@@ -37,10 +37,9 @@ The block diagram is shown below.
     VDDA 2.7 to 3.6 V: OTA and pass device     VDDD 1.08 to 1.32 V: level-shifter output and counter
 
 The ring (one NAND and 20 inverters, NMOS 0.5 um and PMOS 0.25 um wide at
-L = 0.18 um) and the level shifter are drawn and are simulated from their
-extracted layouts. The divider, the OTA and the pass device with its load
-capacitor are simulated from their schematics with estimated wire loads.
-The counter is synthesisable SystemVerilog.
+L = 0.18 um), the level shifter, the divider, the OTA and the pass device
+with its load capacitor are all drawn, and every bench simulates them from
+their extracted layouts. The counter is synthesisable SystemVerilog.
 
 2. Pins
 =======
@@ -206,11 +205,12 @@ and VDDD for the level-shifter bench).
      - 1.32 V
      - best case (bcs)
 
-In the Kind column, "extracted" means that the ring and the level shifter
-are simulated from their extracted layouts (capacitance only) and the
-counter's clock buffer (sg13g2_buf_4) from the PDK's extracted layout, while
-the divider, the OTA and the pass device are simulated from their schematics
-with estimated wire loads. "RTL" means the counter in Icarus Verilog,
+In the Kind column, "extracted" means that every analog block (the
+divider, the OTA, the pass device with its load, the ring and the level
+shifter) is simulated from its extracted layout (capacitance only) and the
+counter's clock buffer (sg13g2_buf_4) from the PDK's extracted layout. The
+wire loads between the blocks are estimates in the top level, since the
+blocks are not yet placed and routed together. "RTL" means the counter in Icarus Verilog,
 "routed" the counter after the PDK's OpenROAD flow, and "model" the Python
 model of section 6.
 

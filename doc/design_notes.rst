@@ -1313,10 +1313,53 @@ missing GDS. The planted divider fault checks that the reason is printed.
 
 With the OTA and divider simulated from their layouts, a fault patched
 into a schematic alone no longer reaches the simulated netlist. The
-compensation-capacitor fault now draws its slip in the layout too, with the
-short capacitor at the top of its area so that LVS still matches; in a
-copy with that patch the loop bench read 44.36 deg in-band at ss_cold and
-50.17 deg at tt (``signoff sim signoff/acacia.toml loop`` on the patched
-copy of commit 865d9b0). The divider's series-wired half unit is refused
-by the layout script (section 16.2), so that fault is now caught by
-``make gds`` and its printed reason.
+compensation-capacitor fault now draws its slip in the layout too. With
+one of the two capacitors drawn 6 um long (about 6 pF in all), the loop
+bench read 44.36 deg in-band at ss_cold and 50.17 deg at tt on a patched
+copy of commit 865d9b0, but 45.87 deg at ss_cold once the OTA's resistors
+were redrawn (section 16.8), so that fault no longer failed its row. Both
+capacitors are now drawn 6 um long (about 1.2 pF), with a TopMetal1 bar
+from the fold node's tab to the plates so that LVS still matches, and the
+loop bench on the patched copy read 3.91 / 8.10 / 26.07 deg (ss_cold / tt
+/ ff_hot). The divider's series-wired half unit is refused by the layout
+script (section 16.2), so that fault is now caught by ``make gds`` and its
+printed reason.
+
+16.8 Extraction cost of the OTA's resistors
+-------------------------------------------
+
+The first CI run with the whole core extracted (clean clone of commit
+39abe31) took 2358 s and failed: the system, tc, vc and pm benches of the
+monitor and the OTA's settle bench ran past their time-outs. Trial decks
+made from its system bench at tt, without the counter and stopped 2.5 us
+after the start, were then run alone with ngspice on one thread. Their
+user times were:
+
+==========================================================  ========
+Netlist                                                     CPU time
+==========================================================  ========
+divider, OTA and pass device from their schematics          155 s
+OTA from its schematic, divider and pass device extracted   177 s
+every block extracted                                       323 s
+the same, the OTA's 1569 capacitors left out                260 s
+the same with capacitors, its 112 resistor segments as four 237 s
+every block extracted, OTA with serpentine resistors        210 s
+==========================================================  ========
+
+The OTA had drawn each of its four rhigh resistors as straight 34.4 um
+segments joined in Metal1, and each segment extracted as a device with
+its own internal nodes and couplings: 112 devices and 1040 more circuit
+equations. Each resistor is now one serpentine rhigh PCell, whose legs and
+bends the extraction reads as one device (four rhigh, 92 devices and 349
+capacitors in the OTA in all). The schematic gives each resistor its legs
+and bends (33.72 um legs with 31 bends for 1100 um, 33.74 um with 15 for
+550 um, by the kit model's length of a bend), so that LVS matches and the
+resistances stay. The OTA is now 187.20 by 129.12 um. The loop bench at
+tt then read 59.89 deg in-band (``signoff sim signoff/acacia.toml loop
+--corner tt``).
+
+The same CI run stopped the model bench at every corner: its noise check
+named a divider resistor by the schematic's instance prefix ``xr``, which
+the extracted netlist does not keep. It now knows a kit resistor by its
+r3_cmc element ``nr1``, in either netlist, with a pytest case for the
+extracted names.

@@ -302,3 +302,39 @@ stand in ``signoff/pending``.
        deck judges each edge pair alone, so the script is stricter there.
      - notch, jog and split-line cases in ``tests/cases``, run by
        ``tests/test_rules.py``
+
+5. Findings on the plan of the drawn regulator
+==============================================
+
+The plan for drawing the divider, the OTA and the pass device was read
+before they were drawn. The table below lists what that found and what now
+covers it. The findings on the measurement modes of the same reading
+(DR-30 to DR-32 and DR-34 to DR-36) are open and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - Drawn as in the schematic of the time, Cc's bottom plates would land
+       on the fold node: about 55 fF of Metal5 to substrate against 4 fF
+       of estimated wire, 1.3 to 2 deg of lag at the running crossover,
+       enough to take the phase-margin row at ff_hot below 45 deg once
+       the OTA is extracted.
+     - serious
+     - Cc's terminals are swapped, so that its bottom plates (Metal5,
+       the second terminal) are on VREG, and the drawn OTA merges both
+       bottom plates on VREG. The load capacitors' bottom plates are on
+       VSS. Every cap_cmim's bottom plate is thus on a low-impedance node.
+     - rows ``phase_margin`` and ``pm_inband`` of the monitor with the
+       divider, OTA and pass device extracted at tt, ss_cold and ff_hot,
+       and the pass device's own ``phase_margin`` row with it extracted
+       (CI run on a clean clone of commit 39abe31); in the OTA's
+       extracted netlist of that run VREG carries VREG_FF fF to ground,
+       most of it the Metal5 plates, and the fold node FOLD_FF fF

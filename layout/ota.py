@@ -60,8 +60,17 @@ CHANNEL_FOOT = 0.7        # last track to the rail below
 PROVISIONAL_GAP = 20.0
 PIN_LENGTH   = 0.4
 
-RESISTOR_SEGMENT = 34.375
-RESISTOR_PITCH   = 1.0
+# Each rhigh is one serpentine PCell with one leg for each RESISTOR_LEG of
+# its length, so that the extraction gives one device a resistor. Drawn as
+# separate straight segments joined in Metal1, the four resistors extracted
+# as 112 devices with their own nodes and couplings, which doubled the
+# OTA's share of every whole-chain transient. A bend adds the kit model's
+# 2 / kappa * weff + ps of length, so the leg is set to keep each
+# resistor's total length.
+RESISTOR_LEG     = 34.375     # row height, as the straight segments had
+RESISTOR_PITCH   = 1.0        # between resistors
+BEND_PITCH       = 0.68       # between legs, as the PCell draws them
+BEND_LENGTH      = 2 / 1.85 * 0.46 + 0.18
 
 CAP_SIDE   = 60.0
 CAP_GAP    = 2.0          # between the two MIM areas
@@ -240,22 +249,16 @@ for index, (kind, segments) in enumerate(ROWS):
     if kind == "rhigh":
         base = y
         x = 0.0
-        length = RESISTOR_SEGMENT
-        segment = pcell("rhigh", {"w": "0.5u", "l": um(length), "b": 0, "ps": "0.18u"})
+        length = RESISTOR_LEG
         for _name, total, first, second in segments[0][1]:
             count = round(total / length)
-            xs = [x + RESISTOR_PITCH * k for k in range(count)]
-            for xk in xs:
-                place(segment, xk, base)
-            # series joins by metal, alternately over the far and near heads
-            for k in range(count - 1):
-                if k % 2 == 0:
-                    rect("Metal1", xs[k] + 0.02, base + length + 0.15, xs[k + 1] + 0.48, base + length + 0.41)
-                else:
-                    rect("Metal1", xs[k] + 0.02, base - 0.41, xs[k + 1] + 0.48, base - 0.15)
-            row_taps.append((first, xs[0] + 0.25, base - 0.41))
-            row_taps.append((second, xs[-1] + 0.25, base - 0.41))
-            x = xs[-1] + RESISTOR_PITCH + 1.0
+            bends = count - 1
+            leg = round((total - bends * BEND_LENGTH) / count / 0.005) * 0.005
+            place(pcell("rhigh", {"w": "0.5u", "l": um(leg), "b": bends, "ps": "0.18u"}), x, base)
+            last = x + bends * BEND_PITCH
+            row_taps.append((first, x + 0.25, base - 0.41))
+            row_taps.append((second, last + 0.25, base - 0.41))
+            x = last + RESISTOR_PITCH + 1.0
         left, right = -0.2, x - 1.0 - RESISTOR_PITCH + 0.7
         rect("EXTBlock", left, base - 0.61, right, base + length + 0.61)
         rect("pSD", left + 0.02, base - 0.61, right - 0.02, base + length + 0.61)

@@ -75,6 +75,11 @@ def regulator(folder):
     }
 
 
+# The kit's resistors are subcircuits around one r3_cmc element, NR1, so their
+# generators read xr0.nr1_... in a schematic and x0.nr1_... once extracted.
+KIT_RESISTOR = re.compile(r"(?:^|\.)nr1(?:_|\s|$)")
+
+
 def noise_sources(log, prefix):
     """Blocks and kinds of device that add noise, from a .noise summary.
 
@@ -86,7 +91,7 @@ def noise_sources(log, prefix):
     sources = set()
     for block, generator, value in pattern.findall(log):
         if float(value) > 0:
-            kind = "mos" if "sg13_" in generator else "resistor" if generator.startswith("xr") else "other"
+            kind = "mos" if "sg13_" in generator else "resistor" if KIT_RESISTOR.search(generator) else "other"
             sources.add(f"{block}/{kind}")
     return sorted(sources)
 

@@ -155,6 +155,15 @@ def test_noise_sources_skip_silent_generators():
         blocks.require_sources(sources, ["xdivider/resistor", "xldo/mos"], "regulator.sp")
 
 
+def test_noise_sources_read_extracted_names():
+    log = "\n".join([
+        "onoise_total_n.xdivider.x0.nr1_body thermal noise = 1.5e-06",
+        "onoise_total_n.xota.x12.nsg13_hv_nmos = 2.0e-06",
+        "onoise_total_n.xota.x0.nr1 = 2.2e-05",
+    ])
+    assert blocks.noise_sources(log, "onoise_total") == ["xdivider/resistor", "xota/mos", "xota/resistor"]
+
+
 def test_table_refuses_garbled_rows(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("0 1 2\n1 2 nan\n")
