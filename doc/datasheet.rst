@@ -160,8 +160,8 @@ untrimmed.
 
 VREF sets VREG directly, and the ring frequency follows VREG with a
 sensitivity S = dln f / dln VREG of 2.62 at tt (mean of the 30 samples of
-the mc bench in the CI run on a clean clone of commit c6d90ba, 2.59 to
-2.64, extracted ring). An error of 0.1% on VREF therefore moves the
+the mc bench in the CI run on a clean clone of commit f6ba7a5, 2.59 to
+2.65, whole core extracted). An error of 0.1% on VREF therefore moves the
 frequency by about 0.26%. The reference and bias are applied in every
 testbench through a source resistance (100 ohm on VREF, 100 Mohm across the
 IBIAS source), and the logic inputs through 50 ohm with 100 ps edges.
@@ -217,10 +217,9 @@ model of section 6.
 4.2 Results
 -----------
 
-The figures below come from the CI run on a clean clone of commit c6d90ba,
-which ran ``signoff run signoff/acacia.toml`` on every bench and ended
-SIGNOFF PASS, with IBIAS at 2 uA. The system bench has since gained 1 ohm of
-VDDA source resistance (section 4.3). The worst
+The figures below come from the CI run on a clean clone of commit f6ba7a5,
+which ran ``signoff run signoff/acacia.toml`` on every bench with the whole
+analog core extracted and ended SIGNOFF PASS, with IBIAS at 2 uA. The worst
 figure over all corners and points of each row is given, with the place where
 it occurs. Rows marked "stretch" are reported and gate nothing. The area
 rows and the drawn cells' own rows are given in section 8.
@@ -255,9 +254,9 @@ the counter's own bench.
      - extracted
    * - Code against FOUT edges in the window (function)
      - at most 1
-     - 0
+     - 1
      - LSB
-     - all three corners
+     - ss_cold (0 at tt and ff_hot)
      - extracted
    * - **Frequency and temperature**
      -
@@ -267,61 +266,61 @@ the counter's own bench.
      -
    * - Frequency TC, box method over -40 to 125 C (tc)
      - at most 800
-     - 200.09
+     - 194.80
      - ppm/C
      - ff_hot
      - extracted
    * - Frequency TC at typical, stretch (tc_typical)
      - at most 150
-     - 71.95
+     - 72.46
      - ppm/C
      - tt
      - extracted
    * - Frequency at 27 C, slow process (f27_ss)
      - none
-     - 176.97
+     - 176.78
      - MHz
      - ss_cold, 27 C
      - extracted
    * - Frequency at 27 C, fast process (f27_ff)
      - none
-     - 305.65
+     - 305.53
      - MHz
      - ff_hot, 27 C
      - extracted
    * - Temperature span, typical process (span_tt)
      - none
-     - 2.755
+     - 2.772
      - MHz
      - tt
      - extracted
    * - Temperature span, slow process (span_ss)
      - none
-     - 3.945
+     - 3.980
      - MHz
      - ss_cold
      - extracted
    * - Temperature span, fast process (span_ff)
      - none
-     - 10.091
+     - 9.820
      - MHz
      - ff_hot
      - extracted
    * - Highest frequency, fast process (fmax_ff)
      - none
-     - 310.76
+     - 310.66
      - MHz
      - ff_hot, -40 C
      - extracted
    * - Process discrimination (goal discrimination)
      - at least 3
-     - 12.75
+     - 13.11
      -
      - from the rows above
      - extracted
    * - Process discrimination, stretch
      - at least 5
-     - 12.75
+     - 13.11
      -
      - from the rows above
      - extracted
@@ -333,69 +332,69 @@ the counter's own bench.
      -
    * - Frequency change over VDDA 2.7 to 3.6 V (supply)
      - at most 1
-     - 0.098
+     - 0.060
      - %
-     - ss_cold, -40 C
+     - tt, -40 C
      - extracted
    * - Phase margin, worse of ring stopped and running (phase_margin)
      - at least 45
-     - 59.05
+     - 55.38
      - deg
      - ff_hot
      - extracted
    * - Loop phase clearance from -180 deg wherever the loop gain is 1 or
        more, ring stopped (pm_inband)
      - at least 45
-     - 56.06
+     - 55.66
      - deg
-     - tt
+     - ff_hot
      - extracted
    * - VREG overshoot after a 1% VREF step, ring stopped (step_overshoot)
      - at most 10
-     - 0.412
+     - 0.414
      - %
      - ff_hot
      - extracted
    * - VREG overshoot after the ring starts, in percent of the dip
        (start_overshoot)
      - at most 10
-     - 1.94
+     - 0.70
      - %
      - ss_cold
      - extracted
    * - Enable to frequency within 1% of final (settling)
      - at most 5
-     - 3.195
+     - 3.208
      - us
-     - ss_cold
+     - ff_hot
      - extracted
    * - Highest VREG after enable (vreg_peak)
      - at most 1.32
-     - 0.9765
+     - 1.0354
      - V
      - ff_hot
      - extracted
    * - Lowest VREG after enable (vreg_low)
      - at least -50
-     - 0.59
+     - 0.52
      - mV
      - ss_cold
      - extracted
    * - VREG with the ring stopped, distance from VZTC (vreg_dc)
      - at most 5
-     - 1.72
+     - 1.61
      - mV
      - ff_hot
      - extracted
    * - Highest FOUT over any 8 periods after enable (fout_peak)
      - at most 500
-     - 307.21
+     - 341.05
      - MHz
      - ff_hot
      - extracted
    * - Largest terminal voltage of any sg13_hv device (hv_stress)
      - at most 3.3
-     - 3.242
+     - 3.250
      - V
      - ff_hot
      - extracted
@@ -407,19 +406,19 @@ the counter's own bench.
      -
    * - Supply current, VDDA and VDDD, counter excluded (supply_current)
      - at most 150
-     - 108.95
+     - 108.46
      - uA
      - tt
      - extracted
    * - VDDD current with EN low (iddd_disabled)
      - at most 1
-     - 0.096
+     - 0.100
      - uA
      - ff_hot
      - extracted
    * - FOUT with EN low (fout_disabled)
      - at most 0.1
-     - 4.4e-6
+     - 5.3e-6
      - V
      - ff_hot
      - extracted
@@ -431,31 +430,31 @@ the counter's own bench.
      -
    * - Frequency sigma over mean, 30 samples (mismatch)
      - at most 1.5
-     - 0.570
+     - 0.846
      - %
      - tt
      - extracted
    * - Regulator offset sigma, VREG less VTAP, stretch (offset_sigma)
      - at most 2.0
-     - 1.158
+     - 1.212
      - mV
      - tt
      - extracted
    * - Frequency share of the regulator offset, stretch (mismatch_ota)
      - at most 0.7
-     - 0.312
+     - 0.326
      - %
      - tt
      - extracted
    * - Frequency share of the divider, stretch (mismatch_divider)
      - at most 0.3
-     - 0.069
+     - 0.065
      - %
      - tt
      - extracted
    * - Ring frequency referred to 970 mV, stretch (mismatch_ring)
      - at most 0.8
-     - 0.558
+     - 0.647
      - %
      - tt
      - extracted
@@ -480,7 +479,7 @@ the counter's own bench.
      - extracted
    * - Test frequency over fmax_ff (goal ls_speed)
      - at least 1
-     - 1.582
+     - 1.570
      -
      - from the rows above
      - extracted
@@ -530,7 +529,7 @@ the counter's own bench.
      - routed
    * - Counter clock over fmax_ff (goal counter_speed)
      - at least 1
-     - 1.266
+     - 1.256
      -
      -
      - routed
@@ -543,17 +542,24 @@ the counter's own bench.
    * - Model frequency against the transistors, at -40, 27 and 125 C
        (model)
      - at most 2
-     - 0.949
+     - 0.803
      - %
      - ss_cold, 125 C
      - model
 
-The frequency TC was 71.95, 135.10 and 200.09 ppm/C at tt, ss_cold and
-ff_hot, and the ring ran at 232.02 MHz at tt, 27 C. The discrimination is the
-SS-to-FF span at 27 C divided by the largest temperature span, (305.65 -
-176.97) / 10.091. At ff, 125 C the pass device needs more gate drive with
-the ring running, and VREG sits about 6 mV below VTAP there, which accounts
-for most of the TC at ff_hot.
+The frequency TC was 72.46, 136.43 and 194.80 ppm/C at tt, ss_cold and
+ff_hot, and the ring ran at 231.88 MHz at tt, 27 C. The discrimination is the
+SS-to-FF span at 27 C divided by the largest temperature span, (305.53 -
+176.78) / 9.820. At ff, 125 C the pass device needs more gate drive with
+the ring running, and VREG sat about 6 mV below VTAP there in the CI run on
+a clean clone of commit c6d90ba, which accounts for most of the TC at
+ff_hot.
+
+With the whole core extracted, VREG after enable peaks at 1.0354 V at
+ff_hot, against 0.9765 V with the regulator from its schematic (CI run on a
+clean clone of commit c6d90ba), and FOUT's peak rises from 307.2 to
+341.1 MHz with it. Both stay inside their rows and below the counter's
+400 MHz constraint; the cause has not been traced yet.
 
 The running margin is read by two tones 1.25 times apart around the running
 crossover, each read with voltage and then with current injection at the
@@ -570,20 +576,20 @@ does with the ring stopped. The table below gives the loop at each corner.
      - Tones
      - Running margin
    * - tt
-     - 64.96 deg at 15.97 MHz
-     - 20.53 MHz
-     - 18.40 and 23.00 MHz
-     - 62.45 deg
+     - 60.80 deg at 18.30 MHz
+     - 22.66 MHz
+     - 20.29 and 25.36 MHz
+     - 56.92 deg
    * - ss_cold
-     - 72.23 deg at 13.54 MHz
-     - 18.08 MHz
-     - 16.29 and 20.37 MHz
-     - 69.14 deg
+     - 67.63 deg at 16.33 MHz
+     - 20.89 MHz
+     - 18.77 and 23.46 MHz
+     - 62.35 deg
    * - ff_hot
-     - 59.05 deg at 17.88 MHz
-     - 21.01 MHz
-     - 18.82 and 23.52 MHz
-     - 60.40 deg
+     - 55.38 deg at 19.50 MHz
+     - 22.49 MHz
+     - 20.10 and 25.13 MHz
+     - 55.83 deg
 
 The supply current is averaged over the last microsecond of the system
 bench's record, 4.05 to 5.05 us after EN, once the ring has settled.
@@ -598,8 +604,11 @@ system, loop and pm benches at both ends at tt, ss_cold and ff_hot, and at
 bench at seven crossings of process, temperature, VDDA and the passives.
 Its results are in ``crossings/results.csv``.
 
-The crossings run on commit cc6d3b8 met every row at every point. The
-table below gives the worst point of each row there.
+The crossings run on commit cc6d3b8, with the ring and level shifter
+extracted and the regulator from its schematic, met every row at every
+point. The table below gives the worst point of each row there. The
+crossings have not been run again with the divider, OTA and pass device
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -647,8 +656,9 @@ table below gives the worst point of each row there.
      - 0 LSB, not run
 
 The system bench used there carries 1 ohm of VDDA source resistance, which
-a timestep failure at ff, -40 C, 2.7 V, VDDD 1.08 V needed. At the three
-corners of section 4.2 it gave the same figures to four digits.
+a timestep failure at ff, -40 C, 2.7 V, VDDD 1.08 V needed. The CI run of
+section 4.2 carries it too.
+
 5. Typical performance curves
 =============================
 
@@ -660,30 +670,30 @@ run.
 
    Ring frequency against temperature at the three process corners, each at
    its own VDDA and VDDD (tc bench, CI run on a clean clone of commit
-   c6d90ba, extracted).
+   f6ba7a5, whole core extracted).
 
 .. figure:: frequency_supply.png
 
    Frequency change from its value at VDDA = 3.3 V, at both ends of the
    temperature range and the three process corners (vc bench, CI run on a
-   clean clone of commit c6d90ba, extracted).
+   clean clone of commit f6ba7a5, whole core extracted).
 
 .. figure:: frequency_settling.png
 
    FOUT frequency of every period after EN rises, and its deviation from the
    final frequency with the 1% band (system bench, CI run on a clean clone of
-   commit c6d90ba, extracted). The dotted lines mark each corner's settling
+   commit f6ba7a5, whole core extracted). The dotted lines mark each corner's settling
    time.
 
 .. figure:: loop_gain.png
 
    Regulator loop gain and phase with the ring stopped (loop bench, CI run
-   on a clean clone of commit c6d90ba, extracted).
+   on a clean clone of commit f6ba7a5, whole core extracted).
 
 .. figure:: frequency_mismatch.png
 
    Ring frequency of the 30 local-mismatch samples at tt, 27 C (mc bench,
-   CI run on a clean clone of commit c6d90ba, extracted).
+   CI run on a clean clone of commit f6ba7a5, whole core extracted).
 
 6. Model and error budget
 =========================
@@ -715,10 +725,9 @@ quantization is one FOUT edge at the window's ends.
 
 The model bench runs the three blocks through the netlist of its corner,
 fits the parameters, predicts the frequency of the whole chain and compares
-it with the whole chain on transistors (divider to level shifter, ring and
-level shifter extracted), at -40, 27 and 125 C at every corner. The table
-below gives the nine points of the CI run on a clean clone of commit
-c6d90ba.
+it with the whole chain on transistors (divider to level shifter, every
+block extracted), at -40, 27 and 125 C at every corner. The table below
+gives the nine points of the CI run on a clean clone of commit f6ba7a5.
 
 .. list-table::
    :header-rows: 1
@@ -734,70 +743,70 @@ c6d90ba.
    * - ss_cold
      - -40
      - 969.67
-     - 970.04
-     - 179.12
-     - 179.42
-     - 0.168
-   * - ss_cold
-     - 27
-     - 969.72
      - 969.62
-     - 176.87
-     - 176.88
-     - 0.003
+     - 179.12
+     - 179.17
+     - 0.029
+   * - ss_cold
+     - 27
+     - 969.69
+     - 969.19
+     - 176.86
+     - 176.64
+     - 0.122
    * - ss_cold
      - 125
-     - 972.17
-     - 968.42
-     - 182.49
-     - 180.78
-     - 0.949
+     - 971.18
+     - 967.99
+     - 182.03
+     - 180.58
+     - 0.803
    * - tt
      - -40
-     - 969.63
-     - 969.87
-     - 234.53
-     - 234.77
-     - 0.102
-   * - tt
-     - 27
+     - 969.64
      - 969.60
-     - 969.51
-     - 231.97
-     - 231.97
-     - 0.002
+     - 234.53
+     - 234.58
+     - 0.019
+   * - tt
+     - 27
+     - 969.61
+     - 969.19
+     - 231.98
+     - 231.77
+     - 0.086
    * - tt
      - 125
-     - 966.85
-     - 967.70
-     - 233.47
-     - 233.94
-     - 0.203
+     - 967.17
+     - 967.43
+     - 233.63
+     - 233.80
+     - 0.071
    * - ff_hot
      - -40
-     - 969.58
-     - 969.63
+     - 969.59
+     - 969.45
      - 310.67
-     - 310.77
-     - 0.033
+     - 310.62
+     - 0.018
    * - ff_hot
      - 27
-     - 969.42
-     - 969.22
-     - 305.67
-     - 305.59
-     - 0.027
+     - 969.46
+     - 968.99
+     - 305.70
+     - 305.42
+     - 0.093
    * - ff_hot
      - 125
-     - 959.85
-     - 963.89
-     - 298.41
-     - 300.72
-     - 0.771
+     - 960.93
+     - 964.07
+     - 299.02
+     - 300.83
+     - 0.603
 
-The worst error is 0.95% (ss_cold, 125 C), against the limit of 2%. At
-125 C the model's rail reads 3.8 mV above the chain's mean VREG at ss_cold
-and 4.0 mV below it at ff_hot. There the pass device, W/L 4 since the
+The worst error is 0.80% (ss_cold, 125 C), against the limit of 2%. At
+125 C the model's rail reads 3.2 mV above the chain's mean VREG at ss_cold
+and 3.1 mV below it at ff_hot. There the pass device, W/L 4 since the
 regulator rework, runs with little gate headroom, and the ring's current
 pulses load the regulator differently from the DC load of the regulator's
 block run. With the earlier W/L 10 the worst error was 0.20%.
@@ -806,14 +815,14 @@ block run. With the earlier W/L 10 the worst error was 0.20%.
 
    Model frequency against the whole chain on transistors, and the model's
    error, at the three corners (model bench, the CI run on a clean clone of
-   commit c6d90ba).
+   commit f6ba7a5).
 
 6.3 Fitted table
 ----------------
 
 ``make fit`` runs the same bench at every corner and temperature and writes
 ``model/fitted.csv``. The table below gives its main terms, fitted to the
-model's frequencies of the CI run on a clean clone of commit c6d90ba
+model's frequencies of the CI run on a clean clone of commit f6ba7a5
 (``python3 model/fit.py --run`` on that run's folder). The mismatch and
 supply terms come from the mc and vc benches of the same run.
 
@@ -829,32 +838,32 @@ supply terms come from the mc and vc benches of the same run.
      - S at 27 C
      - VREG at 27 C (mV)
    * - ss_cold
-     - 176.87
-     - 19.1
-     - 3.11
-     - 5.62
+     - 176.86
+     - 7.9
+     - 2.96
+     - 5.17
      - 3.04
-     - 969.72
+     - 969.70
    * - tt
-     - 231.97
-     - -71.0
-     - 1.40
-     - 2.56
+     - 231.98
+     - -68.0
+     - 1.44
+     - 2.55
      - 2.60
-     - 969.60
+     - 969.61
    * - ff_hot
-     - 305.67
-     - -243.4
-     - 0.01
-     - 12.26
+     - 305.70
+     - -234.8
+     - 0.12
+     - 11.66
      - 2.21
-     - 969.42
+     - 969.46
 
 Local mismatch is given by the mc bench's shares in the same CI run
-(extracted ring, schematic regulator): a regulator offset sigma
-of 1.16 mV, a divider share of 0.069% and a ring share of 0.558%. Added in
-power with the model's S of 2.60 they give 0.642% sigma/mean, against the
-0.570% of the 30 samples themselves.
+(whole core extracted): a regulator offset sigma of 1.21 mV, a divider
+share of 0.065% and a ring share of 0.647%. Added in power with the
+model's S of 2.60 they give 0.727% sigma/mean, against the 0.846% of the
+30 samples themselves.
 
 6.4 Code to process position
 ----------------------------
@@ -866,7 +875,7 @@ and the fast corner (+1):
 ::
 
     f = CODE x f_CLK_REF / 2^14
-    p = (f - 238.17 MHz) / 64.40 MHz
+    p = (f - 238.18 MHz) / 64.42 MHz
 
 The conversion is linear, so the typical corner reads -0.096 rather than 0.
 The errors of p from each term of the model are given below, for a die at
@@ -881,11 +890,11 @@ case.
      - Error of p
    * - Temperature, half the largest span of the model over -40, 27 and
        125 C
-     - 0.0952
+     - 0.0905
    * - VDDA 2.7 to 3.6 V, half the vc bench's largest change
-     - 0.0018
-   * - Local mismatch, 3 sigma (0.570% sigma/mean)
-     - 0.0615
+     - 0.0014
+   * - Local mismatch, 3 sigma (0.846% sigma/mean)
+     - 0.0913
    * - Counter quantization, one LSB
      - 0.00004
    * - CLK_REF error of 50 ppm
@@ -893,9 +902,9 @@ case.
    * - Noise, 3 sigma (estimate)
      - 0.0003
    * - Model error, worst of the nine points
-     - 0.0342
+     - 0.0289
    * - Sum
-     - 0.193
+     - 0.213
 
 6.5 Noise, an estimate
 ----------------------
@@ -909,9 +918,9 @@ walk over the window). The regulator's noise is VREG's output noise from 10
 Hz, mostly flicker noise of the OTA, weighted by the window's sinc response
 and multiplied by S. The stages' flicker noise is left out. At tt, 27 C the
 estimates are a period jitter of 1.43 ps, 0.09 LSB rms of code noise from
-the ring and 2.23 LSB rms from the regulator, against a CODE of 76012 (W =
+the ring and 2.21 LSB rms from the regulator, against a CODE of 76014 (W =
 14, CLK_REF 50 MHz), in the model bench of the CI run on a clean clone of
-commit c6d90ba. Both are small against the 3 sigma mismatch of a single
+commit f6ba7a5. Both are small against the 3 sigma mismatch of a single
 die, and repeated reads of one die scatter by the regulator's term.
 
 7. Counter interface and timing
@@ -1074,14 +1083,14 @@ high, CLK_REF stopped, and after EN low following a measurement.
 Timing is closed by the PDK's stock OpenROAD flow (``flow/run.sh``) at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run,
 with a 5% derate, early and late. FOUT is constrained at 400 MHz, the higher
-of 400 MHz and fmax_ff x (1 + 3 sigma) = 310.76 MHz x 1.0171 = 316.1 MHz
-(extracted ring, mismatch sigma 0.570%, CI run on a clean clone of commit
-c6d90ba), and CLK_REF at 50 MHz. The gate
+of 400 MHz and fmax_ff x (1 + 3 sigma) = 310.66 MHz x 1.0254 = 318.5 MHz
+(whole core extracted, mismatch sigma 0.846%, CI run on a clean clone of
+commit f6ba7a5), and CLK_REF at 50 MHz. The gate
 and CODE cross between the clocks through synchronisers, and each crossing
 is held to one FOUT period with hold unchecked. The routed counter has 345
 cells (79 flip-flops) on a 159 um square die.
 
-The table below gives the counter's rows from the CI run on a clean clone of commit c6d90ba.
+The table below gives the counter's rows from the CI run on a clean clone of commit f6ba7a5.
 
 .. list-table::
    :header-rows: 1
@@ -1117,7 +1126,7 @@ The table below gives the counter's rows from the CI run on a clean clone of com
      - constraints
    * - FOUT constraint over fmax_ff (goal counter_speed)
      - at least 1
-     - 1.266
+     - 1.256
      - from the rows above
 
 The worst setup path runs from the count's upper bits through the
@@ -1129,10 +1138,47 @@ at all three corners with the W = 6, SETTLE = 128 build (section 4.2).
 8. Layout
 =========
 
-The ring and the level shifter are drawn with the PDK's parametric cells.
-Each has its own sign-off configuration with one row on the extracted
-layout, and both ended SIGNOFF PASS in the CI run on a clean clone of commit
-c6d90ba. The table below gives their figures from that run.
+Every analog block is drawn with the PDK's parametric cells by its own
+script under ``layout/``. Each has its own sign-off configuration with one
+row on its extracted layout, the other blocks from their schematics, and
+all five ended SIGNOFF PASS in the CI run on a clean clone of commit
+f6ba7a5. The tables below give their figures from that run. The wiring is
+the sum of the extracted capacitances in each cell's netlist, the MIM
+plates' capacitance to substrate included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - Divider
+     - OTA
+     - Pass device and load
+   * - Area (bounding box)
+     - 2,704.13 um2 (95.62 x 28.28 um)
+     - 24,171.26 um2 (187.20 x 129.12 um)
+     - 10,700.80 um2 (152.00 x 70.40 um)
+   * - DRC, PDK deck in KLayout
+     - 0 violations
+     - 0 violations
+     - 0 violations
+   * - LVS
+     - match, 63 devices and 3 ports
+     - match, 52 devices and 7 ports
+     - match, 9 devices and 4 ports
+   * - Wiring capacitance, extracted
+     - 250.5 fF
+     - 1,189.9 fF
+     - 115.8 fF
+   * - Own row on the extracted layout
+     - mismatch at most 1.5%: 0.940% sigma/mean of 30 samples at tt
+     - settling at most 5 us: 2.99 / 3.00 / 3.20 us (tt / ss_cold / ff_hot)
+     - phase_margin at least 45 deg: 62.27 / 68.74 / 59.11 deg (tt /
+       ss_cold / ff_hot)
+   * - LU.b, farthest N+ from a substrate tie (at most 20 um)
+     - no N+ outside an n-well
+     - 13.000 um
+     - 1.611 um
 
 .. list-table::
    :header-rows: 1
@@ -1164,6 +1210,24 @@ c6d90ba. The table below gives their figures from that run.
      - 1.520 um
      - 2.600 um
 
+The divider is one row of 63 identical rppd units of 1.0 by 18.7 um at a
+1.4 um pitch with a dummy at each end, under one implant and one
+extraction-block box. The units above and below the tap are interleaved
+about the middle unit so that the plain and the weighted centroids of both
+halves fall on it, and the chain runs on Metal2 tracks over and under the
+row inside a substrate-tie ring, with its pins on the bottom edge. The OTA
+is drawn in rows of sg13_hv devices over their own routing channels, with
+Metal3 trunks between rows: the input pair as a common-centroid quad with
+dummies, the folding sinks and the PMOS loads as interdigitated pairs, the
+four bias resistors as serpentine rhigh devices, and Cc as two stacked
+cap_cmim of 60 by 60 um beside the rows, with their Metal5 bottom plates
+merged on VREG. The tracks on either side of DISH, a node on a 1 Mohm
+pull-up, are kept free beside GATE. The pass device is drawn as four
+parallel fingers beside its gate clamp and series device, with the two
+load cap_cmim of 57.7 by 57.7 um on VSS bottom plates and a VREG rail on
+TopMetal1 along the top edge. Every cap_cmim's bottom plate is on VREG or
+VSS (design review, DR-33).
+
 The ring is one interleaved row: the NAND and the tap's buffer, then the
 stages in the order 20, 1, 19, 2, ... 11, 10, so that every stage drives a
 gate two columns away and the loop return is as short as any other stage
@@ -1174,11 +1238,31 @@ along the top edge and every pin at the cell edge. The balance is printed
 by ``layout/wire_caps.py`` from the extracted netlists of the cells' own
 runs, at the end of ``make test``.
 
-The DRC ran without density rules and without antenna rules. The wide-metal
-spacing rules on Metal1 and Metal2 were measured by the project's own rule
-script and met, and neither cell draws Metal3 or above. The divider, the
-OTA, the pass device and the load capacitor are not drawn, so the area of
-the whole block is not known yet.
+The DRC ran without density rules and without antenna rules. The
+wide-metal spacing rules on Metal1 to Metal5 were measured by the project's
+own rule script wherever a cell draws those layers, and met; TopMetal1's is
+not among the rules it measures.
+
+The drawn cells add up to 37,975.1 um2. The analog core's area is an
+estimate, not a drawn top level: with the OTA on the left and the pass
+device, the divider, and the ring with the level shifter stacked beside it
+with 5 um channels between them, it is 344.2 by 129.1 um, 44,443.1 um2, of
+which 6,468.0 um2 (14.6%) is routing (``layout/floorplan.py`` at the end of
+``make test`` in the same CI run).
+
+.. figure:: divider_layout.png
+
+   Drawn divider, one row of units with the halves interleaved about the
+   middle.
+
+.. figure:: ota_layout.png
+
+   Drawn OTA, the compensation capacitors on the left and the rows of
+   devices over their channels.
+
+.. figure:: ldo_layout.png
+
+   Drawn pass device with its clamp, bleeder and load capacitors.
 
 .. figure:: ring_layout.png
 
@@ -1191,14 +1275,16 @@ the whole block is not known yet.
 9. Open items
 =============
 
-The CI run on a clean clone of commit c6d90ba ended SIGNOFF PASS for the
-monitor and for the drawn ring and level shifter. ``signoff/pending`` holds
-no signoff row, only the parts of the plan that are not built yet: the
-drawn divider, OTA and pass device, the measurement modes, and the
-review findings on the model and the counter.
+The CI run on a clean clone of commit f6ba7a5 ended SIGNOFF PASS for the
+monitor and for all five drawn cells, but took 2482 s against the 30
+minutes that CI should keep to (design review DR-31, open).
+``signoff/pending`` holds no signoff row, only the parts of the plan that
+are not built yet: the measurement modes, and the review findings on the
+model, the counter and the run time.
 
 A fast VDDA step of 0.3 V in 50 ns moved the frequency by up to 2.1% and it
 had not recovered 0.45 us later (a trial before the regulator rework), so
-VDDA should be held steady while a measurement runs. The divider, the OTA
-and the pass device with its load capacitor are not drawn, so the block's
-area is not known.
+VDDA should be held steady while a measurement runs. The top level is not
+drawn, so the block's area is an estimate (section 8). The corner crossings
+have not been run with the divider, OTA and pass device drawn (section
+4.3).

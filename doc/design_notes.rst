@@ -1294,8 +1294,8 @@ cap_cmim from NC to VSS added to the schematic, the loop bench at tt on
 the schematic (commit 865d9b0, ``signoff sim signoff/acacia.toml loop
 --corner tt --schematic``) moved the ring-stopped crossover from 16.1 to
 26.2 MHz and the in-band clearance from 55.93 to 26.20 deg. The NC node is
-not bypassed, and its wiring in the drawn OTA (66.0 fF) is what the
-extracted runs above include. No larger NC wire load than that was run;
+not bypassed, and its wiring in the drawn OTA (66.0 fF, 72.8 fF once the
+resistors were redrawn, section 16.8) is what the extracted runs include. No larger NC wire load than that was run;
 the compensation's reliance on this node stays an open point of the
 design rather than a failed row.
 
@@ -1335,16 +1335,16 @@ made from its system bench at tt, without the counter and stopped 2.5 us
 after the start, were then run alone with ngspice on one thread. Their
 user times were:
 
-==========================================================  ========
-Netlist                                                     CPU time
-==========================================================  ========
-divider, OTA and pass device from their schematics          155 s
-OTA from its schematic, divider and pass device extracted   177 s
-every block extracted                                       323 s
-the same, the OTA's 1569 capacitors left out                260 s
-the same with capacitors, its 112 resistor segments as four 237 s
-every block extracted, OTA with serpentine resistors        210 s
-==========================================================  ========
+===========================================================  ========
+Netlist                                                      CPU time
+===========================================================  ========
+divider, OTA and pass device from their schematics           155 s
+OTA from its schematic, divider and pass device extracted    177 s
+every block extracted                                        323 s
+the same, the OTA's 1569 capacitors left out                 260 s
+the same with its capacitors, 112 resistor segments as four  237 s
+every block extracted, OTA with serpentine resistors         210 s
+===========================================================  ========
 
 The OTA had drawn each of its four rhigh resistors as straight 34.4 um
 segments joined in Metal1, and each segment extracted as a device with
@@ -1363,3 +1363,68 @@ named a divider resistor by the schematic's instance prefix ``xr``, which
 the extracted netlist does not keep. It now knows a kit resistor by its
 r3_cmc element ``nr1``, in either netlist, with a pytest case for the
 extracted names.
+
+16.9 VREG after enable with the core extracted
+----------------------------------------------
+
+In the CI run on a clean clone of commit f6ba7a5, with every block
+extracted, VREG after enable peaked at 1.0019 / 0.9702 / 1.0354 V (tt /
+ss_cold / ff_hot), against 0.9765 V at ff_hot with the regulator from its
+schematic in the CI run on commit c6d90ba, and FOUT's peak rose from 307.2
+to 341.1 MHz. The trial decks of section 16.8 showed the same at tt: 2.5 us
+after the start VREG read 0.997 V with the OTA extracted and 0.946 V with
+it from its schematic. Both rows hold (1.32 V and 500 MHz), and FOUT stays
+below the counter's 400 MHz constraint, but the cause, the extracted
+OTA's start-up path, has not been traced yet.
+
+17. CI run time with the whole core extracted
+=============================================
+
+17.1 Runs
+---------
+
+The CI run on a clean clone of commit 39abe31 (the monitor with 12 jobs and
+each drawn cell's configuration with 3, 27 jobs on 8 cores) took 2358 s and
+failed on time-outs (section 16.8). The CI run on a clean clone of commit
+f6ba7a5, with the OTA's resistors redrawn and the monitor at one job a core
+beside the cells' two each, ended SIGNOFF PASS for all six configurations
+in 2482 s of wall time, over the 30 minutes that CI should keep to. The
+monitor's rows took 2388 s and its planted faults 53 s. The table below
+gives each bench's runs in that run, as the time from each run's deck to
+its last file, with the cores shared among 18 jobs. The model, flow and
+logic benches run as commands and leave no deck, so they are not in it.
+
+==============  =====  ==============  ============
+Bench           Runs   Run-seconds     Longest run
+==============  =====  ==============  ============
+tc              3      3992            1404 s
+system          3      3927            1360 s
+vc              6      3891            826 s
+mc              30     3540            180 s
+pm              3      2176            736 s
+ls              13     176             19 s
+loop            3      20              7 s
+ota: settle     3      3327            1180 s
+divider: mc     30     1978            109 s
+ldo: pm         3      1826            659 s
+ring: tc        3      754             257 s
+lshift: ls      12     309             45 s
+==============  =====  ==============  ============
+
+The runs with a deck add up to about 25,900 run-seconds, against about
+15,600 in the CI run on commit c6d90ba, where the divider, OTA and pass
+device were simulated from their schematics and had no configurations of
+their own.
+
+17.2 Where it stands
+--------------------
+
+The whole-chain step costs about 1.35 times what it cost with the
+regulator from its schematics (section 16.8), and the three new
+configurations add about 7,100 run-seconds, against the plan's 4,500. Two
+attempts were made: the resistors' redrawing and the job counts, which
+turned 2358 s with time-outs into 2482 s with every configuration passing.
+The run time stays open under DR-31 in ``signoff/pending``, with 2482 s as
+its best figure. Not tried yet: shorter records in the OTA's settle bench
+and in the whole-chain benches, and a cheaper pass-device phase-margin
+bench.

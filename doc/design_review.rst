@@ -335,6 +335,8 @@ covers it. The findings on the measurement modes of the same reading
      - rows ``phase_margin`` and ``pm_inband`` of the monitor with the
        divider, OTA and pass device extracted at tt, ss_cold and ff_hot,
        and the pass device's own ``phase_margin`` row with it extracted
-       (CI run on a clean clone of commit 39abe31); in the OTA's
-       extracted netlist of that run VREG carries VREG_FF fF to ground,
-       most of it the Metal5 plates, and the fold node FOLD_FF fF
+       (CI run on a clean clone of commit f6ba7a5: 56.92 / 62.35 /
+       55.38 deg and 59.89 / 63.58 / 55.66 deg at tt / ss_cold / ff_hot,
+       and 62.27 / 68.74 / 59.11 deg); in the OTA's extracted netlist of
+       that run VREG carries 148.1 fF, most of it the Metal5 plates, and
+       the fold node 59.4 fF

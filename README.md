@@ -45,77 +45,84 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c6d90ba, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml`, with `signoff/lshift.toml` and `signoff/ring.toml` beside it with two jobs of their own, and took 1366 s of wall time, with a `make crossings` run and two single system runs sharing the cores for its first 19 minutes. All three configurations ended SIGNOFF PASS. `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the drawn divider, OTA and pass device, the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after it change the system bench only, by 1 ohm of VDDA source resistance (section 3.2), and the documents.
+The figures below come from one run of `.ci/run` on a clean clone of commit f6ba7a5, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core, with the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each, and took 2482 s of wall time, over the 30 minutes that CI should keep to (design review DR-31, open in `signoff/pending`). All six configurations ended SIGNOFF PASS. `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after it change the documents, the fitted model table and the curves, which were drawn from that run.
 
-In every bench of the monitor the ring and level shifter are simulated from their extracted layouts (C only) and the counter's clock buffer from the kit's extracted layout, while the divider, OTA and pass device are simulated from their schematics with kit wire loads. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
+Every analog block was extracted: in every bench of the monitor the divider, the OTA, the pass device with its load, the ring and the level shifter are simulated from their extracted layouts (C only), and the counter's clock buffer from the kit's extracted layout. The wire loads between the blocks stay as estimates in the top level, since the blocks are not yet placed and routed together. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
 | function_typical, \|code - f x window\| (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt | extracted |
-| function (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | ss_cold, tt, ff_hot | extracted |
-| tc, box method | at most 800 ppm/C | 71.95 / 135.10 / 200.09 ppm/C | tt / ss_cold / ff_hot | extracted |
-| tc_typical (stretch) | at most 150 ppm/C | 71.95 ppm/C | tt | extracted |
-| f27 | no limit | 176.97 / 232.02 / 305.65 MHz | ss_cold / tt / ff_hot | extracted |
-| span over -40 to 125 C | no limit | 3.95 / 2.75 / 10.09 MHz | ss_cold / tt / ff_hot | extracted |
-| fmax_ff | no limit | 310.8 MHz | ff_hot | extracted |
-| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.098 % worst | ss_cold, -40 C | extracted |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 62.45 / 69.14 / 59.05 deg | tt / ss_cold / ff_hot | extracted |
-| settling, enable to 1 % | at most 5 us | 2.82 / 3.20 / 2.27 us | tt / ss_cold / ff_hot | extracted |
-| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.570 % | tt | extracted |
-| supply_current, VDDA and VDDD, settled | at most 150 uA | 108.95 uA | tt | extracted |
-| level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted level shifter |
+| function (counter W = 6, SETTLE = 128) | at most 1 LSB | 1 LSB worst | ss_cold (0 at tt and ff_hot) | extracted |
+| tc, box method | at most 800 ppm/C | 72.46 / 136.43 / 194.80 ppm/C | tt / ss_cold / ff_hot | extracted |
+| tc_typical (stretch) | at most 150 ppm/C | 72.46 ppm/C | tt | extracted |
+| f27 | no limit | 176.78 / 231.88 / 305.53 MHz | ss_cold / tt / ff_hot | extracted |
+| span over -40 to 125 C | no limit | 3.98 / 2.77 / 9.82 MHz | ss_cold / tt / ff_hot | extracted |
+| fmax_ff | no limit | 310.66 MHz | ff_hot | extracted |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.060 % worst | tt, -40 C | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 56.92 / 62.35 / 55.38 deg | tt / ss_cold / ff_hot | extracted |
+| settling, enable to 1 % | at most 5 us | 3.00 / 3.01 / 3.21 us | tt / ss_cold / ff_hot | extracted |
+| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.846 % | tt | extracted |
+| supply_current, VDDA and VDDD, settled | at most 150 uA | 108.46 uA | tt | extracted |
+| level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted |
 | ring_area (stretch) | no limit | 210.92 um2 | drawn ring | layout |
 | lshift_area (stretch) | no limit | 188.00 um2 | drawn level shifter | layout |
-| hv_stress (project row) | at most 3.3 V | 3.242 V | ff_hot | extracted |
-| fout_disabled (project row) | at most 0.1 V | 4.4 uV | ff_hot | extracted |
-| iddd_disabled (project row) | at most 1 uA | 0.096 uA | ff_hot | extracted |
-| vreg_peak, VREG after enable (project row) | at most 1.32 V | 0.9765 V | ff_hot | extracted |
-| vreg_low, VREG after enable (project row) | at least -50 mV | 0.59 mV | ss_cold | extracted |
-| fout_peak, FOUT after enable (project row) | at most 500 MHz | 307.2 MHz | ff_hot | extracted |
-| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 56.06 / 57.11 / 58.04 deg | tt / ss_cold / ff_hot | extracted |
+| hv_stress (project row) | at most 3.3 V | 3.250 V | ff_hot | extracted |
+| fout_disabled (project row) | at most 0.1 V | 5.3 uV | ff_hot | extracted |
+| iddd_disabled (project row) | at most 1 uA | 0.100 uA | ff_hot | extracted |
+| vreg_peak, VREG after enable (project row) | at most 1.32 V | 1.0354 V | ff_hot | extracted |
+| vreg_low, VREG after enable (project row) | at least -50 mV | 0.52 mV | ss_cold | extracted |
+| fout_peak, FOUT after enable (project row) | at most 500 MHz | 341.1 MHz | ff_hot | extracted |
+| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 59.89 / 63.58 / 55.66 deg | tt / ss_cold / ff_hot | extracted |
 | step_overshoot, 1% VREF step (project row) | at most 10 % | 0.41 % worst | ff_hot | extracted |
-| vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 1.72 mV worst | ff_hot | extracted |
-| start_overshoot, ring start (project row) | at most 10 % | 1.94 % worst | ss_cold | extracted |
-| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.949 % worst | ss_cold, 125 C | model |
+| vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 1.61 mV worst | ff_hot | extracted |
+| start_overshoot, ring start (project row) | at most 10 % | 0.70 % worst | ss_cold | extracted |
+| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.803 % worst | ss_cold, 125 C | model |
 | counter_bench, failed checks of the testbench (W = 14, SETTLE = 256) | 0 | 0 of 26 | Icarus Verilog | RTL |
 | counter_reset, outputs unknown after reset | 0 | 0 | Icarus Verilog | RTL |
 | counter_setup_slack, 5% derate | at least 0 ns | 0.252 ns | slow corner | routed |
 | counter_hold_slack, 5% derate | at least 0 ns | 0.114 ns | fast corner | routed |
 | counter_route, routing and DRC violations | 0 | 0 | stock flow | routed |
 | counter_clock (stretch), FOUT constraint | no limit | 400 MHz | constraints | routed |
-| goal discrimination | at least 3 | 12.75 | from the rows above | extracted |
-| goal ls_speed, test frequency over fmax_ff of a +3 sigma die | at least 1 | 1.582 | from the rows above | extracted |
-| goal counter_speed, FOUT constraint over fmax_ff of a +3 sigma die | at least 1 | 1.266 | from the rows above | routed |
+| goal discrimination | at least 3 | 13.11 | from the rows above | extracted |
+| goal ls_speed, test frequency over fmax_ff of a +3 sigma die | at least 1 | 1.570 | from the rows above | extracted |
+| goal counter_speed, FOUT constraint over fmax_ff of a +3 sigma die | at least 1 | 1.256 | from the rows above | routed |
+
+With the whole core extracted, VREG after enable peaks higher than with the regulator from its schematic (1.0354 V against 0.9765 V at ff_hot in the CI run on commit c6d90ba), and FOUT with it (341.1 against 307.2 MHz). Both stay inside their rows and below the counter's 400 MHz constraint; the cause has not been traced yet (design notes, section 16.9).
 
 The pm bench reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The table below gives what it printed in the same run.
 
 | Corner | Ring stopped, .ac | Crossover running | Tones | Running margin | Voltage tones alone |
 |---|---|---|---|---|---|
-| tt | 64.96 deg at 15.97 MHz | 20.53 MHz | 18.40 and 23.00 MHz | 62.45 deg | 58.83 deg |
-| ss_cold | 72.23 deg at 13.54 MHz | 18.08 MHz | 16.29 and 20.37 MHz | 69.14 deg | 64.98 deg |
-| ff_hot | 59.05 deg at 17.88 MHz | 21.01 MHz | 18.82 and 23.52 MHz | 60.40 deg | 57.74 deg |
+| tt | 60.80 deg at 18.30 MHz | 22.66 MHz | 20.29 and 25.36 MHz | 56.92 deg | 52.24 deg |
+| ss_cold | 67.63 deg at 16.33 MHz | 20.89 MHz | 18.77 and 23.46 MHz | 62.35 deg | 57.46 deg |
+| ff_hot | 55.38 deg at 19.50 MHz | 22.49 MHz | 20.10 and 25.13 MHz | 55.83 deg | 51.93 deg |
 
-The mc bench of the same run splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt.
+The mc bench of the same run, with the divider and the OTA extracted, splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt. The extracted core changes the netlist, and with it each sample's draw of every device, so these 30 samples are not those of earlier runs (0.570 % in all, offset sigma 1.16 mV, in the CI run on commit c6d90ba).
 
 | Share (stretch row) | Budget | Figure |
 |---|---|---|
-| offset_sigma, VREG less VTAP with the ring stopped | at most 2.0 mV | 1.16 mV |
-| mismatch_ota, frequency share of that offset | at most 0.7 % | 0.31 % |
-| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.069 % |
-| mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.56 % |
+| offset_sigma, VREG less VTAP with the ring stopped | at most 2.0 mV | 1.21 mV |
+| mismatch_ota, frequency share of that offset | at most 0.7 % | 0.33 % |
+| mismatch_divider, frequency share of the divider | at most 0.3 % | 0.065 % |
+| mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.65 % |
 
-The drawn cells' own configurations gave the figures below in the same run. The ring's tc bench drives the extracted ring from 0.970 V through 5 ohm and the load capacitors, loaded by the level shifter's schematic. The wire capacitance of each stage output and of the latch nodes comes from `layout/wire_caps.py` on the extracted netlists of those runs.
+The drawn cells' own configurations gave the figures below in the same run, each with its own cell extracted and the other blocks from their schematics. DRC is the kit's deck in KLayout, LVS and extraction are signoff's. The wiring is the sum of the extracted capacitances in each cell's netlist, the MIM plates' capacitance to substrate included; the balance of the ring's stage outputs and of the latch nodes comes from `layout/wire_caps.py` on the extracted netlists of those runs.
 
 | Cell | DRC | LVS | Area | Wiring | Balance | Row |
 |---|---|---|---|---|---|---|
-| ring | 0 errors | match | 210.92 um2 | 24.3 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %) | tc 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold / ff_hot) |
-| lshift | 0 errors | match | 188.00 um2 | 17.5 fF | na 2.458 fF, nb 2.445 fF, 0.5 % (at most 5 %) | level_shifter 0 missed edges at 12 points |
+| divider | 0 errors | 63 devices, 3 ports | 2,704.13 um2 (95.62 x 28.28 um) | 250.5 fF | both halves' plain and weighted centroids on the middle unit, checked by `layout/divider.py` | mismatch 0.940 % (at most 1.5 %) |
+| ota | 0 errors | 52 devices, 7 ports | 24,171.26 um2 (187.20 x 129.12 um) | 1,189.9 fF | input pair as a common-centroid quad | settling 2.99 / 3.00 / 3.20 us (tt / ss_cold / ff_hot, at most 5 us) |
+| ldo | 0 errors | 9 devices, 4 ports | 10,700.80 um2 (152.00 x 70.40 um) | 115.8 fF | pass device in four parallel fingers | phase_margin 62.27 / 68.74 / 59.11 deg (tt / ss_cold / ff_hot, at least 45 deg) |
+| ring | 0 errors | 46 devices, 4 ports | 210.92 um2 (37.20 x 5.67 um) | 24.3 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %) | tc 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold / ff_hot) |
+| lshift | 0 errors | 16 devices, 6 ports | 188.00 um2 (15.41 x 12.20 um) | 17.5 fF | na 2.458 fF, nb 2.445 fF, 0.5 % (at most 5 %) | level_shifter 0 missed edges at 12 points |
+
+The drawn cells add up to 37,975.1 um2. The analog core, with the OTA on the left and the pass device, the divider, and the ring with the level shifter stacked beside it with 5 um channels between them, is estimated at 344.2 x 129.1 um, 44,443.1 um2, of which 6,468.0 um2 (14.6 %) is routing (`layout/floorplan.py`, printed at the end of `make test` in the same run). The estimate is a floor plan, not a drawn top level.
 
 ### 3.1 Operating range and crossings
 
 IBIAS may lie anywhere from 1.5 to 2.5 uA (2 uA typical). Both ends are run by `make crossings` for the system, loop and pm benches, at tt, ss_cold and ff_hot and at the two crossings where the loop and the start are slowest.
 
-The crossings run on commit cc6d3b8 (`python3 crossings/run.py --jobs 6`, ring and level shifter extracted, regulator from its schematic, system bench with its 1 ohm VDDA source resistance) met every row at every point. Its figures are in `crossings/results.csv`, whose netlist column names the cells that each run simulated extracted and from their schematics. The table below gives the worst point of each row.
+The crossings run on commit cc6d3b8 (`python3 crossings/run.py --jobs 6`, ring and level shifter extracted, regulator from its schematic, system bench with its 1 ohm VDDA source resistance) met every row at every point. The crossings have not been run again with the divider, OTA and pass device drawn, so the table below is of the regulator from its schematic. Its figures are in `crossings/results.csv`, whose netlist column names the cells that each run simulated extracted and from their schematics. The table below gives the worst point of each row.
 
 | Row | Limit | Seven crossings | IBIAS ends |
 |---|---|---|---|
@@ -136,12 +143,18 @@ The running margin alone was 56.22 deg at its lowest (ff, -40 C, 3.6 V, 1.5 uA),
 
 ### 3.2 System bench source resistance
 
-In the crossings run on commit c6d90ba the system bench at ff, -40 C, 2.7 V and VDDD 1.08 V stopped 4.12 us into the run with a timestep too small at the VDDA source, as CODE was copied. With 1 ohm of VDDA source resistance the same point ran through (settling 2.65 us, code error 0), and the system bench keeps the resistor. The CI run above was made before the change. The system bench with the resistor, rerun at tt, ss_cold and ff_hot (`signoff sim signoff/acacia.toml system` on commit cc6d3b8), gave the figures of the table above to the digits shown.
+In the crossings run on commit c6d90ba the system bench at ff, -40 C, 2.7 V and VDDD 1.08 V stopped 4.12 us into the run with a timestep too small at the VDDA source, as CODE was copied. With 1 ohm of VDDA source resistance the same point ran through (settling 2.65 us, code error 0), and the system bench keeps the resistor, so the CI run above includes it.
 
 ![Ring frequency against temperature at ss, tt and ff](doc/frequency_temperature.png)
 
-The plot is drawn with the datasheet's other curves by `make plots` (`doc/plot_results.py`) from the CI run on commit c6d90ba. The datasheet, `doc/datasheet.rst`, gives every row with its curves, the model and its error budget, and the counter's interface and timing.
+The plot is drawn with the datasheet's other curves by `make plots` (`doc/plot_results.py`) from the CI run on commit f6ba7a5. The datasheet, `doc/datasheet.rst`, gives every row with its curves, the model and its error budget, and the counter's interface and timing.
 
+
+![Drawn divider](doc/divider_layout.png)
+
+![Drawn OTA](doc/ota_layout.png)
+
+![Drawn pass device and load](doc/ldo_layout.png)
 
 ![Drawn ring](doc/ring_layout.png)
 
@@ -151,7 +164,7 @@ The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the bu
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with three jobs each beside the monitor's, then the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`), and last the cells' areas and the core's estimate (`layout/floorplan.py`).
+Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs each beside the monitor's, which has one job a core, then the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`), and last the cells' areas and the core's estimate (`layout/floorplan.py`).
 
 | Command | What it does |
 |---|---|
