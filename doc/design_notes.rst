@@ -1320,8 +1320,8 @@ copy of commit 865d9b0, but 45.87 deg at ss_cold once the OTA's resistors
 were redrawn (section 16.8), so that fault no longer failed its row. Both
 capacitors are now drawn 6 um long (about 1.2 pF), with a TopMetal1 bar
 from the fold node's tab to the plates so that LVS still matches, and the
-loop bench on the patched copy read 3.91 / 8.10 / 26.07 deg (ss_cold / tt
-/ ff_hot). The divider's series-wired half unit is refused by the layout
+loop bench on a patched copy of commit f6ba7a5 read 3.91 / 8.10 / 26.07
+deg (ss_cold / tt / ff_hot). The divider's series-wired half unit is refused by the layout
 script (section 16.2), so that fault is now caught by ``make gds`` and its
 printed reason.
 
@@ -1428,3 +1428,14 @@ The run time stays open under DR-31 in ``signoff/pending``, with 2482 s as
 its best figure. Not tried yet: shorter records in the OTA's settle bench
 and in the whole-chain benches, and a cheaper pass-device phase-margin
 bench.
+
+17.3 Time-outs of the vc and pm benches
+---------------------------------------
+
+A second CI run on a clean clone, of commit 68c51da (documents, fitted
+table and curves only after f6ba7a5), took 2365 s and failed: two of the
+vc bench's six runs at tt had not finished after their 15-minute
+time-out. The same runs had taken 826 and 766 s in the run on f6ba7a5, so
+the time-out rested on how the runs happened to share the cores. The vc
+and pm benches, whose runs took up to 826 and 736 s there, now have 30
+minutes, as the tc and system benches have.
