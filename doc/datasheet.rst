@@ -1276,8 +1276,9 @@ which 6,468.0 um2 (14.6%) is routing (``layout/floorplan.py`` at the end of
 =============
 
 The CI run on a clean clone of commit f6ba7a5 ended SIGNOFF PASS for the
-monitor and for all five drawn cells, but took 2482 s against the 30
-minutes that CI should keep to (design review DR-31, open).
+monitor and for all five drawn cells, and so did the last one, of commit
+a54d239, with the same value for every row, but it took 2275 s against the
+30 minutes that CI should keep to (design review DR-31, open).
 ``signoff/pending`` holds no signoff row, only the parts of the plan that
 are not built yet: the measurement modes, and the review findings on the
 model, the counter and the run time.

@@ -1424,8 +1424,8 @@ regulator from its schematics (section 16.8), and the three new
 configurations add about 7,100 run-seconds, against the plan's 4,500. Two
 attempts were made: the resistors' redrawing and the job counts, which
 turned 2358 s with time-outs into 2482 s with every configuration passing.
-The run time stays open under DR-31 in ``signoff/pending``, with 2482 s as
-its best figure. Not tried yet: shorter records in the OTA's settle bench
+The run time stays open under DR-31 in ``signoff/pending``, with 2275 s
+(section 17.3) as its best figure. Not tried yet: shorter records in the OTA's settle bench
 and in the whole-chain benches, and a cheaper pass-device phase-margin
 bench.
 
@@ -1438,4 +1438,7 @@ vc bench's six runs at tt had not finished after their 15-minute
 time-out. The same runs had taken 826 and 766 s in the run on f6ba7a5, so
 the time-out rested on how the runs happened to share the cores. The vc
 and pm benches, whose runs took up to 826 and 736 s there, now have 30
-minutes, as the tc and system benches have.
+minutes, as the tc and system benches have. The CI run on a clean clone
+of commit a54d239 then ended SIGNOFF PASS for all six configurations in
+2275 s, with the same values.csv as the run on f6ba7a5 in every
+configuration.
