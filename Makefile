@@ -45,8 +45,8 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds: $(GDS)
 
 # KLayout exits with 0 and prints nothing when a script raises SystemExit,
-# so the scripts stop through refuse(), which prints the reason and exits 1,
-# and the rule also fails on a missing GDS.
+# so the scripts raise ValueError, which KLayout prints before exiting with
+# 1, and the rule also fails on a missing GDS.
 $(BUILD)/gds/%.gds: layout/%.py
 	rm -f $@
 	$(KLAYOUT) -r $<

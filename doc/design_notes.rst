@@ -1265,7 +1265,8 @@ The divider's generator, the OTA and the pass device's schematic carried
 cparasitic wire loads for the schematic runs, as the ring had (section
 7.4). LVS refuses ideal elements, so they left the three schematics when
 the cells were drawn, and the extracted netlists carry the wiring: 250.5 fF
-in the divider, 115.76 fF in the pass device and load.
+in the divider, 115.76 fF in the pass device and load (extracted netlists
+of the cells' own runs in the CI run on a clean clone of commit f6ba7a5).
 
 16.4 Quiet node beside the OTA's gate track
 -------------------------------------------
@@ -1278,7 +1279,8 @@ channel router had put DISH, the up-shifted enable that gates the pass
 gate's pull-up, on the track beside GATE over 47 um, 8.6 fF between them.
 While enabled DISH sits at VDDA on a 0.5/20 um PMOS pull-up of about
 1 Mohm whose gate is NC, so the coupling reached NC as well. Removing the
-DISH couplings from the extracted netlist gave 57.00 deg at tt. The router
+DISH couplings from the extracted netlist gave 57.00 deg at tt (loop bench
+on an edited copy of the extracted OTA of commit 34755b2). The router
 now keeps the tracks on either side of DISH free over its span, which
 costs one track and 1.2 um of height (187.20 by 129.72 um), and the loop
 bench on commit 865d9b0 read 56.15 / 60.33 / 55.61 deg with every block
@@ -1304,9 +1306,10 @@ design rather than a failed row.
 
 A layout script that stopped with ``raise SystemExit("reason")`` exited 0
 from ``klayout -zz -r`` and printed nothing, so a refused divider chain
-showed only as a missing GDS. The scripts now print the reason to stderr
-and exit 1 through ``refuse()``, and the Makefile's rule still fails on a
-missing GDS. The planted divider fault checks that the reason is printed.
+showed only as a missing GDS. The scripts now raise ValueError, which
+KLayout prints with its reason before exiting with 1, and the Makefile's
+rule still fails on a missing GDS. The planted divider fault checks that the
+reason is printed.
 
 16.7 Planted faults with the cells drawn
 ----------------------------------------
@@ -1355,8 +1358,8 @@ capacitors in the OTA in all). The schematic gives each resistor its legs
 and bends (33.72 um legs with 31 bends for 1100 um, 33.74 um with 15 for
 550 um, by the kit model's length of a bend), so that LVS matches and the
 resistances stay. The OTA is now 187.20 by 129.12 um. The loop bench at
-tt then read 59.89 deg in-band (``signoff sim signoff/acacia.toml loop
---corner tt``).
+tt, every block extracted, then read 59.89 deg in-band (``signoff sim
+signoff/acacia.toml loop --corner tt`` on the tree of commit f6ba7a5).
 
 The same CI run stopped the model bench at every corner: its noise check
 named a divider resistor by the schematic's instance prefix ``xr``, which

@@ -3,18 +3,9 @@
 # ==============================================================================
 import os
 import struct
-import sys
 import zlib
 
 import pya
-
-
-def refuse(reason):
-    """Stop with the reason on stderr: KLayout prints nothing for a raised
-    SystemExit and exits 0."""
-    sys.stderr.write(f"{reason}\n")
-    sys.exit(1)
-
 
 # picture size in pixels, fitted to each cell's aspect
 SIZES = {
@@ -27,7 +18,7 @@ SIZES = {
 
 # cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py
 if cell not in SIZES:
-    refuse(f"cell_png.py: no picture size for cell {cell!r}")
+    raise ValueError(f"cell_png.py: no picture size for cell {cell!r}")
 GDS = f"build/gds/{cell}.gds"
 PNG = f"doc/{cell}_layout.png"
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")

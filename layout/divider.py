@@ -4,17 +4,8 @@
 
 import os
 import re
-import sys
 
 import klayout.db as db
-
-
-def refuse(reason):
-    """Stop with the reason on stderr: KLayout prints nothing for a raised
-    SystemExit and exits 0."""
-    sys.stderr.write(f"{reason}\n")
-    sys.exit(1)
-
 
 SCHEMATIC = "analog/divider.spice"
 OUTPUT    = "build/gds/divider.gds"
@@ -69,11 +60,11 @@ with open(SCHEMATIC) as netlist:
         if match:
             name, first, second, width, length = match.groups()
             if (float(width), float(length)) != (UNIT_W, UNIT_L):
-                refuse(f"{SCHEMATIC}: {name} is not a {UNIT_W} x {UNIT_L} um unit")
+                raise ValueError(f"{SCHEMATIC}: {name} is not a {UNIT_W} x {UNIT_L} um unit")
             units.append((name, first, second))
 
 if not units:
-    refuse(f"{SCHEMATIC}: no rppd unit of the chain")
+    raise ValueError(f"{SCHEMATIC}: no rppd unit of the chain")
 
 stages = []
 for name, first, second in units:
@@ -82,7 +73,7 @@ for name, first, second in units:
     else:
         stages.append((first, second, [name]))
 if stages[0][0] != "vref" or stages[-1][1] != "vss":
-    refuse(f"{SCHEMATIC}: the chain does not run from vref to vss")
+    raise ValueError(f"{SCHEMATIC}: the chain does not run from vref to vss")
 tap = next(index for index, stage in enumerate(stages) if stage[0] == "vtap")
 upper = [(first, second, name) for first, second, names in stages[:tap] for name in names]
 lower = [(first, second, name) for first, second, names in stages[tap:] for name in names]
@@ -107,9 +98,9 @@ offsets = [0] + [round(k * spread) for k in range(1, len(upper) // 2 + 1)]
 upper_positions = sorted({middle + sign * offset for offset in offsets for sign in (1, -1)})
 lower_positions = [p for p in range(positions) if p not in upper_positions]
 if positions % 2 == 0 or len(upper_positions) != len(upper):
-    refuse(f"{len(upper)} upper units do not mirror about the middle of {positions}")
+    raise ValueError(f"{len(upper)} upper units do not mirror about the middle of {positions}")
 if len(stages[tap - 1][2]) != 2 or len(stages[tap][2]) != 2:
-    refuse(f"{SCHEMATIC}: the units beside the tap are not pairs")
+    raise ValueError(f"{SCHEMATIC}: the units beside the tap are not pairs")
 
 # The upper chain runs from VREF at the left end up to the middle's left,
 # jumps to the right half, and comes back to the middle unit, which feeds the
@@ -133,7 +124,7 @@ for group in (upper, lower):
     weighted = sum(weights[name] * spot[name] for name in weights) / sum(weights.values())
     plain = sum(spot[name] for name in weights) / len(weights)
     if abs(weighted - middle) > 1e-9 or abs(plain - middle) > 1e-9:
-        refuse(f"centroids {plain:.3f} and {weighted:.3f}, not the middle {middle}")
+        raise ValueError(f"centroids {plain:.3f} and {weighted:.3f}, not the middle {middle}")
 
 # ------------------------------------------------------------------------------
 # Layout and helpers
@@ -211,7 +202,7 @@ for position, (first, second, name) in placed.items():
     for net in (first, second):
         terminals.setdefault(net, []).append((position + 1, side(net)))
     if side(first) == side(second):
-        refuse(f"{name}: both ends on the {side(first)} side")
+        raise ValueError(f"{name}: both ends on the {side(first)} side")
 
 wires = {"bottom": [], "top": []}
 for net, ends in terminals.items():

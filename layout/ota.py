@@ -3,17 +3,8 @@
 # ==============================================================================
 
 import os
-import sys
 
 import klayout.db as db
-
-
-def refuse(reason):
-    """Stop with the reason on stderr: KLayout prints nothing for a raised
-    SystemExit and exits 0."""
-    sys.stderr.write(f"{reason}\n")
-    sys.exit(1)
-
 
 OUTPUT = "build/gds/ota.gds"
 
@@ -556,7 +547,7 @@ fold_y = track_y(CAP_CHANNEL["fold2"], "fold2")
 vreg_y = track_y(CAP_CHANNEL["vreg"], "vreg")
 for y in (fold_y, vreg_y):
     if not cap_bottom + 1.0 < y < cap_tops[1] + CAP_SIDE - 1.0:
-        refuse(f"ota.py: plate tab at y = {y:.2f} misses the capacitors")
+        raise ValueError(f"ota.py: plate tab at y = {y:.2f} misses the capacitors")
 stack("TopMetal1", STACK_X, fold_y)
 rect("TopMetal1", cap_right - 2.0, fold_y - 0.82, STACK_X + 0.82, fold_y + 0.82)
 stack("Metal5", STACK_X, vreg_y)
