@@ -1444,4 +1444,7 @@ and pm benches, whose runs took up to 826 and 736 s there, now have 30
 minutes, as the tc and system benches have. The CI run on a clean clone
 of commit a54d239 then ended SIGNOFF PASS for all six configurations in
 2275 s, with the same values.csv as the run on f6ba7a5 in every
-configuration.
+configuration. The CI run on a clean clone of commit 009cb06, with shared/
+beside it, an empty HOME and CI=true, ended SIGNOFF PASS for all six in
+2415 s with the same values again; a ``make`` run on another fresh clone
+shared the cores with it for its first 28 minutes.

@@ -45,7 +45,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f6ba7a5, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core, with the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each, and took 2482 s of wall time. All six configurations ended SIGNOFF PASS. The last CI run on a clean clone, of commit a54d239 (30-minute time-outs for the vc and pm benches and the documents), ended SIGNOFF PASS for all six configurations too, gave the same values for every row, and took 2275 s, over the 30 minutes that CI should keep to (design review DR-31, open in `signoff/pending`). `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after f6ba7a5 change the documents, the fitted model table and the curves, which were drawn from its run, and the two time-outs.
+The figures below come from one run of `.ci/run` on a clean clone of commit f6ba7a5, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core, with the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each, and took 2482 s of wall time. All six configurations ended SIGNOFF PASS. The last CI run on a clean clone, of commit a54d239 (30-minute time-outs for the vc and pm benches and the documents), ended SIGNOFF PASS for all six configurations too, gave the same values for every row, and took 2275 s; the CI run on commit 009cb06 (the layout scripts' error path and the notes) passed again with the same values in 2415 s, with a `make` run sharing the cores for its first 28 minutes. Both are over the 30 minutes that CI should keep to (design review DR-31, open in `signoff/pending`). `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after f6ba7a5 change the documents, the fitted model table and the curves, which were drawn from its run, and the two time-outs.
 
 Every analog block was extracted: in every bench of the monitor the divider, the OTA, the pass device with its load, the ring and the level shifter are simulated from their extracted layouts (C only), and the counter's clock buffer from the kit's extracted layout. The wire loads between the blocks stay as estimates in the top level, since the blocks are not yet placed and routed together. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
 
