@@ -36,6 +36,11 @@ XPLIMB nb    inb   xb    vddd  sg13_lv_pmos  w=0.6u  l=0.13u
 XPCCA  xa    nb    vddd  vddd  sg13_lv_pmos  w=0.6u  l=0.13u
 XPCCB  xb    na    vddd  vddd  sg13_lv_pmos  w=0.6u  l=0.13u
 
+* dummy NOR input on nb, so that both latch nodes drive the same gate area.
+* Its sources and drains sit on the rails, and it never conducts.
+XPDUMB vddd  nb    vddd  vddd  sg13_lv_pmos  w=2.0u  l=0.13u
+XNDUMB vss   nb    vss   vss   sg13_lv_nmos  w=1.0u  l=0.13u
+
 * ------------------------------------------------------------------------------
 * Enable and output gate
 * ------------------------------------------------------------------------------
@@ -47,9 +52,11 @@ XPCCB  xb    na    vddd  vddd  sg13_lv_pmos  w=0.6u  l=0.13u
 XPENB  enb   en    vddd  vddd  sg13_lv_pmos  w=0.5u  l=0.13u
 XNENB  enb   en    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
-* NOR stack, sized for buf_4 plus 20 fF of wire at 500 MHz
-XPNORE ynor  enb   vddd  vddd  sg13_lv_pmos  w=2.0u  l=0.13u
-XPNORA out   na    ynor  vddd  sg13_lv_pmos  w=2.0u  l=0.13u
+* NOR stack, sized for buf_4 plus 20 fF of wire at 500 MHz. The na PMOS
+* sits at the VDDD end of the stack, so that its drain is ynor, not FOUT,
+* and na sees less of the output swing than a gate with FOUT beside it.
+XPNORA ynor  na    vddd  vddd  sg13_lv_pmos  w=2.0u  l=0.13u
+XPNORE out   enb   ynor  vddd  sg13_lv_pmos  w=2.0u  l=0.13u
 XNNORA out   na    vss   vss   sg13_lv_nmos  w=1.0u  l=0.13u
 XNNORE out   enb   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
 
