@@ -133,7 +133,9 @@ test: rtl gds
 	test "$$(awk '$$2 == 0' $(BUILD)/cells.status | wc -l)" -eq $(words $(CELL_CONFIGS)) || status=1; \
 	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/ring/netlists/ring.spice || status=1; \
 	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/lshift/netlists/lshift.spice \
-	  --nets na,nb --tolerance 5 || status=1; \
+	  --nets na,nb --tolerance 5 --detail || status=1; \
+	$(PYTHON) layout/wire_caps.py --total \
+	  $(foreach cell,$(CELLS),$(BUILD)/signoff/$(cell)/netlists/$(cell).spice) || status=1; \
 	$(PYTHON) layout/floorplan.py || status=1; \
 	exit $$status
 
