@@ -30,6 +30,8 @@ LINK_Y    = 2.75
 OUT_Y     = 3.58
 DUMMY_N_Y = 2.52
 DUMMY_P_Y = 3.08
+WELL_OVER = 0.24    # NWell beyond the rails, which sets the cell edge
+PIN_LENGTH = 0.40
 
 # ------------------------------------------------------------------------------
 # Layout and layers
@@ -46,11 +48,9 @@ LAYERS = {
     "Cont":    (6, 0),
     "Metal1":  (8, 0),
     "M1pin":   (8, 2),
-    "M1text":  (8, 25),
     "Via1":    (19, 0),
     "Metal2":  (10, 0),
     "M2pin":   (10, 2),
-    "M2text":  (10, 25),
     "pSD":     (14, 0),
     "NWell":   (31, 0),
 }
@@ -71,9 +71,10 @@ def via1(x, y):
     square("Metal2", x, y, 0.30)
 
 
-def label(metal, text, x, y):
-    square(metal + "pin", x, y, 0.16)
-    top.shapes(layer[metal + "text"]).insert(pya.DText(text, x, y))
+def label(metal, text, y, height):
+    """Pin on the left cell edge, across the whole width of its wire."""
+    box(metal + "pin", cell_left, y - height / 2, cell_left + PIN_LENGTH, y + height / 2)
+    top.shapes(layer[metal + "pin"]).insert(pya.DText(text, cell_left + PIN_LENGTH / 2, y))
 
 
 # ------------------------------------------------------------------------------
@@ -269,6 +270,8 @@ dummy(last_x + PITCH)
 
 row_left = -0.40
 row_right = last_x + PITCH + WIDTH + 0.40
+cell_left = row_left - WELL_OVER
+cell_right = row_right + WELL_OVER
 
 # ------------------------------------------------------------------------------
 # Stage wires
@@ -321,10 +324,10 @@ tie_length = f"{row_right - row_left:.3f}u"
 place(pcell("ptap1", w=tie_length, l="0.78u"), row_left, 0.0)
 place(pcell("ntap1", w=tie_length, l=f"{NTAP_H:.2f}u"), row_left, NTAP_Y)
 
-box("Metal1", row_left, 0.0, row_right, VSS_TOP)
-box("Metal1", row_left, NTAP_Y, row_right, NTAP_Y + NTAP_H)
+box("Metal1", cell_left, 0.0, cell_right, VSS_TOP)
+box("Metal1", cell_left, NTAP_Y, cell_right, NTAP_Y + NTAP_H)
 box("pSD", row_left, PMOS_Y - 0.275, row_right, PMOS_Y + 0.575)
-box("NWell", row_left - 0.24, PMOS_Y - 0.31, row_right + 0.24, NTAP_Y + NTAP_H + 0.24)
+box("NWell", cell_left, PMOS_Y - 0.31, cell_right, NTAP_Y + NTAP_H + WELL_OVER)
 
 # ------------------------------------------------------------------------------
 # Enable and output on Metal2
@@ -332,20 +335,20 @@ box("NWell", row_left - 0.24, PMOS_Y - 0.31, row_right + 0.24, NTAP_Y + NTAP_H +
 
 via1(enable.pad_x, PAD_Y)
 box("Metal2", enable.pad_x - 0.15, TRACK_A, enable.pad_x + 0.15, PAD_Y)
-box("Metal2", row_left, TRACK_A - 0.15, enable.pad_x + 0.15, TRACK_A + 0.15)
+box("Metal2", cell_left, TRACK_A - 0.15, enable.pad_x + 0.15, TRACK_A + 0.15)
 
 via1(buffer.out_x, OUT_Y)
 box("Metal2", buffer.out_x - 0.15, OUT_Y, buffer.out_x + 0.15, NTAP_Y + NTAP_H / 2)
-box("Metal2", row_left, NTAP_Y + NTAP_H / 2 - 0.15, buffer.out_x + 0.15, NTAP_Y + NTAP_H / 2 + 0.15)
+box("Metal2", cell_left, NTAP_Y + NTAP_H / 2 - 0.15, buffer.out_x + 0.15, NTAP_Y + NTAP_H / 2 + 0.15)
 
 # ------------------------------------------------------------------------------
-# Ports
+# Ports on the left edge
 # ------------------------------------------------------------------------------
 
-label("M1", "vss", row_left + 0.3, VSS_TOP / 2)
-label("M1", "vreg", row_left + 0.3, NTAP_Y + NTAP_H / 2)
-label("M2", "en", row_left + 0.2, TRACK_A)
-label("M2", "out", row_left + 0.2, NTAP_Y + NTAP_H / 2)
+label("M1", "vss", VSS_TOP / 2, VSS_TOP)
+label("M1", "vreg", NTAP_Y + NTAP_H / 2, NTAP_H)
+label("M2", "en", TRACK_A, 0.30)
+label("M2", "out", NTAP_Y + NTAP_H / 2, 0.30)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
