@@ -13,7 +13,7 @@ SIZES = {
     "ota":     (640, 440),
     "ldo":     (960, 450),
     "ring":    (960, 170),
-    "lshift":  (480, 380),
+    "lshift":  (480, 336),
 }
 
 # cell is given on the command line: klayout -zz -rd cell=ring -r layout/cell_png.py
