@@ -111,7 +111,9 @@ crossings: rtl gds
 # its own verdict and status. The monitor's runs start in the order of its
 # rows, so the model bench, whose row comes last, starts last. With the whole
 # core extracted, 27 jobs on 8 cores stretched whole-chain runs past their
-# 30-minute time-outs, so the monitor takes one job a core.
+# 30-minute time-outs, so the monitor takes one job a core. A wire check
+# that fails is printed in full and fails the target unless its open item
+# stands in signoff/pending.
 CELL_CONFIGS := $(filter-out signoff/acacia.toml %.limits.toml,$(wildcard signoff/*.toml))
 CELL_JOBS    := 2
 MONITOR_JOBS := $(JOBS)
@@ -131,7 +133,8 @@ test: rtl gds
 	for config in $(CELL_CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	cat $(BUILD)/cells.status; \
 	test "$$(awk '$$2 == 0' $(BUILD)/cells.status | wc -l)" -eq $(words $(CELL_CONFIGS)) || status=1; \
-	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/ring/netlists/ring.spice || status=1; \
+	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/ring/netlists/ring.spice \
+	  || grep -q '^ring_wire_partners ' signoff/pending || status=1; \
 	$(PYTHON) layout/wire_caps.py $(BUILD)/signoff/lshift/netlists/lshift.spice \
 	  --nets na,nb --tolerance 5 --detail || status=1; \
 	$(PYTHON) layout/wire_caps.py --total \

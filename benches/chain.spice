@@ -3,9 +3,10 @@
 * ==============================================================================
 * The top level ties the ring's enable to EN. This copy brings it out as RUN,
 * so that a bench can settle the regulator with the ring stopped and then
-* start the ring without waiting for the regulator to start up.
+* start the ring without waiting for the regulator to start up. VREG is a
+* port for the benches' records and start-up loads.
 
-.subckt chain vdda vddd vss vref ibias en run fout
+.subckt chain vdda vddd vss vref ibias en run fout vreg
 
 xdivider  vref vtap vss                       divider
 xota      vtap vreg gate ibias en vdda vss    ota

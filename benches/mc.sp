@@ -31,7 +31,7 @@ rrun     run_in   run       1k
 * Circuit and counter clock input
 * ------------------------------------------------------------------------------
 
-xchain   vdda vddd 0 vref ibias en run fout   chain
+xchain   vdda vddd 0 vref ibias en run fout vreg   chain
 xwire    fout     0         cparasitic c=20f
 xbuffer  clock    fout      vddd 0    sg13g2_buf_4
 xclock   clock    0         cparasitic c=10f
@@ -45,20 +45,22 @@ xclock   clock    0         cparasitic c=10f
 * loop's own error, divider mismatch excluded. The record runs from the ring's
 * start, so that mc_post.py can fit this sample's supply sensitivity S to the
 * frequency and VREG of each period while VREG recovers from its dip, and
-* split the frequency deviation into shares.
+* split the frequency deviation into shares. Every figure is a spread of
+* samples or a ratio within one run, so the 30 ps maximum step, which reads
+* every sample about 0.4% slower than 20 ps at tt, leaves them as they were.
 
 .control
 set wr_singlescale
 op
-let offset_mv = 1000*(v(xchain.vreg) - v(xchain.vtap))
+let offset_mv = 1000*(v(vreg) - v(xchain.vtap))
 let vtap_mv = 1000*v(xchain.vtap)
 let tsettle_us = 1e6*tsettle
 print offset_mv vtap_mv tsettle_us
 destroy all
-save fout xchain.vreg
+save fout vreg
 let tstop = tsettle + trecord
-tran 100p $&tstop 0 20p
-wrdata mc.txt v(fout) v(xchain.vreg)
+tran 100p $&tstop 0 30p
+wrdata mc.txt v(fout) v(vreg)
 .endc
 
 .end

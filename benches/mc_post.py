@@ -18,6 +18,8 @@ VTAP_DESIGN_MV = 970.0
 RING_START = 10e-9
 # the ring's own start-up, left out of the sensitivity fit
 START_UP = 40e-9
+# largest frequency drift over the periods read
+DRIFT_LIMIT = 0.002
 
 
 def measure(path, level, settled):
@@ -34,6 +36,10 @@ def measure(path, level, settled):
     means = edges.period_means(time, vreg, rising)
     frequencies = 1.0 / np.diff(rising)
 
+    drift = edges.frequency_drift(time, fout, level, PERIODS)
+    if abs(drift) > DRIFT_LIMIT:
+        raise ValueError(f"{path}: frequency drifts {100 * drift:+.3f} % over the last {PERIODS} periods")
+
     window = rising[[-1 - PERIODS, -1]]
     frequency = PERIODS / (window[1] - window[0])
     rail = float(edges.period_means(time, vreg, window)[0])
@@ -41,7 +47,7 @@ def measure(path, level, settled):
     closing = rising[1:]
     dip = (closing > RING_START + START_UP) & (closing <= settled)
     sensitivity = shares.supply_sensitivity(means[dip], frequencies[dip])
-    return frequency, rail, sensitivity
+    return frequency, rail, sensitivity, drift
 
 
 def main():
@@ -52,12 +58,13 @@ def main():
     vtap_mv = runlog.value(log, "vtap_mv")
     settled = 1e-6 * runlog.value(log, "tsettle_us")
 
-    frequency, vreg, sensitivity = measure(folder / "mc.txt", level, settled)
+    frequency, vreg, sensitivity, drift = measure(folder / "mc.txt", level, settled)
     ring = shares.referred_frequency(frequency, vreg, VTAP_DESIGN_MV / 1000, sensitivity)
 
     print(f"f_mhz = {frequency / 1e6:.5f}")
     print(f"vreg_mv = {1000 * vreg:.3f}")
     print(f"s_ring = {sensitivity:.4f}")
+    print(f"drift_pct = {100 * drift:.4f}")
     print(f"ota_share_pct = {shares.share_pct(offset_mv, vtap_mv, sensitivity):.4f}")
     divider = shares.share_pct(vtap_mv - VTAP_DESIGN_MV, VTAP_DESIGN_MV, sensitivity)
     print(f"divider_share_pct = {divider:.4f}")

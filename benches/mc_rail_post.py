@@ -11,6 +11,8 @@ from measure import edges, runlog  # noqa: E402
 PERIODS = 32
 # ring start in mc_rail.sp
 RING_START = 10e-9
+# largest frequency drift over the periods read
+DRIFT_LIMIT = 0.002
 
 
 def main():
@@ -22,8 +24,13 @@ def main():
     rising = edges.crossings(time, fout, level)
     if rising.size < PERIODS + 1 or rising[-1 - PERIODS] < settled:
         raise SystemExit(f"fewer than {PERIODS} periods after {settled * 1e9:.0f} ns")
-    print(f"f_mhz = {edges.frequency(time, fout, level, periods=PERIODS) / 1e6:.5f}")
+    frequency, drift = edges.settled_frequency(time, fout, level, PERIODS, DRIFT_LIMIT)
+    print(f"f_mhz = {frequency / 1e6:.5f}")
+    print(f"drift_pct = {100 * drift:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"mc_rail_post: {error}")

@@ -43,16 +43,18 @@ xclock   clock     0        cparasitic c=10f
 * Temperature sweep
 * ------------------------------------------------------------------------------
 * Trapezoidal integration with a 20 ps maximum step, because a coarser step
-* reads the ring slow. The record holds 32 periods or more at every corner.
+* reads the ring slow, and at 25 ps its period wanders by 0.2% at ff, -5 C.
+* The record holds 32 periods or more at every corner, and tc_post.py fits a
+* cubic through the six points for extremes between them.
 
 .control
 set wr_singlescale
-save fout
+save fout vreg
 let tstop = tsettle + trecord
-foreach t -40 -20 0 27 50 75 100 125
+foreach t -40 -5 27 60 95 125
   option temp=$t
   tran 100p $&tstop $&tsettle 20p
-  wrdata tc_{$t}.txt v(fout)
+  wrdata tc_{$t}.txt v(fout) v(vreg)
   destroy all
 end
 .endc

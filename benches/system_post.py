@@ -19,8 +19,8 @@ TOP_NODES = ["vdda", "vddd", "0", "vref", "ibias", "en", "fout"]
 PEAK_PERIODS = 8
 # periods of the final frequency, at the end of the record
 FINAL_PERIODS = 64
-# the record must run this long past EN, the specification's settling time
-SETTLE_LIMIT = 5e-6
+# largest frequency drift over the final periods
+DRIFT_LIMIT = 0.002
 
 
 def hv_devices():
@@ -75,13 +75,15 @@ def main():
     print(f"code_error_lsb = {abs(summary['code'] - truth):.0f}")
 
     # settling from EN against the frequency at the end of the record
-    if time[-1] - summary["enable"] < SETTLE_LIMIT:
-        raise SystemExit("the record ends before the settling limit")
     stamps, frequencies = settle.period_frequency(time, fout, level)
     inside = (stamps > open_edge) & (stamps <= close_edge)
     print(f"f_window_mhz = {np.mean(frequencies[inside]) / 1e6:.4f}")
-    final = edges.frequency(time, fout, level, periods=FINAL_PERIODS)
+    try:
+        final, drift = edges.settled_frequency(time, fout, level, FINAL_PERIODS, DRIFT_LIMIT)
+    except ValueError as error:
+        raise SystemExit(f"no final frequency: {error}")
     print(f"f_final_mhz = {final / 1e6:.4f}")
+    print(f"final_drift_pct = {100 * drift:.4f}")
     settled = settle.settling_time(stamps, frequencies, summary["enable"], final)
     print(f"settle_us = {settled * 1e6:.4f}")
 

@@ -47,7 +47,7 @@ def main():
 
     rail = model.operating_rail(regulator, ring)
     predicted = model.ring_frequency(ring, rail)
-    measured = blocks.chain(folder, level)
+    measured = blocks.chain(folder, level, model.ring_current(ring, rail))
     error = 100.0 * abs(predicted / measured["frequency_hz"] - 1.0)
     estimate = noise(regulator, ring, stage, predicted, rail)
 
@@ -80,6 +80,7 @@ def main():
     print(f"vreg_model_mv = {1e3 * rail:.3f}")
     print(f"vreg_spice_mv = {1e3 * measured['rail_v']:.3f}")
     print(f"s_ring = {ring['sensitivity']:.4f}")
+    print(f"chain_drift_pct = {100 * measured['drift']:.4f}")
     # estimates from .noise, not from a periodic noise analysis
     print(f"period_jitter_estimate_ps = {estimate['period_jitter_ps']:.4f}")
     print(f"ring_code_noise_estimate_lsb = {estimate['ring_code_noise_lsb']:.4f}")

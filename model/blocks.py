@@ -183,15 +183,25 @@ def stage(folder, netlist):
 # ------------------------------------------------------------------------------
 
 CHAIN_PERIODS = 24
+# largest frequency drift over the periods read
+DRIFT_LIMIT = 0.002
 
 
-def chain(folder, level):
+def chain(folder, level, load):
+    """Whole chain, with the ring's expected current as its start-up load."""
+    if not 0 <= load < 1e-3:
+        raise ValueError(f"start-up load of {load} A is out of range")
+    (pathlib.Path(folder) / "chain_load.spice").write_text(f".param iload = {load:.6e}\n")
     log = run_deck("chain.sp", folder, extra=[ROOT / "benches" / "chain.spice"])
     settled = 1e-9 * runlog.value(log, "tsettle_ns")
     time, fout, vreg = edges.read_wrdata(folder / "chain.txt", 2, single_scale=True)
     rising = edges.crossings(time, fout, level)
     if rising.size < CHAIN_PERIODS + 1 or rising[-1 - CHAIN_PERIODS] < settled:
         raise ValueError(f"chain.txt: fewer than {CHAIN_PERIODS} periods after {settled * 1e6:.2f} us")
+    drift = edges.frequency_drift(time, fout, level, CHAIN_PERIODS)
+    if abs(drift) > DRIFT_LIMIT:
+        raise ValueError(f"chain.txt: frequency drifts {100 * drift:+.3f} % over the last {CHAIN_PERIODS} periods")
     window = rising[[-1 - CHAIN_PERIODS, -1]]
     return {"frequency_hz": CHAIN_PERIODS / (window[1] - window[0]),
-            "rail_v": float(edges.period_means(time, vreg, window)[0])}
+            "rail_v": float(edges.period_means(time, vreg, window)[0]),
+            "drift": drift}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# edges.py  Edge times, counts, frequency and box TC
+# edges.py  Edge times, counts, frequency, drift and box TC
 # ==============================================================================
 import math
 
@@ -83,6 +83,34 @@ def frequency(time, value, level, periods=64, stop=None):
     return periods / span
 
 
+def frequency_drift(time, value, level, periods=32, stop=None):
+    """Change of frequency across the last `periods` periods, relative to their mean.
+
+    A straight line through each period's frequency gives the change from the
+    first period to the last, so a record still drifting after a load step is
+    seen even when its mean frequency looks settled.
+    """
+    edges = crossings(time, value, level, rising=True)
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} rising edges, {periods + 1} needed")
+    edges = edges[-1 - periods:]
+    stamps = 0.5 * (edges[1:] + edges[:-1])
+    frequencies = 1.0 / np.diff(edges)
+    slope = np.polyfit(stamps - stamps[0], frequencies, 1)[0]
+    return float(slope * (stamps[-1] - stamps[0]) / np.mean(frequencies))
+
+
+def settled_frequency(time, value, level, periods=32, limit=0.002):
+    """Mean frequency over the last periods, refused if it drifts by more than limit."""
+    drift = frequency_drift(time, value, level, periods)
+    if abs(drift) > limit:
+        raise ValueError(f"frequency drifts {100 * drift:+.3f} % over the last {periods} "
+                         f"periods, more than {100 * limit:.1f} %")
+    return frequency(time, value, level, periods), drift
+
+
 def period_means(time, value, edges):
     """Mean of value over each interval between consecutive edges."""
     time, value = check_record(time, value)
@@ -99,6 +127,27 @@ def period_means(time, value, edges):
 # Temperature coefficient
 # ------------------------------------------------------------------------------
 
+def fitted_extremes(points, frequencies, degree, low, high, step):
+    """Highest and lowest frequency over [low, high], from the points and a fit.
+
+    A sweep with few points can miss an extremum that lies between them, so a
+    least-squares polynomial through the points is evaluated on a fine grid,
+    and the extremes are taken over both the points and the fitted curve.
+    """
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.ndim != 1 or points.shape != frequencies.shape or points.size < degree + 1:
+        raise ValueError(f"need {degree + 1} or more points with one frequency each")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise ValueError("frequencies must be finite and positive")
+    if points.min() > low or points.max() < high:
+        raise ValueError("the points must reach both ends of the range")
+    grid = np.arange(low, high + step / 2, step)
+    fitted = np.polyval(np.polyfit(points, frequencies, degree), grid)
+    return (float(max(frequencies.max(), fitted.max())),
+            float(min(frequencies.min(), fitted.min())))
+
+
 def box_tc_ppm(temperatures, frequencies, reference=27.0):
     """Box TC in ppm/C: (fmax - fmin) / (f at 27 C x temperature range)."""
     temperatures = [float(t) for t in temperatures]
@@ -114,3 +163,14 @@ def box_tc_ppm(temperatures, frequencies, reference=27.0):
     if span <= 0:
         raise ValueError("temperatures span nothing")
     return (max(frequencies) - min(frequencies)) / (f_reference * span) * 1e6
+
+
+def box_tc_fitted_ppm(temperatures, frequencies, degree=3, reference=27.0):
+    """Box TC in ppm/C with the extremes from the points and a fitted curve."""
+    temperatures = [float(t) for t in temperatures]
+    if reference not in temperatures:
+        raise ValueError(f"{reference} C is not among the temperatures")
+    low, high = min(temperatures), max(temperatures)
+    fmax, fmin = fitted_extremes(temperatures, frequencies, degree, low, high, 1.0)
+    f_reference = float(frequencies[temperatures.index(reference)])
+    return (fmax - fmin) / (f_reference * (high - low)) * 1e6, fmax, fmin

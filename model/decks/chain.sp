@@ -6,10 +6,13 @@ model chain: divider to level shifter at one temperature
 .include cells.spice
 .include chain.spice
 
-* VREG is back within 0.75 mV 0.24 us after the ring starts. The record
-* holds 24 periods at the slowest corner (about 165 MHz at ss, -40 C), since
-* the row's limit is 2%.
-.param tsettle = 0.3u
+.include chain_load.spice
+
+* ILOAD draws the ring's current from the ring runs at this corner until the
+* ring starts, so VREG barely dips and 0.12 us of wait is enough, against
+* 0.3 us from a bare start. The record holds 24 periods at the slowest
+* corner (about 165 MHz at ss, -40 C), since the row's limit is 2%.
+.param tsettle = 0.12u
 .param trecord = 0.16u
 
 * ------------------------------------------------------------------------------
@@ -29,11 +32,14 @@ ren      en_in    en        1k
 vrun     run_in   0         pulse(0 {vddd} 10n 100p 100p 1 2)
 rrun     run_in   run       1k
 
+* start-up load, zero from 12 ns on
+iload    vreg     0         pwl(0 {iload} 10n {iload} 12n 0)
+
 * ------------------------------------------------------------------------------
 * Circuit and counter clock input
 * ------------------------------------------------------------------------------
 
-xchain   vdda vddd 0 vref ibias en run fout   chain
+xchain   vdda vddd 0 vref ibias en run fout vreg   chain
 xwire    fout     0         cparasitic c=20f
 xbuffer  clock    fout      vddd 0    sg13g2_buf_4
 xclock   clock    0         cparasitic c=10f
@@ -42,10 +48,10 @@ xclock   clock    0         cparasitic c=10f
 
 .control
 set wr_singlescale
-save fout xchain.vreg
+save fout vreg
 let tstop = tsettle + trecord
 tran 100p $&tstop $&tsettle 20p
-wrdata chain.txt v(fout) v(xchain.vreg)
+wrdata chain.txt v(fout) v(vreg)
 let tsettle_ns = 1e9*tsettle
 print tsettle_ns
 .endc
