@@ -45,9 +45,7 @@ xclock   clock    0         cparasitic c=10f
 * loop's own error, divider mismatch excluded. The record runs from the ring's
 * start, so that mc_post.py can fit this sample's supply sensitivity S to the
 * frequency and VREG of each period while VREG recovers from its dip, and
-* split the frequency deviation into shares. Every figure is a spread of
-* samples or a ratio within one run, so the 30 ps maximum step, which reads
-* every sample about 0.4% slower than 20 ps at tt, leaves them as they were.
+* split the frequency deviation into shares.
 
 .control
 set wr_singlescale
@@ -59,7 +57,7 @@ print offset_mv vtap_mv tsettle_us
 destroy all
 save fout vreg
 let tstop = tsettle + trecord
-tran 100p $&tstop 0 30p
+tran 100p $&tstop 0 20p
 wrdata mc.txt v(fout) v(vreg)
 .endc
 

@@ -60,9 +60,7 @@ xclock   clock    0         cparasitic c=10f
 * Run
 * ------------------------------------------------------------------------------
 * mc_rail_post.py reads the frequency over the last 32 periods, which start
-* 50 ns or more after the ring. The row is a spread of samples, so the 30 ps
-* maximum step, which reads every sample about 0.4% slower than 20 ps at tt,
-* leaves it as it was.
+* 50 ns or more after the ring.
 
 .control
 op
@@ -75,7 +73,7 @@ alter vrail dc = $&vrail
 destroy all
 save fout
 let tstop = 10n + tsettle + trecord
-tran 100p $&tstop 0 30p
+tran 100p $&tstop 0 20p
 set wr_singlescale
 wrdata mc_rail.txt v(fout)
 .endc

@@ -606,6 +606,66 @@ pass. The kit's own KLayout deck (M1.e/f, Mn.e/f, TM2.bR, run on the notch
 and jog shapes) judges each edge pair alone and passes both, so the script
 is stricter there.
 
+7.10 Latch nodes loaded alike
+-----------------------------
+
+The wiring of NA and NB matched in total (2.458 and 2.445 fF), but their
+gate loads did not: NA drove 3.6 um of gate (XPCCB and the NOR's two
+inputs) and NB only XPCCA's 0.6 um. The match also rested on counting
+NB's coupling to INB and NA's to INP, which switch, as if it were ground.
+Split by partner, NA carried 0.729 fF to ground, 0.701 fF to static nets
+and 1.028 fF to switching nets, and NB 0.481, 0.579 and 1.386 fF, 14.6%
+apart in the worst class.
+
+NB now drives a dummy NOR input (XPDUMB, 2.0 um PMOS, and XNDUMB, 1.0 um
+NMOS, sources and drains on their rails), so both nodes drive 3.6 um of
+gate. The latch is drawn as two mirror halves, NA and NB each on its own
+Metal1 line with the same neighbours (its own input, EN, VDDD and its own
+series node). The NOR's NA PMOS moved to the VDDD end of its stack, so that
+its drain is YNOR rather than FOUT. By partner, NA now carries 0.704,
+0.789 and 0.796 fF and NB 0.723, 0.795 and 0.760 fF (2.289 and 2.278 fF in
+all, 1.6% apart in the worst class), on the extracted netlist of
+``signoff run signoff/lshift.toml`` on commit 96c4b1b, which ended SIGNOFF
+PASS with 18 devices matched and 0 missed edges at its 12 points. The cell
+is 192.68 um2 (16.61 x 11.60 um). The monitor's ls bench still counts
+every edge at its 12 points, and the delay from an input edge to FOUT grew
+by 30 to 60 ps (about 9%, 450 to 521 ps at tt), for which the bench sets
+no limit. FOUT's overshoot at VDDD 1.08 V fell from about 24 to 12 mV.
+
+7.11 Wire check by partner
+--------------------------
+
+``layout/wire_caps.py`` splits each matched net's capacitance into ground,
+static nets (supplies, bias, EN and its complement) and switching nets, and
+judges the total and every class against the same tolerance, so a coupling
+to a switching net never counts as ground. Nets that the extraction ties to
+ground only through 1e12 ohm or more, and that reach no device or port,
+are left out of every wiring total and printed apart. Every such net is the
+body of a kit resistor: Magic names the body region of each rppd and rhigh
+as a node of its own, which only capacitors touch, and signoff ties it to
+ground through 1e15 ohm. They hold 193.8 of the divider's 250.5 fF (65
+bodies), 259.7 of the OTA's 1,189.9 fF (4) and 5.4 of the pass device's
+115.8 fF (1). Since the body's capacitance reaches neither terminal of its
+resistor in the extracted netlist, this stays open as a tool item in
+``signoff/pending``.
+
+Judged by class, the ring's stage outputs fail: 1.270 to 1.379 fF in all
+(8.6%), but 17.3% apart to ground, 21.9% to static nets and 18.1% to
+switching nets. The middle stages agree. The end stages (n0, n9, n10 and
+n20) differ, because their trim stubs make up missing switching coupling
+with fixed capacitance. The redraw goes with the ring's wiring rework, and
+the item stands in ``signoff/pending``.
+
+7.12 Ring pins on the cell edge
+-------------------------------
+
+The ring's four pins (VSS, VREG, EN and OUT) are now on its left edge, with
+the rails and the EN and OUT wires carried out to the NWell's edge. The
+outline is unchanged (37.20 x 5.67 um). ``signoff run signoff/ring.toml``
+on commit c9d31e9, with the tc bench of that commit, ended SIGNOFF PASS
+with 24.4 fF of wiring and a box TC of 75.08, 152.08 and 134.22 ppm/C at
+tt, ss_cold and ff_hot (75.09, 152.08 and 135.01 before).
+
 8. Crossings
 ============
 

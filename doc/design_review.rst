@@ -340,3 +340,55 @@ covers it. The findings on the measurement modes of the same reading
        and 62.27 / 68.74 / 59.11 deg); in the OTA's extracted netlist of
        that run VREG carries 148.1 fF, most of it the Metal5 plates, and
        the fold node 59.4 fF
+
+6. Findings on the level shifter, the wire check and CI cost
+=============================================================
+
+A second reading of the drawn core and of CI's cost found the three
+items below. The table lists what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-43
+     - The level shifter's latch was loaded 6 to 1: NA drove 3.6 um of
+       gate (XPCCB and the NOR's two inputs), NB only XPCCA's 0.6 um. The
+       tracks were not mirrored, and the wire totals matched only because
+       the wire check counted coupling to INP, INB and OUT as ground.
+     - minor
+     - A dummy NOR input (XPDUMB and XNDUMB) loads NB like NA, and the
+       latch is drawn as two mirror halves with NA and NB on their own
+       tracks beside the same neighbours (design notes, section 7.10).
+     - ``layout/wire_caps.py --nets na,nb --tolerance 5`` by partner on
+       the extracted netlist of the level shifter's sign-off run, in
+       ``make test`` (@@RUN@@: @@LSHIFT@@), and the level_shifter row
+       at its 12 points in the same run
+   * - DR-44
+     - The extracted netlists hold each kit resistor's body as a node of
+       its own tied to ground through 1e15 ohm (65 in the divider, 4 in
+       the OTA, 1 in the pass device's load), and the wiring totals
+       counted them: 193.8 of the divider's 250.5 fF and 259.7 of the
+       OTA's 1,189.9 fF.
+     - minor
+     - The wire check leaves such nets out of every total and prints them
+       apart. The bodies come from the extraction, so the item stays open
+       in ``signoff/pending`` as a tool item.
+     - ``layout/wire_caps.py --total`` on every drawn cell's extracted
+       netlist, in ``make test`` (@@RUN@@), and its pytest cases
+   * - DR-47
+     - CI saturated 8 cores for 2,275 to 2,482 s, about 18,000
+       CPU-seconds, so a 2-core machine would need about 2.5 hours
+       against CI's limit of 2, before the measurement modes.
+     - serious
+     - Shorter records, fewer points with fitted extremes, one ring start
+       per pm run, a coarser step where only spreads are read, and the KLU
+       solver, each kept only within the tolerances set for it (design
+       notes, section 18).
+     - the CPU-seconds that ``.ci/run`` prints (@@RUN@@: @@CPU@@) and
+       the design notes' table of each bench's CPU

@@ -47,7 +47,7 @@ def main():
 
     rail = model.operating_rail(regulator, ring)
     predicted = model.ring_frequency(ring, rail)
-    measured = blocks.chain(folder, level, model.ring_current(ring, rail))
+    measured = blocks.chain(folder, level)
     error = 100.0 * abs(predicted / measured["frequency_hz"] - 1.0)
     estimate = noise(regulator, ring, stage, predicted, rail)
 

@@ -187,11 +187,7 @@ CHAIN_PERIODS = 24
 DRIFT_LIMIT = 0.002
 
 
-def chain(folder, level, load):
-    """Whole chain, with the ring's expected current as its start-up load."""
-    if not 0 <= load < 1e-3:
-        raise ValueError(f"start-up load of {load} A is out of range")
-    (pathlib.Path(folder) / "chain_load.spice").write_text(f".param iload = {load:.6e}\n")
+def chain(folder, level):
     log = run_deck("chain.sp", folder, extra=[ROOT / "benches" / "chain.spice"])
     settled = 1e-9 * runlog.value(log, "tsettle_ns")
     time, fout, vreg = edges.read_wrdata(folder / "chain.txt", 2, single_scale=True)

@@ -6,13 +6,10 @@ model chain: divider to level shifter at one temperature
 .include cells.spice
 .include chain.spice
 
-.include chain_load.spice
-
-* ILOAD draws the ring's current from the ring runs at this corner until the
-* ring starts, so VREG barely dips and 0.12 us of wait is enough, against
-* 0.3 us from a bare start. The record holds 24 periods at the slowest
-* corner (about 165 MHz at ss, -40 C), since the row's limit is 2%.
-.param tsettle = 0.12u
+* VREG is back within 0.75 mV 0.24 us after the ring starts. The record
+* holds 24 periods at the slowest corner (about 165 MHz at ss, -40 C), since
+* the row's limit is 2%.
+.param tsettle = 0.3u
 .param trecord = 0.16u
 
 * ------------------------------------------------------------------------------
@@ -31,9 +28,6 @@ ven      en_in    0         {vddd}
 ren      en_in    en        1k
 vrun     run_in   0         pulse(0 {vddd} 10n 100p 100p 1 2)
 rrun     run_in   run       1k
-
-* start-up load, zero from 12 ns on
-iload    vreg     0         pwl(0 {iload} 10n {iload} 12n 0)
 
 * ------------------------------------------------------------------------------
 * Circuit and counter clock input
