@@ -12,19 +12,11 @@
 * ------------------------------------------------------------------------------
 * Run parameters
 * ------------------------------------------------------------------------------
-* The ring start, the tones and the VREF step are switched per analysis with
-* alterparam. The defaults hold the ring stopped, with no tones and no
-* load, and step VREF by 1% at 50 ns for the loop bench; the pm bench sets
-* the step to 0.
+* The ring start and the VREF step are switched per analysis with alterparam.
+* The defaults hold the ring stopped and step VREF by 1% at 50 ns for the
+* loop bench; the pm bench sets the step to 0.
 
 .param tring     = 1
-.param amp       = 0
-.param iamp      = 0
-.param base      = 1meg
-.param ton       = 0
-.param toff      = 1
-.param iload     = 0
-.param vload     = 0.97
 .param vstep     = 12m
 .param ibias_src = 2u
 
@@ -57,19 +49,36 @@ xdivider vref     vtap      0                        divider
 xota     vtap     vfb       gate  ibias en vdda 0    ota
 xldo     gate     vreg      vdda  0                  ldo
 
-* Tones at 4 and 5 times the base. The voltage tones run from TON and are
-* cancelled from TOFF by their negatives, and the current tones start at TOFF.
-vinj     vfb      inj5      dc 0  ac 1  sin(0 {amp}  {4*base} {ton})
-vinj5    inj5     off4      dc 0        sin(0 {amp}  {5*base} {ton})
-voff4    off4     off5      dc 0        sin(0 {-amp} {4*base} {toff})
-voff5    off5     vreg      dc 0        sin(0 {-amp} {5*base} {toff})
-iinj     0        vreg      dc 0  ac 0  sin(0 {iamp} {4*base} {toff})
-iinj5    0        vreg      dc 0        sin(0 {iamp} {5*base} {toff})
+* ------------------------------------------------------------------------------
+* Injection
+* ------------------------------------------------------------------------------
+* VINJ and IINJ inject for the .ac runs. In a transient, BTONE and BITONE
+* carry tones at 4 and 5 times a base frequency (VBASE, in kHz). The voltage
+* tones run from TONE_ON to TONE_OFF (VON and VOFF, in ns) and the current
+* tones from TONE_OFF on, all phased from TONE_ON. The pm bench sets the three
+* sources while its transient is stopped, because the base is known only once
+* the ring runs. By default the tones never start.
 
-* Ring load for the tone plan alone: the oscillating ring's mean current and
-* its slope, I ~ VREG^(S + 1) with S about 2.6, in a .ac run with the ring
-* stopped. ILOAD is zero in every run that is read as a measurement.
-bload    vreg     0         i = {iload}*pow(min(max(v(vreg), 0), 2)/{vload}, 3.6)
+.param amp  = 1m
+.param iamp = 2u
+
+vbase    tone_base 0        dc 1
+von      tone_on   0        dc 1e9
+voff     tone_off  0        dc 1e9
+vinj     vfb      inj       dc 0  ac 1
+btone    inj      vreg      v = {amp}*(time >= 1n*v(tone_on) && time < 1n*v(tone_off)
++                             ? sin(8e3*pi*v(tone_base)*(time - 1n*v(tone_on)))
++                             + sin(10e3*pi*v(tone_base)*(time - 1n*v(tone_on))) : 0)
+iinj     0        vreg      dc 0  ac 0
+bitone   0        vreg      i = {iamp}*(time >= 1n*v(tone_off)
++                             ? sin(8e3*pi*v(tone_base)*(time - 1n*v(tone_on)))
++                             + sin(10e3*pi*v(tone_base)*(time - 1n*v(tone_on))) : 0)
+
+* Ring load for the tone plan alone: a mean ring current (VLOAD, in uA at
+* 0.97 V) with its slope, I ~ VREG^(S + 1) with S about 2.6, in a .ac run
+* with the ring stopped. VLOAD is zero in every transient.
+vload    load_ua   0        dc 0
+bload    vreg     0         i = 1u*v(load_ua)*pow(min(max(v(vreg), 0), 2)/0.97, 3.6)
 
 * ------------------------------------------------------------------------------
 * Ring, level shifter and counter clock input

@@ -9,106 +9,152 @@ pm bench: regulator loop gain with the ring oscillating, and the ring start
 save vvdda#branch vinj#branch
 
 * ------------------------------------------------------------------------------
-* Ring start
+* Ring start timing
 * ------------------------------------------------------------------------------
-* The ring starts at 20 ns with no tones. pm_post.py reads the overshoot
-* from the record, and the mean ring current at its end sets the tone plan.
+* The ring starts at 20 ns and the transient stops once the loop has
+* recovered from the start, at least 1 us later.
 
 let tsettle = 4/ugf_stopped
-if tsettle < 1e-6
+if tsettle lt 1e-6
   let tsettle = 1e-6
 end
-let tstart = 1e-9*ceil(1e9*(20n + tsettle))
-set tstart = "$&tstart"
-let tmean  = tstart - 0.3u
-set tmean  = "$&tmean"
+let start_time = 1e-9*ceil(1e9*(20n + tsettle))
+let mean_time  = start_time - 0.3u
+let last_time  = start_time + 5u
+set tstart = "$&start_time"
+set tmean  = "$&mean_time"
+set tlast  = "$&last_time"
+
+* ------------------------------------------------------------------------------
+* Tone plan candidates
+* ------------------------------------------------------------------------------
+* The running crossover is estimated by .ac runs with the ring stopped and a
+* mean ring current with its slope drawn by BLOAD. That current is known only
+* once the ring runs, and an .ac run would end the transient, so the
+* crossover is found beforehand for six candidate currents from 4 to 128 uA,
+* a factor of 2 apart, and interpolated at the measured current (within
+* 0.4% of an .ac run at that current, at tt). Above about 150 uA the
+* regulator leaves regulation. The estimate only places the tones. If they
+* miss the crossover, pm_post.py refuses the run.
+
+* Vectors that outlive the .ac runs are kept in the constants plot, since
+* every analysis opens a plot of its own.
+setplot const
+let tstart   = $tstart
+let tlast    = $tlast
+let loads_ua = 4*2^vector(6)
+let ugf_grid = loads_ua*0
+let candidate = 0
+while candidate lt 6
+  let load = loads_ua[candidate]
+  alter vload dc = $&load
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 1meg 100meg
+  set voltage_plot = $curplot
+  let tv_load = -v(vreg)/v(vfb)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1meg 100meg
+  let ti_load = (1 + i(vinj))/i(vinj)
+  let loop_load = ({$voltage_plot}.tv_load*ti_load - 1)/({$voltage_plot}.tv_load + ti_load + 2)
+  let loop_load_db = db(loop_load)
+  meas ac ugf_candidate when loop_load_db=0 fall=last
+  let const.ugf_grid[candidate] = ugf_candidate
+  let candidate = candidate + 1
+end
+
+* ------------------------------------------------------------------------------
+* Ring start
+* ------------------------------------------------------------------------------
+* The ring starts with no tones and no load. pm_post.py reads the overshoot
+* from the record up to the stop, and the mean ring current at its end sets
+* the tone plan.
 
 alterparam tring = 20n
 alterparam vstep = 0
 reset
+alter vload dc = 0
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 0
 option method=trap reltol=1e-3
-tran 20p $tstart
+stop when time gt $tstart
+tran 20p $tlast
 wrdata pm_start.dat v(vreg) v(ring_out)
 meas tran i_stopped avg vvdda#branch from=2n to=18n
 meas tran i_running avg vvdda#branch from=$tmean to=$tstart
 meas tran v_running avg v(vreg) from=$tmean to=$tstart
 let ring_ua = 1e6*(i_stopped - i_running)
 echo "ring_ua = $&ring_ua"
-let iload = ring_ua*1e-6
-set iload = "$&iload"
-set vload = "$&v_running"
 
 * ------------------------------------------------------------------------------
 * Tone plan
 * ------------------------------------------------------------------------------
-* The running crossover is estimated by a .ac run with the ring stopped and
-* its mean current and slope drawn by BLOAD, and the two tones are placed at
-* 4 and 5 times a base around it, 1.25 times apart. The estimate only places
-* the tones. If they miss the crossover, pm_post.py refuses the run.
+* The crossover is interpolated in log-log at the ring current referred to
+* 0.97 V, and the two tones are placed at 4 and 5 times a base around it,
+* 1.25 times apart. The voltage tones start 2 ns after the stop and run for
+* two base periods, of which window V holds the second. Window I holds one
+* period with the current tones on, from 0.1 us after the voltage tones
+* stop. Every tone is phased from TONE_ON, so the current tones start from
+* zero where the voltage tones end.
 
-alterparam tring = 1
-alterparam iload = $iload
-alterparam vload = $vload
-reset
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 40 100k 100meg
-let tv_load = -v(vreg)/v(vfb)
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 100k 100meg
-let ti_load = (1 + i(vinj))/i(vinj)
-let loop_load = (ac3.tv_load*ti_load - 1)/(ac3.tv_load + ti_load + 2)
-let loop_load_db = db(loop_load)
-meas ac ugf_estimate when loop_load_db=0 fall=last
-let ugf_estimate_mhz = ugf_estimate/1e6
-echo "ugf_estimate_mhz = $&ugf_estimate_mhz"
+let load_ua  = ring_ua*(0.97/v_running)^3.6
+let position = ln(load_ua/loads_ua[0])/ln(2)
+let lower    = floor(position)
+let planned  = 1
+if lower lt 0
+  let planned = 0
+end
+if lower gt 4
+  let planned = 0
+end
+if planned eq 0
+  echo "pm: the ring draws $&load_ua uA, outside the tone plan's candidates"
+else
+  let fraction     = position - lower
+  let ugf_below    = ugf_grid[lower]
+  let ugf_above    = ugf_grid[lower + 1]
+  let ugf_estimate = exp((1 - fraction)*ln(ugf_below) + fraction*ln(ugf_above))
+  let ugf_estimate_mhz = ugf_estimate/1e6
+  echo "ugf_estimate_mhz = $&ugf_estimate_mhz"
 
-* Window V holds one period of the base with the voltage tones on, and
-* window I one period with the current tones on, 0.1 us after the voltage
-* tones are cancelled. The voltage tones start a whole number of base
-* periods before TOFF, so that their negatives cancel them exactly.
-let base_khz = floor(ugf_estimate/sqrt(20)/1e3)
-let base     = 1e3*base_khz
-let tv_ns    = 1e9*$tstart
-let toff_ns  = tv_ns + 1e9/base
-let ti_ns    = ceil(toff_ns + 100)
-let ton      = toff_ns*1e-9 - floor(toff_ns*1e-9*base)/base
-let toff     = toff_ns*1e-9
-let tsave    = tv_ns*1e-9 - 2n
-let tstop    = ti_ns*1e-9 + 1/base + 2n
-echo "tone_base_khz = $&base_khz"
-echo "window_v_ns = $&tv_ns"
-echo "window_i_ns = $&ti_ns"
-echo "tone_off_ns = $&toff_ns"
-set base  = "$&base"
-set ton   = "$&ton"
-set toff  = "$&toff"
-set tsave = "$&tsave"
-set tstop = "$&tstop"
+  let base_khz = floor(ugf_estimate/sqrt(20)/1e3)
+  let ton_ns   = 1e9*tstart + 2
+  let tv_ns    = ton_ns + 1e6/base_khz
+  let toff_ns  = ton_ns + 2e6/base_khz
+  let ti_ns    = ceil(toff_ns + 100)
+  let tstop    = 1e-9*(ti_ns + 1e6/base_khz + 2)
+  echo "tone_base_khz = $&base_khz"
+  echo "tone_on_ns = $&ton_ns"
+  echo "window_v_ns = $&tv_ns"
+  echo "window_i_ns = $&ti_ns"
+  echo "tone_off_ns = $&toff_ns"
+  if tstop gt tlast
+    let planned = 0
+    echo "pm: the tone plan runs past the end of the transient"
+  end
+end
 
 * ------------------------------------------------------------------------------
 * Ring oscillating, voltage then current tones
 * ------------------------------------------------------------------------------
 * Tones of 1 mV and 2 uA move VREG by about 1 mV near the crossover. At
 * 2 mV the intermodulation products of the ring stood within 20 dB of the
-* tones. The 20 ps print step also caps the internal step, since at 100 ps
-* or more the ring ran several percent slow and drew too little current.
+* tones. The 20 ps step also caps the internal step, since at 100 ps or more
+* the ring ran several percent slow and drew too little current. A run whose
+* tones could not be placed writes no tone record, so pm_post.py fails it.
 
-alterparam tring = 20n
-alterparam iload = 0
-alterparam amp   = 1m
-alterparam iamp  = 2u
-alterparam base  = $base
-alterparam ton   = $ton
-alterparam toff  = $toff
-reset
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 0
-option method=trap reltol=1e-3
-tran 20p $tstop $tsave
-echo "tone_current_ua = 2"
-wrdata pm_tones.dat v(vfb) v(vreg) i(vinj) v(ring_out)
+if planned eq 1
+  set tstop = "$&tstop"
+  alter vbase dc = $&base_khz
+  alter von   dc = $&ton_ns
+  alter voff  dc = $&toff_ns
+  delete all
+  stop when time gt $tstop
+  resume
+  echo "tone_current_ua = 2"
+  wrdata pm_tones.dat v(vfb) v(vreg) i(vinj) v(ring_out)
+end
 .endc
 
 .end

@@ -47,9 +47,9 @@ def check_ring(time, vreg, ring, window) -> float:
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def injected_current(time, tones, amplitude, start):
-    """The current tones as pm.sp defines them, zero before START."""
-    phase = 2 * np.pi * np.outer(time - start, tones)
+def injected_current(time, tones, amplitude, phased, start):
+    """The current tones as loop.spice defines them, phased from PHASED and zero before START."""
+    phase = 2 * np.pi * np.outer(time - phased, tones)
     return np.where(time >= start, amplitude * np.sin(phase).sum(axis=1), 0.0)
 
 
@@ -58,12 +58,14 @@ def measure(folder: pathlib.Path) -> None:
     log = (folder / "run.log").read_text()
     stopped = runlog.value(log, "pm_stopped_deg")
     base = 1e3 * runlog.value(log, "tone_base_khz")
-    voltage_window = 1e-9 * runlog.value(log, "window_v_ns")
+    tones_on = 1e-9 * runlog.value(log, "tone_on_ns")
+    voltage_window = tones_on + 1 / base
+    tones_off = tones_on + 2 / base
     current_window = 1e-9 * runlog.value(log, "window_i_ns")
-    tones_off = voltage_window + 1 / base
     current = 1e-6 * runlog.value(log, "tone_current_ua")
-    if abs(tones_off - 1e-9 * runlog.value(log, "tone_off_ns")) > 1e-10:
-        raise ValueError("the voltage tones stop elsewhere than one base period after window V")
+    for name, value in (("window_v_ns", voltage_window), ("tone_off_ns", tones_off)):
+        if abs(value - 1e-9 * runlog.value(log, name)) > 1e-10:
+            raise ValueError(f"{name} in the log does not follow from the tone start and base")
     if current_window < tones_off:
         raise ValueError("window I opens before the voltage tones stop")
     tones = [multiple * base for multiple in HARMONICS]
@@ -76,7 +78,7 @@ def measure(folder: pathlib.Path) -> None:
 
     # voltage injection in window V, current injection in window I
     voltage = loop_gain(time, v_x, v_y, tones, windows[0])
-    injected = injected_current(time, tones, current, tones_off)
+    injected = injected_current(time, tones, current, tones_on, tones_off)
     ratio = current_loop_gain(time, i_x, injected, tones, windows[1])
     measured = combine(voltage, ratio)
     spurs = min(spur_ratio_db(time, v_y, tones, window, base, HIGHEST_LINE)

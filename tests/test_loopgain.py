@@ -284,13 +284,15 @@ CURRENT = 2e-6
 def run_folder(folder, stopped_deg, base, ring_hz=300.37e6, ratio=RATIO):
     """A run.log and pm_tones.dat as pm.sp writes them, for the two-pole loop
     seen through an injection point with source and load impedances."""
-    voltage_window = 1000e-9
-    tones_off = voltage_window + 1 / base
+    tones_on = 1000e-9
+    voltage_window = tones_on + 1 / base
+    tones_off = tones_on + 2 / base
     current_window = math.ceil(tones_off * 1e9 + 100) * 1e-9
     (folder / "run.log").write_text(
         f"pm_stopped_deg = {stopped_deg}\n"
         f"tone_base_khz = {base / 1e3:g}\n"
-        f"window_v_ns = {voltage_window * 1e9:g}\n"
+        f"tone_on_ns = {tones_on * 1e9:g}\n"
+        f"window_v_ns = {voltage_window * 1e9:.6f}\n"
         f"window_i_ns = {current_window * 1e9:g}\n"
         f"tone_off_ns = {tones_off * 1e9:.6f}\n"
         f"tone_current_ua = {CURRENT * 1e6:g}\n")
@@ -306,9 +308,9 @@ def run_folder(folder, stopped_deg, base, ring_hz=300.37e6, ratio=RATIO):
         v_x += np.where(voltage_on, 1e-3 * np.cos(2 * np.pi * frequency * time), 0)
         v_y += np.where(voltage_on, abs(response) * np.cos(2 * np.pi * frequency * time
                                                            + np.angle(response)), 0)
-        # the injected current is CURRENT sin(2 pi f (t - tones_off)), whose phasor
-        # is -j CURRENT e^(-j 2 pi f tones_off) against cos(2 pi f t)
-        injected = -1j * CURRENT * np.exp(-2j * np.pi * frequency * tones_off)
+        # the injected current is CURRENT sin(2 pi f (t - tones_on)) from tones_off,
+        # whose phasor is -j CURRENT e^(-j 2 pi f tones_on) against cos(2 pi f t)
+        injected = -1j * CURRENT * np.exp(-2j * np.pi * frequency * tones_on)
         through = injected / (current - 1)
         i_x += np.where(voltage_on, 0, abs(through) * np.cos(2 * np.pi * frequency * time
                                                              + np.angle(through)))
