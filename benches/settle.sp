@@ -10,8 +10,9 @@ settle bench: regulator, ring and level shifter from enable, no counter
 .include ../analog/lshift.spice
 .include ../analog/acacia_pmon.spice
 
-.param ten   = 20n
-.param tstop = 5.07u
+.param ten    = 20n
+.param tshort = 4.02u
+.param tstop  = 5.07u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -38,20 +39,48 @@ xwire    fout      0         cparasitic c=20f
 xbuffer  clock     fout      vddd 0    sg13g2_buf_4
 xclock   clock     0         cparasitic c=10f
 
-.csparam ten={ten} tstop={tstop}
+.csparam ten={ten} tshort={tshort} tstop={tstop} level={vddd/2}
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* The record ends 5.05 us after EN, past the settling limit, and settle_post.py
-* takes the final frequency from its last 64 periods.
+* The transient stops 4 us after EN. If every 16-period frequency over its
+* last 0.6 us lies within 0.8% of the last one there, the record ends at the
+* stop, and settle_post.py requires the settling to end 0.5 us before it.
+* Otherwise the record runs on to 5.05 us after EN, past the settling limit.
+* settle_post.py takes the final frequency from the last 64 periods. The
+* 25 ps step reads it about 0.2% low at ff_hot against 20 ps, and the
+* settling time is read against it within the run.
 
 .control
 set wr_singlescale
 save fout en
-tran 100p $&tstop 0 20p
+stop when time gt $&tshort
+tran 100p $&tstop 0 25p
 meas tran ten_cross when v(en)=0.6 rise=1
 echo "enable = $&ten_cross" > enable.txt
+
+* tail of the short record
+let windows = 6
+let frequencies = vector(windows)*0
+let window = 0
+while window lt windows
+  let start = tshort - 0.6u + 0.1u*window
+  meas tran window_first when v(fout)=$&level rise=1 td=$&start
+  meas tran window_last when v(fout)=$&level rise=17 td=$&start
+  let frequencies[window] = 16/(window_last - window_first)
+  let window = window + 1
+end
+let spread = 1
+if frequencies[windows - 1] gt 0
+  let spread = vecmax(abs(frequencies/frequencies[windows - 1] - 1))
+end
+let spread_pct = 100*spread
+echo "tail_spread_pct = $&spread_pct"
+if spread gt 0.008
+  delete all
+  resume
+end
 wrdata settle.txt v(fout)
 .endc
 

@@ -113,3 +113,37 @@ def test_read_wrdata(tmp_path):
         edges.read_wrdata(tmp_path / "bad.txt", 1)
     with pytest.raises(ValueError):
         edges.read_wrdata(tmp_path / "missing.txt", 1)
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def chirp(start, end, duration, step=1e-12, level=1.2):
+    """Square wave whose frequency moves linearly from start to end."""
+    time = np.arange(0.0, duration, step)
+    phase = start * time + 0.5 * (end - start) / duration * time ** 2
+    return time, np.where(phase % 1.0 < 0.5, level, 0.0)
+
+
+def test_drift_of_a_steady_clock_is_zero():
+    time, value = square(250e6, 200e-9)
+    assert edges.frequency_drift(time, value, 0.6, periods=32) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_drift_follows_a_chirp():
+    # 0.5% over the whole record, so about 0.32% over its last 32 of 50 periods
+    time, value = chirp(250e6, 251.25e6, 200e-9)
+    drift = edges.frequency_drift(time, value, 0.6, periods=32)
+    assert drift == pytest.approx(0.005 * 128e-9 / 200e-9, rel=0.05)
+    falling = chirp(251.25e6, 250e6, 200e-9)
+    assert edges.frequency_drift(*falling, 0.6, periods=32) == pytest.approx(-drift, rel=0.05)
+
+
+def test_settled_frequency_refuses_a_drifting_record():
+    time, value = chirp(250e6, 251.25e6, 200e-9)
+    with pytest.raises(ValueError):
+        edges.settled_frequency(time, value, 0.6, periods=32, limit=0.002)
+    steady = square(250e6, 200e-9)
+    frequency, drift = edges.settled_frequency(*steady, 0.6, periods=32)
+    assert frequency == pytest.approx(250e6, rel=1e-6)
+

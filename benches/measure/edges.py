@@ -1,5 +1,5 @@
 # ==============================================================================
-# edges.py  Edge times, counts, frequency and box TC
+# edges.py  Edge times, counts, frequency, drift and box TC
 # ==============================================================================
 import math
 
@@ -81,6 +81,34 @@ def frequency(time, value, level, periods=64, stop=None):
         raise ValueError(f"{edges.size} rising edges, {periods + 1} needed")
     span = edges[-1] - edges[-1 - periods]
     return periods / span
+
+
+def frequency_drift(time, value, level, periods=32, stop=None):
+    """Change of frequency across the last `periods` periods, relative to their mean.
+
+    A straight line through each period's frequency gives the change from the
+    first period to the last, so a record still drifting after a load step is
+    seen even when its mean frequency looks settled.
+    """
+    edges = crossings(time, value, level, rising=True)
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} rising edges, {periods + 1} needed")
+    edges = edges[-1 - periods:]
+    stamps = 0.5 * (edges[1:] + edges[:-1])
+    frequencies = 1.0 / np.diff(edges)
+    slope = np.polyfit(stamps - stamps[0], frequencies, 1)[0]
+    return float(slope * (stamps[-1] - stamps[0]) / np.mean(frequencies))
+
+
+def settled_frequency(time, value, level, periods=32, limit=0.002):
+    """Mean frequency over the last periods, refused if it drifts by more than limit."""
+    drift = frequency_drift(time, value, level, periods)
+    if abs(drift) > limit:
+        raise ValueError(f"frequency drifts {100 * drift:+.3f} % over the last {periods} "
+                         f"periods, more than {100 * limit:.1f} %")
+    return frequency(time, value, level, periods), drift
 
 
 def period_means(time, value, edges):
