@@ -31,21 +31,23 @@ set tlast  = "$&last_time"
 * The running crossover is estimated by .ac runs with the ring stopped and a
 * mean ring current with its slope drawn by BLOAD. That current is known only
 * once the ring runs, and an .ac run would end the transient, so the
-* crossover is found beforehand for six candidate currents from 4 to 128 uA,
+* crossover is found beforehand for five candidate currents from 4 to 64 uA,
 * a factor of 2 apart, and interpolated at the measured current (within
-* 0.4% of an .ac run at that current, at tt). Above about 150 uA the
-* regulator leaves regulation. The estimate only places the tones. If they
-* miss the crossover, pm_post.py refuses the run.
+* 0.4% of an .ac run at that current, at tt). The ring draws 20 to 35 uA
+* at the corners. A candidate that the regulator cannot carry (128 uA at
+* ss_cold) has no crossover and is left at zero, and the tone plan refuses
+* to interpolate from it. The estimate only places the tones. If they miss
+* the crossover, pm_post.py refuses the run.
 
 * Vectors that outlive the .ac runs are kept in the constants plot, since
 * every analysis opens a plot of its own.
 setplot const
 let tstart   = $tstart
 let tlast    = $tlast
-let loads_ua = 4*2^vector(6)
+let loads_ua = 4*2^vector(5)
 let ugf_grid = loads_ua*0
 let candidate = 0
-while candidate lt 6
+while candidate lt 5
   let load = loads_ua[candidate]
   alter vload dc = $&load
   alter @vinj[acmag] = 1
@@ -59,8 +61,12 @@ while candidate lt 6
   let ti_load = (1 + i(vinj))/i(vinj)
   let loop_load = ({$voltage_plot}.tv_load*ti_load - 1)/({$voltage_plot}.tv_load + ti_load + 2)
   let loop_load_db = db(loop_load)
-  meas ac ugf_candidate when loop_load_db=0 fall=last
-  let const.ugf_grid[candidate] = ugf_candidate
+  if loop_load_db[0] gt 0
+    if loop_load_db[length(loop_load_db) - 1] lt 0
+      meas ac ugf_candidate when loop_load_db=0 fall=last
+      let const.ugf_grid[candidate] = ugf_candidate
+    end
+  end
   let candidate = candidate + 1
 end
 
@@ -105,7 +111,7 @@ let planned  = 1
 if lower lt 0
   let planned = 0
 end
-if lower gt 4
+if lower gt 3
   let planned = 0
 end
 if planned eq 0
@@ -114,6 +120,12 @@ else
   let fraction     = position - lower
   let ugf_below    = ugf_grid[lower]
   let ugf_above    = ugf_grid[lower + 1]
+  if ugf_below*ugf_above eq 0
+    let planned = 0
+    echo "pm: a candidate beside $&load_ua uA has no crossover"
+  end
+end
+if planned eq 1
   let ugf_estimate = exp((1 - fraction)*ln(ugf_below) + fraction*ln(ugf_above))
   let ugf_estimate_mhz = ugf_estimate/1e6
   echo "ugf_estimate_mhz = $&ugf_estimate_mhz"
