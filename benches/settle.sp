@@ -12,7 +12,7 @@ settle bench: regulator, ring and level shifter from enable, no counter
 
 .param ten    = 20n
 .param tshort = 4.02u
-.param tstop  = 5.07u
+.param tstop  = 5.57u
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -46,11 +46,14 @@ xclock   clock     0         cparasitic c=10f
 * ------------------------------------------------------------------------------
 * The transient stops 4 us after EN. If every 16-period frequency over its
 * last 0.6 us lies within 0.8% of the last one there, the record ends at the
-* stop, and settle_post.py requires the settling to end 0.5 us before it.
-* Otherwise the record runs on to 5.05 us after EN, past the settling limit.
-* settle_post.py takes the final frequency from the last 64 periods. The
-* 25 ps step reads it about 0.2% low at ff_hot against 20 ps, and the
-* settling time is read against it within the run.
+* stop. Otherwise the record runs on to 5.55 us after EN, so that settling
+* up to the limit can still be shown. settle_post.py takes the final
+* frequency from the last 64 periods and requires the settling to end 0.5 us
+* before the record does.
+
+* The step is capped at 25 ps. Against 20 ps and a record of 5.05 us, the
+* settling time read 0.01 to 0.08 us early and the final frequency 0.07 to
+* 0.14% low at tt, ss_cold and ff_hot.
 
 .control
 set wr_singlescale

@@ -12,11 +12,9 @@ from measure import edges, runlog, settle  # noqa: E402
 FINAL_PERIODS = 64
 # largest change of frequency over those periods
 DRIFT_LIMIT = 0.002
-# the specification's settling time
-SETTLE_LIMIT = 5e-6
 # shortest record, stopped 4 us after EN less the enable's half rise
 SHORT_RECORD = 3.999e-6
-# settled record that a record ending before the limit must hold
+# settled record that must follow the settling time
 SETTLED_TAIL = 0.5e-6
 
 
@@ -34,11 +32,11 @@ def measure(folder, level):
     print(f"f_final_mhz = {final / 1e6:.4f}")
     print(f"f_drift_pct = {100 * drift:.4f}")
 
-    # A short record decides the limit only if the clock has stayed settled
-    # for SETTLED_TAIL before it ends.
-    if record < SETTLE_LIMIT and settled > record - SETTLED_TAIL:
+    # A settling time is shown only by a settled tail after it, since the
+    # final frequency must not be drifting.
+    if settled > record - SETTLED_TAIL:
         raise ValueError(f"settled {settled * 1e6:.3f} us after EN, too late in a "
-                         f"record of {record * 1e6:.3f} us to decide the limit")
+                         f"record of {record * 1e6:.3f} us to be shown")
     print(f"settle_us = {settled * 1e6:.4f}")
 
 

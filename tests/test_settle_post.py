@@ -66,9 +66,16 @@ def test_short_record_settled_late_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_full_record_decides_up_to_the_limit(tmp_path, monkeypatch, capsys):
-    record_folder(tmp_path, 5.07e-6, 4.6e-6, 0.05e-6)
+    record_folder(tmp_path, 5.57e-6, 4.95e-6, 0.1e-6)
     printed = run(tmp_path, monkeypatch, capsys)
-    assert printed["settle_us"] == pytest.approx(4.6, abs=0.05)
+    assert printed["settle_us"] == pytest.approx(4.95, abs=0.05)
+
+
+def test_full_record_settled_past_the_limit_fails(tmp_path, monkeypatch, capsys):
+    record_folder(tmp_path, 5.57e-6, 5.2e-6, 0.05e-6)
+    with pytest.raises(SystemExit) as failure:
+        run(tmp_path, monkeypatch, capsys)
+    assert "settle_us" not in capsys.readouterr().out
 
 
 def test_drifting_record_fails(tmp_path, monkeypatch, capsys):
