@@ -6,9 +6,9 @@
 # Clocks
 # ------------------------------------------------------------------------------
 
-# The fastest ring expected is fmax_ff x (1 + 3 sigma) = 358.85 MHz x 1.0205 =
-# 366.2 MHz (extracted ring, mismatch sigma 0.683 %), so FOUT is held to the
-# higher of that and 400 MHz.
+# The fastest ring expected is fmax_ff x (1 + 3 sigma) = 310.73 MHz x 1.0253 =
+# 318.6 MHz (whole core extracted, mismatch sigma 0.845 %), so FOUT is held to
+# the higher of that and 400 MHz.
 create_clock -name FOUT    -period 2.500  [get_ports FOUT]
 create_clock -name CLK_REF -period 20.000 [get_ports CLK_REF]
 

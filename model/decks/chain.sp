@@ -6,10 +6,12 @@ model chain: divider to level shifter at one temperature
 .include cells.spice
 .include chain.spice
 
-* VREG is back within 0.75 mV 0.24 us after the ring starts. The record
+* VREG is back within 0.75 mV 0.24 us after the ring starts, but it still
+* creeps, and after 0.3 us the frequency drifted by 0.21% over the record at
+* ss, 125 C, more than the 0.2% at which blocks.py refuses it. The record
 * holds 24 periods at the slowest corner (about 165 MHz at ss, -40 C), since
 * the row's limit is 2%.
-.param tsettle = 0.3u
+.param tsettle = 0.4u
 .param trecord = 0.16u
 
 * ------------------------------------------------------------------------------

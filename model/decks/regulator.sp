@@ -3,6 +3,9 @@ model regulator: divider, OTA and pass device on a DC ring load
 * regulator.sp  Regulator load line, supply slope and output noise
 * ==============================================================================
 .include header.spice
+
+* ngspice has no noise analysis with KLU, which the header may select
+.options sparse
 .include cells.spice
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,9 @@ model stage noise: one ring inverter at its switching point
 * stage_noise.sp  Noise current of one ring stage at its switching point
 * ==============================================================================
 .include header.spice
+
+* ngspice has no noise analysis with KLU, which the header may select
+.options sparse
 .include stage.spice
 
 .param vrail = 0.970
