@@ -217,7 +217,7 @@ model of section 6.
 4.2 Results
 -----------
 
-The figures below come from the CI run on a clean clone of commit f6ba7a5,
+The figures below come from the CI run on a clean clone of commit cbe7fc6,
 which ran ``signoff run signoff/acacia.toml`` on every bench with the whole
 analog core extracted and ended SIGNOFF PASS, with IBIAS at 2 uA. The worst
 figure over all corners and points of each row is given, with the place where
@@ -254,9 +254,9 @@ the counter's own bench.
      - extracted
    * - Code against FOUT edges in the window (function)
      - at most 1
-     - 1
+     - 0
      - LSB
-     - ss_cold (0 at tt and ff_hot)
+     - tt, ss_cold and ff_hot
      - extracted
    * - **Frequency and temperature**
      -
@@ -266,13 +266,13 @@ the counter's own bench.
      -
    * - Frequency TC, box method over -40 to 125 C (tc)
      - at most 800
-     - 194.80
+     - 198.19
      - ppm/C
      - ff_hot
      - extracted
    * - Frequency TC at typical, stretch (tc_typical)
      - at most 150
-     - 72.46
+     - 73.29
      - ppm/C
      - tt
      - extracted
@@ -284,43 +284,43 @@ the counter's own bench.
      - extracted
    * - Frequency at 27 C, fast process (f27_ff)
      - none
-     - 305.53
+     - 305.54
      - MHz
      - ff_hot, 27 C
      - extracted
    * - Temperature span, typical process (span_tt)
      - none
-     - 2.772
+     - 2.804
      - MHz
      - tt
      - extracted
    * - Temperature span, slow process (span_ss)
      - none
-     - 3.980
+     - 3.964
      - MHz
      - ss_cold
      - extracted
    * - Temperature span, fast process (span_ff)
      - none
-     - 9.820
+     - 9.992
      - MHz
      - ff_hot
      - extracted
    * - Highest frequency, fast process (fmax_ff)
      - none
-     - 310.66
+     - 310.73
      - MHz
      - ff_hot, -40 C
      - extracted
    * - Process discrimination (goal discrimination)
      - at least 3
-     - 13.11
+     - 12.89
      -
      - from the rows above
      - extracted
    * - Process discrimination, stretch
      - at least 5
-     - 13.11
+     - 12.89
      -
      - from the rows above
      - extracted
@@ -332,7 +332,7 @@ the counter's own bench.
      -
    * - Frequency change over VDDA 2.7 to 3.6 V (supply)
      - at most 1
-     - 0.060
+     - 0.062
      - %
      - tt, -40 C
      - extracted
@@ -364,7 +364,7 @@ the counter's own bench.
      - extracted
    * - Enable to frequency within 1% of final (settling)
      - at most 5
-     - 3.208
+     - 3.159
      - us
      - ff_hot
      - extracted
@@ -376,7 +376,7 @@ the counter's own bench.
      - extracted
    * - Lowest VREG after enable (vreg_low)
      - at least -50
-     - 0.52
+     - 0.56
      - mV
      - ss_cold
      - extracted
@@ -388,7 +388,7 @@ the counter's own bench.
      - extracted
    * - Highest FOUT over any 8 periods after enable (fout_peak)
      - at most 500
-     - 341.05
+     - 340.98
      - MHz
      - ff_hot
      - extracted
@@ -406,19 +406,19 @@ the counter's own bench.
      -
    * - Supply current, VDDA and VDDD, counter excluded (supply_current)
      - at most 150
-     - 108.46
+     - 110.58
      - uA
      - tt
      - extracted
    * - VDDD current with EN low (iddd_disabled)
      - at most 1
-     - 0.100
+     - 0.105
      - uA
      - ff_hot
      - extracted
    * - FOUT with EN low (fout_disabled)
      - at most 0.1
-     - 5.3e-6
+     - 7.8e-6
      - V
      - ff_hot
      - extracted
@@ -430,7 +430,7 @@ the counter's own bench.
      -
    * - Frequency sigma over mean, 30 samples (mismatch)
      - at most 1.5
-     - 0.846
+     - 0.845
      - %
      - tt
      - extracted
@@ -454,7 +454,7 @@ the counter's own bench.
      - extracted
    * - Ring frequency referred to 970 mV, stretch (mismatch_ring)
      - at most 0.8
-     - 0.647
+     - 0.646
      - %
      - tt
      - extracted
@@ -479,7 +479,7 @@ the counter's own bench.
      - extracted
    * - Test frequency over fmax_ff (goal ls_speed)
      - at least 1
-     - 1.570
+     - 1.569
      -
      - from the rows above
      - extracted
@@ -529,7 +529,7 @@ the counter's own bench.
      - routed
    * - Counter clock over fmax_ff (goal counter_speed)
      - at least 1
-     - 1.256
+     - 1.255
      -
      -
      - routed
@@ -542,15 +542,15 @@ the counter's own bench.
    * - Model frequency against the transistors, at -40, 27 and 125 C
        (model)
      - at most 2
-     - 0.803
+     - 0.636
      - %
-     - ss_cold, 125 C
+     - ff_hot, 125 C
      - model
 
-The frequency TC was 72.46, 136.43 and 194.80 ppm/C at tt, ss_cold and
+The frequency TC was 73.29, 135.90 and 198.19 ppm/C at tt, ss_cold and
 ff_hot, and the ring ran at 231.88 MHz at tt, 27 C. The discrimination is the
-SS-to-FF span at 27 C divided by the largest temperature span, (305.53 -
-176.78) / 9.820. At ff, 125 C the pass device needs more gate drive with
+SS-to-FF span at 27 C divided by the largest temperature span, (305.54 -
+176.78) / 9.992. At ff, 125 C the pass device needs more gate drive with
 the ring running, and VREG sat about 6 mV below VTAP there in the CI run on
 a clean clone of commit c6d90ba, which accounts for most of the TC at
 ff_hot.
@@ -1083,9 +1083,9 @@ high, CLK_REF stopped, and after EN low following a measurement.
 Timing is closed by the PDK's stock OpenROAD flow (``flow/run.sh``) at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run,
 with a 5% derate, early and late. FOUT is constrained at 400 MHz, the higher
-of 400 MHz and fmax_ff x (1 + 3 sigma) = 310.66 MHz x 1.0254 = 318.5 MHz
-(whole core extracted, mismatch sigma 0.846%, CI run on a clean clone of
-commit f6ba7a5), and CLK_REF at 50 MHz. The gate
+of 400 MHz and fmax_ff x (1 + 3 sigma) = 310.73 MHz x 1.0253 = 318.6 MHz
+(whole core extracted, mismatch sigma 0.845%, CI run on a clean clone of
+commit cbe7fc6), and CLK_REF at 50 MHz. The gate
 and CODE cross between the clocks through synchronisers, and each crossing
 is held to one FOUT period with hold unchecked. The routed counter has 345
 cells (79 flip-flops) on a 159 um square die.
@@ -1133,7 +1133,9 @@ The worst setup path runs from the count's upper bits through the
 saturation detect into the count enable. The highest FOUT after enable
 (row fout_peak) lies below the 400 MHz constraint at every corner. On
 transistors, the system bench counted every FOUT edge of its window exactly
-at all three corners with the W = 6, SETTLE = 128 build (section 4.2).
+at all three corners with the W = 6, SETTLE = 128 build in the CI run on a
+clean clone of commit cbe7fc6 (section 4.2). In the run on commit f6ba7a5,
+before the level shifter was redrawn, it read 1 LSB off at ss_cold.
 
 8. Layout
 =========
@@ -1142,9 +1144,11 @@ Every analog block is drawn with the PDK's parametric cells by its own
 script under ``layout/``. Each has its own sign-off configuration with one
 row on its extracted layout, the other blocks from their schematics, and
 all five ended SIGNOFF PASS in the CI run on a clean clone of commit
-f6ba7a5. The tables below give their figures from that run. The wiring is
+cbe7fc6. The tables below give their figures from that run. The wiring is
 the sum of the extracted capacitances in each cell's netlist, the MIM
-plates' capacitance to substrate included.
+plates' capacitance to substrate included, less the capacitance on the
+nets that the extraction makes of the kit resistors' bodies. Those nets
+reach no terminal and are given apart (design review, DR-44).
 
 .. list-table::
    :header-rows: 1
@@ -1167,13 +1171,13 @@ plates' capacitance to substrate included.
      - match, 52 devices and 7 ports
      - match, 9 devices and 4 ports
    * - Wiring capacitance, extracted
-     - 250.5 fF
-     - 1,189.9 fF
-     - 115.8 fF
+     - 56.8 fF, and 193.8 fF on 65 resistor bodies
+     - 930.2 fF, and 259.7 fF on 4 resistor bodies
+     - 110.3 fF, and 5.4 fF on 1 resistor body
    * - Own row on the extracted layout
      - mismatch at most 1.5%: 0.940% sigma/mean of 30 samples at tt
-     - settling at most 5 us: 2.99 / 3.00 / 3.20 us (tt / ss_cold / ff_hot)
-     - phase_margin at least 45 deg: 62.27 / 68.74 / 59.11 deg (tt /
+     - settling at most 5 us: 2.96 / 3.00 / 3.15 us (tt / ss_cold / ff_hot)
+     - phase_margin at least 45 deg: 62.34 / 68.84 / 59.11 deg (tt /
        ss_cold / ff_hot)
    * - LU.b, farthest N+ from a substrate tie (at most 20 um)
      - no N+ outside an n-well
@@ -1189,26 +1193,28 @@ plates' capacitance to substrate included.
      - Level shifter
    * - Area (bounding box)
      - 210.92 um2 (37.20 x 5.67 um)
-     - 188.00 um2 (15.41 x 12.20 um)
+     - 192.68 um2 (16.61 x 11.60 um)
    * - DRC, PDK deck in KLayout
      - 0 violations
      - 0 violations
    * - LVS
      - match, 46 devices and 4 ports
-     - match, 16 devices and 6 ports
+     - match, 18 devices and 6 ports
    * - Wiring capacitance, extracted
-     - 24.3 fF
-     - 17.5 fF
+     - 24.4 fF
+     - 21.5 fF
    * - Balance of the extracted wiring
-     - every stage output 1.270 to 1.379 fF, 8.6% (at most 10%)
-     - na 2.458 fF, nb 2.445 fF, 0.5% (at most 5%)
+     - every stage output 1.270 to 1.379 fF, 8.6% (at most 10%); by
+       partner 21.9% apart, open (section 9)
+     - na 2.289 fF, nb 2.278 fF, 0.5%; by partner 1.6% apart at most
+       (at most 5%)
    * - Own row on the extracted layout
-     - tc at most 800 ppm/C: 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold /
+     - tc at most 800 ppm/C: 75.80 / 152.22 / 135.30 ppm/C (tt / ss_cold /
        ff_hot)
      - level_shifter: 0 missed edges at all 12 points
    * - LU.b, farthest N+ from a substrate tie (at most 20 um)
      - 1.520 um
-     - 2.600 um
+     - 2.890 um
 
 The divider is one row of 63 identical rppd units of 1.0 by 18.7 um at a
 1.4 um pitch with a dummy at each end, under one implant and one
@@ -1232,22 +1238,25 @@ The ring is one interleaved row: the NAND and the tap's buffer, then the
 stages in the order 20, 1, 19, 2, ... 11, 10, so that every stage drives a
 gate two columns away and the loop return is as short as any other stage
 wire. Short Metal2 trim stubs bring every stage output up to the NAND
-output's wiring. The level shifter's halves are routed alike, with EN's
-track between the latch nodes, VREG and VSS along the bottom edge, VDDD
-along the top edge and every pin at the cell edge. The balance is printed
-by ``layout/wire_caps.py`` from the extracted netlists of the cells' own
-runs, at the end of ``make test``.
+output's wiring, and the pins are on the left edge. The level shifter is
+drawn as two mirror halves, with NA and NB each on its own track beside
+the same neighbours and EN's track between them, VREG and VSS along the
+bottom edge, VDDD along the top edge and every pin at the cell edge. NB
+drives a dummy NOR input, so both latch nodes drive the same gate area.
+The balance, in all and by partner (ground, static nets and switching
+nets), is printed by ``layout/wire_caps.py`` from the extracted netlists
+of the cells' own runs, at the end of ``make test``.
 
 The DRC ran without density rules and without antenna rules. The
 wide-metal spacing rules on Metal1 to Metal5 were measured by the project's
 own rule script wherever a cell draws those layers, and met; TopMetal1's is
 not among the rules it measures.
 
-The drawn cells add up to 37,975.1 um2. The analog core's area is an
+The drawn cells add up to 37,979.8 um2. The analog core's area is an
 estimate, not a drawn top level: with the OTA on the left and the pass
 device, the divider, and the ring with the level shifter stacked beside it
 with 5 um channels between them, it is 344.2 by 129.1 um, 44,443.1 um2, of
-which 6,468.0 um2 (14.6%) is routing (``layout/floorplan.py`` at the end of
+which 6,463.3 um2 (14.5%) is routing (``layout/floorplan.py`` at the end of
 ``make test`` in the same CI run).
 
 .. figure:: divider_layout.png
@@ -1275,13 +1284,24 @@ which 6,468.0 um2 (14.6%) is routing (``layout/floorplan.py`` at the end of
 9. Open items
 =============
 
-The CI run on a clean clone of commit f6ba7a5 ended SIGNOFF PASS for the
-monitor and for all five drawn cells, and so did the last one, of commit
-a54d239, with the same value for every row, but it took 2275 s against the
-30 minutes that CI should keep to (design review DR-31, open).
-``signoff/pending`` holds no signoff row, only the parts of the plan that
-are not built yet: the measurement modes, and the review findings on the
-model, the counter and the run time.
+The last CI run, on a clean clone of commit cbe7fc6, ended SIGNOFF PASS
+for the monitor and for all five drawn cells. It took 1814 s on 8 cores,
+against the 30 minutes that CI should keep to (design review DR-31), and
+13,305 CPU-seconds, against a budget of 10,000 (DR-47), so both stay open.
+``signoff/pending`` holds no signoff row. It lists the parts of the plan
+that are not built yet (the measurement modes, and the review findings on
+the model, the counter and CI's cost), the ring's wire balance by partner
+(21.9% against 10%, set by the end stages' trim stubs), and the
+extraction's floating resistor bodies as a tool item.
+
+The tc, vc and model benches read the ring while VREG still creeps back
+from the ring's load step. With the ring's current drawn from VREG until
+the ring starts, so that VREG hardly dips, the box TC read 67.06, 144.02
+and 196.63 ppm/C at tt, ss_cold and ff_hot, against 72.46, 136.43 and
+194.80 ppm/C from a bare start, and the supply change at tt 0.002% against
+0.060% (design notes, section 18.2, on the core before the level shifter
+was redrawn). The benches keep the bare start, and the figures of
+section 4.2 carry that creep.
 
 A fast VDDA step of 0.3 V in 50 ns moved the frequency by up to 2.1% and it
 had not recovered 0.45 us later (a trial before the regulator rework), so

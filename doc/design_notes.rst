@@ -1508,3 +1508,301 @@ configuration. The CI run on a clean clone of commit 009cb06, with shared/
 beside it, an empty HOME and CI=true, ended SIGNOFF PASS for all six in
 2415 s with the same values again; a ``make`` run on another fresh clone
 shared the cores with it for its first 28 minutes.
+
+18. CI cost
+===========
+
+CI saturates the cores, so its cost is counted in CPU-seconds, the user
+and system time of every process that ``.ci/run`` starts, which it now
+prints at its end. The clean-clone run of commit 009cb06 cost 18,095
+CPU-seconds. Every change below was tried on one bench at a time, on one
+thread, against the same bench unchanged, and was kept only where every
+figure that it touches stayed within these tolerances at the corner of
+least margin, and at every corner for f27, span and fmax: frequency 0.3%,
+box TC 3 ppm/C, supply change 0.01 points, phase margin 1 deg, settling
+0.1 us, mismatch sigma 0.03 points, current 1 uA, VREG peak and low 5 mV,
+code 0 LSB. A span is judged against 0.3% of the frequency at 27 C.
+Unless a run names another commit, the runs of sections 18.1 to 18.7 were
+made on the core of commit 953d15a (ring and level shifter as drawn before
+sections 7.10 to 7.12), so that each change is seen alone.
+
+Every bench that records a frequency now refuses a record whose frequency
+changes by more than 0.2% across the periods read, from a straight line
+through each period's frequency (``settled_frequency`` in
+``benches/measure/edges.py``). The system bench's post had refused a
+record that ended before the settling limit, and it now refuses a final
+frequency that still drifts instead.
+
+18.1 Time step on the extracted chain
+-------------------------------------
+
+Section 2.5 was repeated on decks of the tc bench of this core: one
+temperature, a 0.35 us wait from the ring's start and a 0.21 us record,
+the frequency read over the last 32 periods. The table below gives each
+maximum step against 20 ps, and the CPU time of each run. At 5 ps the ring
+read 232.253 MHz at tt, 27 C, and 301.858 MHz at ff, 125 C.
+
+==================  =========  =========  =========  =========
+Corner               5 ps       25 ps      30 ps      40 ps
+==================  =========  =========  =========  =========
+tt, 27 C            +0.162 %   -0.082 %   -0.212 %   not run
+ss, -40 C           +0.081 %   -0.051 %   -0.119 %   -0.273 %
+ss, 27 C            not run    -0.053 %   -0.121 %   -0.295 %
+ff, 27 C            +0.309 %   -0.128 %   -0.423 %   -0.870 %
+ff, 125 C           +0.338 %   -0.194 %   -0.414 %   -0.980 %
+==================  =========  =========  =========  =========
+
+At tt a run cost 292, 90, 75 and 65 CPU-seconds at 5, 20, 25 and 30 ps,
+and at ff, 125 C, 287, 101, 79, 67 and 59 s at 5 to 40 ps. The 20 ps run
+at tt read 231.876 MHz, the f27 of the last CI run.
+
+A coarser step also makes the period wander. The ring alone at ff, -5 C
+(ring configuration's tc deck, 0.55 us record) read a constant 307.83 MHz
+over every 16 periods at 20 ps and 308.56 MHz at 10 ps, but 307.23 to
+307.89 MHz at 25 ps, and the drift check refused that record (0.297%). The
+edge times are interpolated between time points whose phase against the
+ring's period creeps along, so the error beats slowly. Every bench whose
+figures are absolute frequencies therefore keeps 20 ps. The system bench
+at 25 ps read the code at ss_cold 1 LSB off the unchanged bench (0 against
+1 LSB), and keeps 20 ps too. The mc bench at 30 ps gave a sigma over mean
+of 0.848% against 0.846% (``signoff sim signoff/acacia.toml mc --corner
+tt``, 62 CPU-seconds a sample against 75), but one sample's drift reached
+0.159%. At 40 ps 13 of its 30 samples were refused, and the divider's mc
+bench at 30 ps had one sample refused (0.294%). Both mc benches keep
+20 ps.
+
+18.2 Start-up load
+------------------
+
+The whole-chain records wait 0.35 us after the ring starts (0.3 us in the
+model bench), while VREG recovers from the ring's load step. A run of the
+vc deck at tt, 125 C, 3.3 V, without load, read 233.02, 233.51, 233.68,
+233.76 and 233.80 MHz over successive 32-period windows from 0.19 to
+0.74 us, so VREG still creeps after the wait. The same run with the ring's
+mean current drawn from VREG by an ideal source until the ring starts
+(ILOAD, zero 2 ns after) read 233.90 to 233.91 MHz from 0.05 us on.
+
+With that load, a 0.25 us run that measures the ring's current first and
+a 0.12 us wait before each record, the tc bench read a box TC of 67.06,
+144.02 and 196.63 ppm/C at tt, ss_cold and ff_hot against 72.46, 136.43
+and 194.80, the vc bench a supply change of 0.0024 and 0.0169% at tt
+against 0.0596 and 0.0197%, and the model bench at ss_cold, 125 C, a chain
+frequency of 181.14 MHz against 180.58 MHz (0.31%). The unchanged
+benches read VREG before it has settled, and the start-up load removes
+that, but the figures move beyond their tolerances, so the load was not
+kept. The creep is largest at ss_cold, where the tc bench's record at
+0.35 us drifts by 0.17%, close to the 0.2% at which it is refused.
+
+18.3 Fewer points with fitted extremes
+--------------------------------------
+
+The tc bench now reads six temperatures (-40, -5, 27, 60, 95 and 125 C)
+instead of eight, and ``tc_post.py`` takes the extremes from the points
+and from a cubic fitted through them, so that an extremum between two
+points is not missed. The vc bench reads 2.7, 3.3 and 3.6 V instead of
+four supplies, with a parabola through them, and the ring's own tc bench
+reads the same six temperatures as the tc bench. Each record is made as
+before, so the points at -40, 27 and 125 C and at 2.7, 3.3 and 3.6 V are
+those of the unchanged benches. The table below gives the figures of the
+new benches (``signoff sim`` at each corner) against the full sweeps: the
+last CI run for the monitor's tc bench, and the unchanged bench run
+alongside for the others.
+
+=====================================  ===================  ===================
+Figure                                 Full sweep           Fitted, fewer points
+=====================================  ===================  ===================
+tc at tt / ss_cold / ff_hot (ppm/C)    72.46 / 136.43 /     72.93 / 136.48 /
+                                       194.80               195.47
+f27 at tt / ss_cold / ff_hot (MHz)     231.88 / 176.78 /    231.88 / 176.78 /
+                                       305.53               305.53
+span at tt / ss_cold / ff_hot (MHz)    2.77 / 3.98 / 9.82   2.79 / 3.98 / 9.85
+fmax at ff_hot (MHz)                   310.66               310.69
+supply change, tt, -40 / 125 C (%)     0.0596 / 0.0197      0.0596 / 0.0198
+supply change, ss_cold (%)             0.0458 / 0.0283      0.0458 / 0.0283
+supply change, ff_hot (%)              0.0523 / 0.0406      0.0523 / 0.0422
+ring tc at tt / ss_cold / ff_hot       75.09 / 152.08 /     75.80 / 152.23 /
+(ppm/C)                                134.98               135.88
+=====================================  ===================  ===================
+
+At ss_cold and ff_hot the vc figures with fewer points come from the
+2.7, 3.3 and 3.6 V records of the unchanged bench, read by the new fit,
+and the ring's full sweep from the six records of the new bench and five
+more at -20, 0, 50, 75 and 100 C.
+A tc run costs 550 CPU-seconds at tt instead of about 700, and a vc run
+275 instead of 365.
+
+18.4 Shorter system record
+--------------------------
+
+The system record ends 4.05 us after EN instead of 5.05 us. VALID rises
+3.92 us after EN, and the final frequency is read over the last 64
+periods, refused if it drifts by more than 0.2%. The supply current is the
+mean over the last 0.5 us. The table below gives the unchanged bench (the last CI run, and a
+run alone at tt) against the new one (``signoff sim
+signoff/acacia.toml system`` at each corner).
+
+========  ==============  ==================
+Corner    Code error      Settling (us)
+========  ==============  ==================
+tt        0 / 0 LSB       2.9951 / 2.9695
+ss_cold   1 / 1 LSB       3.01 / 3.0068
+ff_hot    0 / 0 LSB       3.21 / 3.1622
+========  ==============  ==================
+
+At tt the supply current read 108.25 against 108.46 uA. FOUT's peak after
+enable read 251.57 MHz at tt, as before, and 341.05 against 341.1 MHz at
+ff_hot, VREG's peak 1.0354 V at ff_hot and its low 0.52 mV at ss_cold, as
+in the last CI run. A run costs 567
+CPU-seconds at tt instead of 744.
+
+18.5 Solver
+-----------
+
+ngspice's KLU solver factors the extracted netlists faster than its
+default, Sparse 1.3. On a 0.3 us vc deck at tt it took 39.7 against
+42.2 CPU-seconds, and the system bench at ss_cold gave the same code,
+settling time, currents and peaks in 519 against 562 CPU-seconds. The mc
+bench gained nothing measurable (76 CPU-seconds a sample on commit
+cbe7fc6, against 75). The four configurations with extracted regulator
+blocks use it. A looser reltol
+(2e-3 and 5e-3) saved nothing and 4%, and was not kept.
+
+18.6 One ring start in the pm bench
+-----------------------------------
+
+The pm bench started the ring twice: once to measure its mean current,
+which places the tones around the running crossover, and again with the
+tones. The crossover is now found before the transient, by .ac runs with
+the ring stopped at five candidate currents from 4 to 64 uA drawn by BLOAD,
+and interpolated in log-log at the current measured once the ring runs
+(within 0.4% of an .ac run at that current, at tt). The transient stops
+where the first run ended, the tone sources (BTONE and BITONE, keyed on
+the control sources VBASE, VON and VOFF) are set with ``alter``, and it
+resumes. A candidate that the regulator cannot carry (128 uA at ss_cold)
+has no crossover, so the candidates stop at 64 uA, and one without a
+crossover is never interpolated from. The table below gives the
+phase_margin row of the unchanged and the new bench (``signoff sim``, one
+thread) and the CPU time of a run. The unchanged figures at ss_cold and
+ff_hot of the monitor's bench are those of the last CI run.
+
+====================  ================  ================  ===============
+Configuration         Corner            Margin (deg)      CPU (s)
+====================  ================  ================  ===============
+acacia                tt                56.92 / 56.82     419 / 314
+acacia                ss_cold           62.35 / 62.37     not run / 289
+acacia                ff_hot            55.38 / 55.38     not run / 300
+ldo                   tt                62.27 / 62.34     312 / 239
+ldo                   ss_cold           68.74 / 68.83     311 / 234
+ldo                   ff_hot            59.11 / 59.11     not run / 227
+====================  ================  ================  ===============
+
+At ff_hot the margin is the ring-stopped one, and the running margin there
+read 55.83 against 56.03 deg. The start overshoot was the same, and the
+crossings' configuration, which also runs this bench, was not run again.
+
+18.7 Shorter settle record
+--------------------------
+
+The OTA's settle bench ran 5.05 us past EN. Its transient now stops 4 us
+after EN, and if every 16-period frequency over the last 0.6 us lies
+within 0.8% of the last one, the record ends there. Otherwise it runs on to
+5.55 us, so that settling up to the 5 us limit can still be shown (tried
+with the threshold forced). ``settle_post.py`` takes the final frequency
+from the last 64 periods, refuses it if it drifts by more than 0.2%, and
+requires 0.5 us of settled record after the settling time. At a 25 ps step
+the settling time read 2.987 / 2.908 us at tt, 2.996 / 2.988 us at ss_cold
+and 3.201 / 3.138 us at ff_hot (unchanged / new), and a full record at
+25 ps read the same 2.908 us at tt, so the step moved it by 0.079 us, close
+to the 0.1 us tolerance. The bench keeps 20 ps, where the shorter record
+alone read 0.03 us earlier at tt and 0.06 us at ff_hot. A run at 25 ps cost
+about 400 CPU-seconds against 624 at tt.
+
+18.8 Cost of each bench
+-----------------------
+
+The table below gives each bench's CPU-seconds for one run, alone on one
+thread at tt (``/usr/bin/time`` around ``signoff sim ... -j 1``, the mc
+benches with two or three jobs and the time divided by the samples), the
+number of runs CI makes of it, and the product. Before is the tree of
+commit 953d15a, after the tree of commit cbe7fc6, except where a note
+says otherwise. Other runs shared the machine during most of these, which
+moves a figure by up to about 10%. No bench's slowest corner cost more
+than a fifth over its tt run (ff_hot costs about 5 to 10% more).
+
+=========================  =====  ===========  ===========  ===========  ===========
+Bench                      Runs   Before (s)   Before, CI   After (s)    After, CI
+=========================  =====  ===========  ===========  ===========  ===========
+system                     3      744          2,232        563          1,689
+tc                         3      700          2,100        550          1,650
+vc                         6      365          2,190        275          1,650
+model (3 temperatures)     3      298          894          293          879
+loop                       3      10           30           10           30
+pm                         3      419          1,257        314          942
+mc, a sample               30     75           2,250        76           2,271
+ls (4 points)              3      56           168          60           180
+flow                       1      127          127          127          127
+logic                      1      52           52           52           52
+planted faults             3      120          120          120          120
+ota: settle                3      624          1,872        471          1,413
+ldo: pm                    3      312          936          239          717
+divider: mc, a sample      30     33           978          34           1,009
+ring: tc                   3      115          345          89           267
+lshift: ls (4 points)      3      44           132          44           132
+DRC, LVS and extraction    5      12           60           12           60
+pytest, GDS, rule script   1      40           40           40           40
+Sum                                            15,783                    13,228
+=========================  =====  ===========  ===========  ===========  ===========
+
+The after runs of tc, vc, the ring's tc and both pm benches were made on
+the core of commit 953d15a with the new decks and without KLU. The
+model's after run is at ss_cold, with the 0.4 us wait of its chain record.
+The flow and logic benches did not change and were measured once, on
+commit cbe7fc6. The planted faults were not run alone, and their 120
+CPU-seconds are an estimate from their parts: the Cc fault reruns the loop
+bench at three corners after ``make gds``, the counter fault the logic
+bench, and the divider fault ``make gds`` alone.
+
+The before column adds up to about 15,800 CPU-seconds against the 18,095
+of the CI run on commit 009cb06, and the after column to about 13,200
+against the 13,305 of the CI run on commit cbe7fc6. The mc benches, the
+system bench and the settle bench are now the largest items, and all of
+them simulate the whole chain at 20 ps for every microsecond they record.
+
+18.9 Result
+-----------
+
+The CI run on a clean clone of commit cbe7fc6 (8 cores, empty HOME, no
+other load) ended SIGNOFF PASS for all six configurations in 1814 s of
+wall time and 13,305 CPU-seconds, against 2,448 s and 18,095 before. On 2
+cores it would take about 6,700 s, an estimate from the CPU-seconds, within
+CI's limit of two hours but not with the measurement modes added. The
+budget of 10,000 CPU-seconds is not met after three attempts: the coarser
+steps of section 18.1, the start-up load of section 18.2, and the kept
+changes of sections 18.3 to 18.7 with the solver of section 18.5. It
+stays open under DR-47 in ``signoff/pending`` with 13,305 as its best
+figure, and the wall time under DR-31 (1814 s against 30 minutes). A
+first CI run on a clean clone of commit 7cd24d7, before the pm and settle
+changes, cost 13,530 CPU-seconds in 2146 s with other runs sharing the
+machine, and its model bench failed: ngspice refuses a noise analysis with
+KLU, so the model's noise decks now select the default solver. Every
+planted fault was caught and every row was kept, with the same corners,
+samples and points except the sweeps of section 18.3.
+
+18.10 Failures on the way
+-------------------------
+
+The first clean-clone CI run of this work (commit 7cd24d7) failed in the
+model bench at every corner, because ngspice refuses a noise analysis when
+KLU is selected. The model's noise decks now select the default solver
+themselves. The model's chain record, which waited 0.3 us after the ring's
+start, was then refused at ss_cold, 125 C, by the new drift check
+(0.211% over its 24 periods), and it now waits 0.4 us, which read 0.113%
+there and moved the chain's frequencies by 0.07 to 0.11% at ss_cold. The
+first one-start pm deck stopped on an ngspice error, because a vector
+cannot be made in another analysis' plot, so the vectors that must
+outlive the .ac runs are kept in the constants plot. Its tone plan first
+had candidates up to 128 and 256 uA, which the regulator cannot carry at
+ss_cold, and the run was refused for the missing crossover. ``make plots``
+refused the new tc and vc records, since it wanted eight temperatures and
+four supplies. It now wants as many as each bench reads, with pytest
+cases for six temperatures and three supplies.

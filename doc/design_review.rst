@@ -367,8 +367,9 @@ items below. The table lists what now covers each.
        tracks beside the same neighbours (design notes, section 7.10).
      - ``layout/wire_caps.py --nets na,nb --tolerance 5`` by partner on
        the extracted netlist of the level shifter's sign-off run, in
-       ``make test`` (@@RUN@@: @@LSHIFT@@), and the level_shifter row
-       at its 12 points in the same run
+       ``make test`` (CI run on a clean clone of commit cbe7fc6: na 2.289
+       and nb 2.278 fF, 1.6% apart in the worst class), and the
+       level_shifter row at its 12 points in the same run
    * - DR-44
      - The extracted netlists hold each kit resistor's body as a node of
        its own tied to ground through 1e15 ohm (65 in the divider, 4 in
@@ -380,15 +381,19 @@ items below. The table lists what now covers each.
        apart. The bodies come from the extraction, so the item stays open
        in ``signoff/pending`` as a tool item.
      - ``layout/wire_caps.py --total`` on every drawn cell's extracted
-       netlist, in ``make test`` (@@RUN@@), and its pytest cases
+       netlist, in ``make test`` (CI run on a clean clone of commit
+       cbe7fc6: 193.8, 259.7 and 5.4 fF left out of the divider, OTA and
+       pass device), and its pytest cases
    * - DR-47
      - CI saturated 8 cores for 2,275 to 2,482 s, about 18,000
        CPU-seconds, so a 2-core machine would need about 2.5 hours
        against CI's limit of 2, before the measurement modes.
      - serious
      - Shorter records, fewer points with fitted extremes, one ring start
-       per pm run, a coarser step where only spreads are read, and the KLU
-       solver, each kept only within the tolerances set for it (design
-       notes, section 18).
-     - the CPU-seconds that ``.ci/run`` prints (@@RUN@@: @@CPU@@) and
+       per pm run and the KLU solver, each kept only within the tolerances
+       set for it. Coarser steps and a start-up load were tried and not
+       kept (design notes, section 18).
+     - the CPU-seconds that ``.ci/run`` prints (CI run on a clean clone
+       of commit cbe7fc6: 13,305 against 18,095 before, and against a
+       budget of 10,000, so the item stays open in ``signoff/pending``) and
        the design notes' table of each bench's CPU

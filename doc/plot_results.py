@@ -21,6 +21,8 @@ BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(BENCHES))
 from measure import edges, settle  # noqa: E402
 import system_post  # noqa: E402
+import tc_post  # noqa: E402
+import vc_post  # noqa: E402
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
 LABELS  = {"ss_cold": "ss", "tt": "tt", "ff_hot": "ff"}
@@ -81,7 +83,7 @@ def read_vddd(folder):
 
 
 def read_temperature(folder):
-    """(temperature, MHz) pairs of one tc run, -40 to 125 C, eight or more."""
+    """(temperature, MHz) pairs of one tc run, -40 to 125 C, as many as the bench reads."""
     points = []
     for name, value in read_post_log(folder / "post.log").items():
         match = re.fullmatch(r"f_(m?)(\d+)c_mhz", name)
@@ -89,8 +91,9 @@ def read_temperature(folder):
             sign = -1 if match.group(1) else 1
             points.append((sign * int(match.group(2)), value))
     points.sort()
-    if len(points) < 8 or points[0][0] > -40 or points[-1][0] < 125:
-        raise ValueError(f"{folder}: {len(points)} temperatures, 8 or more from -40 to 125 C expected")
+    wanted = len(tc_post.TEMPERATURES)
+    if len(points) < wanted or points[0][0] > -40 or points[-1][0] < 125:
+        raise ValueError(f"{folder}: {len(points)} temperatures, {wanted} or more from -40 to 125 C expected")
     return points
 
 
@@ -103,7 +106,7 @@ def read_supply(folder):
             points.append((float(f"{match.group(1)}.{match.group(2)}"), value))
     points.sort()
     supplies = [supply for supply, _ in points]
-    if len(points) < 4 or supplies[0] > 2.7 or supplies[-1] < 3.6 or 3.3 not in supplies:
+    if len(points) < len(vc_post.SUPPLIES) or supplies[0] > 2.7 or supplies[-1] < 3.6 or 3.3 not in supplies:
         raise ValueError(f"{folder}: supplies {supplies}, 2.7 to 3.6 V with 3.3 V expected")
     return points
 

@@ -65,6 +65,24 @@ def test_temperature_missing_or_short_fails(tmp_path):
         plot_results.read_temperature(tmp_path)
 
 
+def test_temperature_six_points_of_the_bench(tmp_path):
+    write(tmp_path / "post.log", "f_m40c_mhz = 234.6\nf_m5c_mhz = 232.7\nf_27c_mhz = 231.9\n"
+                                 "f_60c_mhz = 232.0\nf_95c_mhz = 232.9\nf_125c_mhz = 233.9\n")
+    assert [t for t, _ in plot_results.read_temperature(tmp_path)] == [-40, -5, 27, 60, 95, 125]
+
+
+def test_temperature_fewer_points_than_the_bench_fail(tmp_path):
+    write(tmp_path / "post.log", "f_m40c_mhz = 234.6\nf_27c_mhz = 231.9\nf_60c_mhz = 232.0\n"
+                                 "f_95c_mhz = 232.9\nf_125c_mhz = 233.9\n")
+    with pytest.raises(ValueError):
+        plot_results.read_temperature(tmp_path)
+
+
+def test_supply_three_points_of_the_bench(tmp_path):
+    write(tmp_path / "post.log", "f_2v7_mhz = 234.71\nf_3v3_mhz = 234.62\nf_3v6_mhz = 234.57\n")
+    assert plot_results.read_supply(tmp_path) == [(2.7, 234.71), (3.3, 234.62), (3.6, 234.57)]
+
+
 def test_supply_known_values(tmp_path):
     write(tmp_path / "post.log", "f_3v6_mhz = 358.85\nf_2v7_mhz = 358.92\nf_3v3_mhz = 358.87\n"
                                  "f_3v0_mhz = 359.09\nchange_pct = 0.0659\n")

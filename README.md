@@ -45,57 +45,59 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f6ba7a5, 8 cores, with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core, with the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each, and took 2482 s of wall time. All six configurations ended SIGNOFF PASS. The last CI run on a clean clone, of commit a54d239 (30-minute time-outs for the vc and pm benches and the documents), ended SIGNOFF PASS for all six configurations too, gave the same values for every row, and took 2275 s; the CI run on commit 009cb06 (the layout scripts' error path and the notes) passed again with the same values in 2415 s, with a `make` run sharing the cores for its first 28 minutes. Both are over the 30 minutes that CI should keep to (design review DR-31, open in `signoff/pending`). `signoff/pending` holds no signoff row, only the parts of the plan that are not built yet (the measurement modes and the open findings of the design review). Only SIGNOFF PASS is signed off. The commits after f6ba7a5 change the documents, the fitted model table and the curves, which were drawn from its run, and the two time-outs.
-
-Every analog block was extracted: in every bench of the monitor the divider, the OTA, the pass device with its load, the ring and the level shifter are simulated from their extracted layouts (C only), and the counter's clock buffer from the kit's extracted layout. The wire loads between the blocks stay as estimates in the top level, since the blocks are not yet placed and routed together. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
+The table below gives every row from one run of `.ci/run` on a clean clone of commit cbe7fc6, on 8 cores with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core and the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each. All six configurations ended SIGNOFF PASS, and the run took 1814 s of wall time and 13,305 CPU-seconds. Only SIGNOFF PASS is signed off. `signoff/pending` holds no signoff row. It lists the parts of the plan that are not built yet (the measurement modes and the open findings of the design review), CI's cost and run time, which are still over their budgets (design review DR-31 and DR-47), and two open items of the project's own wire check. Earlier runs and how the benches were made cheaper are in the design notes, sections 17 and 18.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
 | function_typical, \|code - f x window\| (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt | extracted |
-| function (counter W = 6, SETTLE = 128) | at most 1 LSB | 1 LSB worst | ss_cold (0 at tt and ff_hot) | extracted |
-| tc, box method | at most 800 ppm/C | 72.46 / 136.43 / 194.80 ppm/C | tt / ss_cold / ff_hot | extracted |
-| tc_typical (stretch) | at most 150 ppm/C | 72.46 ppm/C | tt | extracted |
-| f27 | no limit | 176.78 / 231.88 / 305.53 MHz | ss_cold / tt / ff_hot | extracted |
-| span over -40 to 125 C | no limit | 3.98 / 2.77 / 9.82 MHz | ss_cold / tt / ff_hot | extracted |
-| fmax_ff | no limit | 310.66 MHz | ff_hot | extracted |
-| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.060 % worst | tt, -40 C | extracted |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 56.92 / 62.35 / 55.38 deg | tt / ss_cold / ff_hot | extracted |
-| settling, enable to 1 % | at most 5 us | 3.00 / 3.01 / 3.21 us | tt / ss_cold / ff_hot | extracted |
-| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.846 % | tt | extracted |
-| supply_current, VDDA and VDDD, settled | at most 150 uA | 108.46 uA | tt | extracted |
+| function (counter W = 6, SETTLE = 128) | at most 1 LSB | 0 LSB | tt, ss_cold and ff_hot | extracted |
+| tc, box method | at most 800 ppm/C | 73.29 / 135.90 / 198.19 ppm/C | tt / ss_cold / ff_hot | extracted |
+| tc_typical (stretch) | at most 150 ppm/C | 73.29 ppm/C | tt | extracted |
+| f27 | no limit | 176.78 / 231.88 / 305.54 MHz | ss_cold / tt / ff_hot | extracted |
+| span over -40 to 125 C | no limit | 3.96 / 2.80 / 9.99 MHz | ss_cold / tt / ff_hot | extracted |
+| fmax_ff | no limit | 310.73 MHz | ff_hot | extracted |
+| supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.062 % worst | tt, -40 C | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 56.84 / 62.32 / 55.38 deg | tt / ss_cold / ff_hot | extracted |
+| settling, enable to 1 % | at most 5 us | 2.97 / 3.00 / 3.16 us | tt / ss_cold / ff_hot | extracted |
+| mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.845 % | tt | extracted |
+| supply_current, VDDA and VDDD, settled | at most 150 uA | 110.58 uA | tt | extracted |
 | level_shifter, missed edges at 500 MHz | 0 | 0 at all 12 points | tt, ss_cold, ff_hot; -40 and 125 C; VDDD 1.08 and 1.32 V | extracted |
 | ring_area (stretch) | no limit | 210.92 um2 | drawn ring | layout |
-| lshift_area (stretch) | no limit | 188.00 um2 | drawn level shifter | layout |
+| lshift_area (stretch) | no limit | 192.68 um2 | drawn level shifter | layout |
 | hv_stress (project row) | at most 3.3 V | 3.250 V | ff_hot | extracted |
-| fout_disabled (project row) | at most 0.1 V | 5.3 uV | ff_hot | extracted |
-| iddd_disabled (project row) | at most 1 uA | 0.100 uA | ff_hot | extracted |
+| fout_disabled (project row) | at most 0.1 V | 7.8 uV | ff_hot | extracted |
+| iddd_disabled (project row) | at most 1 uA | 0.105 uA | ff_hot | extracted |
 | vreg_peak, VREG after enable (project row) | at most 1.32 V | 1.0354 V | ff_hot | extracted |
-| vreg_low, VREG after enable (project row) | at least -50 mV | 0.52 mV | ss_cold | extracted |
-| fout_peak, FOUT after enable (project row) | at most 500 MHz | 341.1 MHz | ff_hot | extracted |
+| vreg_low, VREG after enable (project row) | at least -50 mV | 0.56 mV | ss_cold | extracted |
+| fout_peak, FOUT after enable (project row) | at most 500 MHz | 341.0 MHz | ff_hot | extracted |
 | pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 59.89 / 63.58 / 55.66 deg | tt / ss_cold / ff_hot | extracted |
 | step_overshoot, 1% VREF step (project row) | at most 10 % | 0.41 % worst | ff_hot | extracted |
 | vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 1.61 mV worst | ff_hot | extracted |
 | start_overshoot, ring start (project row) | at most 10 % | 0.70 % worst | ss_cold | extracted |
-| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.803 % worst | ss_cold, 125 C | model |
+| model, model frequency against the whole chain at -40, 27 and 125 C | at most 2 % | 0.636 % worst | ff_hot, 125 C | model |
 | counter_bench, failed checks of the testbench (W = 14, SETTLE = 256) | 0 | 0 of 26 | Icarus Verilog | RTL |
 | counter_reset, outputs unknown after reset | 0 | 0 | Icarus Verilog | RTL |
 | counter_setup_slack, 5% derate | at least 0 ns | 0.252 ns | slow corner | routed |
 | counter_hold_slack, 5% derate | at least 0 ns | 0.114 ns | fast corner | routed |
 | counter_route, routing and DRC violations | 0 | 0 | stock flow | routed |
 | counter_clock (stretch), FOUT constraint | no limit | 400 MHz | constraints | routed |
-| goal discrimination | at least 3 | 13.11 | from the rows above | extracted |
-| goal ls_speed, test frequency over fmax_ff of a +3 sigma die | at least 1 | 1.570 | from the rows above | extracted |
-| goal counter_speed, FOUT constraint over fmax_ff of a +3 sigma die | at least 1 | 1.256 | from the rows above | routed |
+| goal discrimination | at least 3 | 12.89 | from the rows above | extracted |
+| goal ls_speed, test frequency over fmax_ff of a +3 sigma die | at least 1 | 1.569 | from the rows above | extracted |
+| goal counter_speed, FOUT constraint over fmax_ff of a +3 sigma die | at least 1 | 1.255 | from the rows above | routed |
 
-With the whole core extracted, VREG after enable peaks higher than with the regulator from its schematic (1.0354 V against 0.9765 V at ff_hot in the CI run on commit c6d90ba), and FOUT with it (341.1 against 307.2 MHz). Both stay inside their rows and below the counter's 400 MHz constraint; the cause has not been traced yet (design notes, section 16.9).
+Against the CI run on commit 009cb06, four figures changed beyond the tolerances that the cheaper benches were held to (design notes, section 18). The level shifter's dummy latch load and its rearranged NOR (design notes, section 7.10) draw 1.5 uA more from VDDD and 0.9 uA more from VDDA, so the supply current reads 110.58 against 108.46 uA, and they move FOUT's edges, so the code at ss_cold now matches the FOUT edges exactly (1 LSB before). The box TC at ff_hot reads 198.19 against 194.80 ppm/C, of which 0.67 ppm/C comes from the tc bench's fit over six temperatures and the rest from the redrawn level shifter and ring. The model row's worst error is 0.636 % at ff_hot, 125 C, against 0.803 % at ss_cold, 125 C, where it now reads 0.592 %, because its whole-chain record waits 0.4 us instead of 0.3 us for VREG to settle.
 
-The pm bench reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The table below gives what it printed in the same run.
+Every analog block was extracted: in every bench of the monitor the divider, the OTA, the pass device with its load, the ring and the level shifter are simulated from their extracted layouts (C only), and the counter's clock buffer from the kit's extracted layout. The wire loads between the blocks stay as estimates in the top level, since the blocks are not yet placed and routed together. The Kind column says "extracted" for those benches. The function rows come from the system bench, which runs the counter built with W = 6 and SETTLE = 128 to bound its run time, not the shipped W = 14 and SETTLE = 256. The counter's own rows run the shipped build, in Icarus Verilog (RTL) and through the kit's stock OpenROAD flow at the slow and fast corners (routed). The model row compares the Python model, fitted to block runs at each corner and temperature, with the whole chain on transistors. IBIAS is 2 uA in every bench of this table.
+
+With the whole core extracted, VREG after enable peaks higher than with the regulator from its schematic (1.0354 V against 0.9765 V at ff_hot in the CI run on commit c6d90ba), and FOUT with it (341.0 against 307.2 MHz). Both stay inside their rows and below the counter's 400 MHz constraint; the cause has not been traced yet (design notes, section 16.9).
+
+The pm bench starts the ring once and then reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The table below gives what it printed in the same run.
 
 | Corner | Ring stopped, .ac | Crossover running | Tones | Running margin | Voltage tones alone |
 |---|---|---|---|---|---|
-| tt | 60.80 deg at 18.30 MHz | 22.66 MHz | 20.29 and 25.36 MHz | 56.92 deg | 52.24 deg |
-| ss_cold | 67.63 deg at 16.33 MHz | 20.89 MHz | 18.77 and 23.46 MHz | 62.35 deg | 57.46 deg |
-| ff_hot | 55.38 deg at 19.50 MHz | 22.49 MHz | 20.10 and 25.13 MHz | 55.83 deg | 51.93 deg |
+| tt | 60.80 deg at 18.30 MHz | 22.74 MHz | 20.42 and 25.53 MHz | 56.84 deg | 52.18 deg |
+| ss_cold | 67.63 deg at 16.33 MHz | 21.01 MHz | 18.89 and 23.61 MHz | 62.32 deg | 57.46 deg |
+| ff_hot | 55.38 deg at 19.50 MHz | 22.54 MHz | 20.17 and 25.22 MHz | 55.93 deg | 52.04 deg |
 
 The mc bench of the same run, with the divider and the OTA extracted, splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt. The extracted core changes the netlist, and with it each sample's draw of every device, so these 30 samples are not those of earlier runs (0.570 % in all, offset sigma 1.16 mV, in the CI run on commit c6d90ba).
 
@@ -106,17 +108,17 @@ The mc bench of the same run, with the divider and the OTA extracted, splits the
 | mismatch_divider, frequency share of the divider | at most 0.3 % | 0.065 % |
 | mismatch_ring, ring frequency referred to 970 mV | at most 0.8 % | 0.65 % |
 
-The drawn cells' own configurations gave the figures below in the same run, each with its own cell extracted and the other blocks from their schematics. DRC is the kit's deck in KLayout, LVS and extraction are signoff's. The wiring is the sum of the extracted capacitances in each cell's netlist, the MIM plates' capacitance to substrate included; the balance of the ring's stage outputs and of the latch nodes comes from `layout/wire_caps.py` on the extracted netlists of those runs.
+The drawn cells' own configurations gave the figures below in the same run, each with its own cell extracted and the other blocks from their schematics. DRC is the kit's deck in KLayout, LVS and extraction are signoff's. The wiring is the sum of the extracted capacitances in each cell's netlist, the MIM plates' capacitance to substrate included, less the capacitance on the nets that the extraction makes of the kit resistors' bodies, which reach no terminal and are given apart (design review DR-44, open in `signoff/pending` as a tool item). The balance of the ring's stage outputs and of the latch nodes, in all and by partner (ground, static nets and switching nets), and the wiring totals come from `layout/wire_caps.py` on the extracted netlists of those runs.
 
 | Cell | DRC | LVS | Area | Wiring | Balance | Row |
 |---|---|---|---|---|---|---|
-| divider | 0 errors | 63 devices, 3 ports | 2,704.13 um2 (95.62 x 28.28 um) | 250.5 fF | both halves' plain and weighted centroids on the middle unit, checked by `layout/divider.py` | mismatch 0.940 % (at most 1.5 %) |
-| ota | 0 errors | 52 devices, 7 ports | 24,171.26 um2 (187.20 x 129.12 um) | 1,189.9 fF | input pair as a common-centroid quad | settling 2.99 / 3.00 / 3.20 us (tt / ss_cold / ff_hot, at most 5 us) |
-| ldo | 0 errors | 9 devices, 4 ports | 10,700.80 um2 (152.00 x 70.40 um) | 115.8 fF | pass device in four parallel fingers | phase_margin 62.27 / 68.74 / 59.11 deg (tt / ss_cold / ff_hot, at least 45 deg) |
-| ring | 0 errors | 46 devices, 4 ports | 210.92 um2 (37.20 x 5.67 um) | 24.3 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %) | tc 75.09 / 152.08 / 135.01 ppm/C (tt / ss_cold / ff_hot) |
-| lshift | 0 errors | 16 devices, 6 ports | 188.00 um2 (15.41 x 12.20 um) | 17.5 fF | na 2.458 fF, nb 2.445 fF, 0.5 % (at most 5 %) | level_shifter 0 missed edges at 12 points |
+| divider | 0 errors | 63 devices, 3 ports | 2,704.13 um2 (95.62 x 28.28 um) | 56.8 fF, and 193.8 fF on 65 resistor bodies | both halves' plain and weighted centroids on the middle unit, checked by `layout/divider.py` | mismatch 0.940 % (at most 1.5 %) |
+| ota | 0 errors | 52 devices, 7 ports | 24,171.26 um2 (187.20 x 129.12 um) | 930.2 fF, and 259.7 fF on 4 resistor bodies | input pair as a common-centroid quad | settling 2.96 / 3.00 / 3.15 us (tt / ss_cold / ff_hot, at most 5 us) |
+| ldo | 0 errors | 9 devices, 4 ports | 10,700.80 um2 (152.00 x 70.40 um) | 110.3 fF, and 5.4 fF on 1 resistor body | pass device in four parallel fingers | phase_margin 62.34 / 68.84 / 59.11 deg (tt / ss_cold / ff_hot, at least 45 deg) |
+| ring | 0 errors | 46 devices, 4 ports | 210.92 um2 (37.20 x 5.67 um) | 24.4 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %); by partner 21.9 %, open in `signoff/pending` | tc 75.80 / 152.22 / 135.30 ppm/C (tt / ss_cold / ff_hot) |
+| lshift | 0 errors | 18 devices, 6 ports | 192.68 um2 (16.61 x 11.60 um) | 21.5 fF | na 2.289 fF, nb 2.278 fF, 0.5 %; by partner 1.6 % at most (at most 5 %) | level_shifter 0 missed edges at 12 points |
 
-The drawn cells add up to 37,975.1 um2. The analog core, with the OTA on the left and the pass device, the divider, and the ring with the level shifter stacked beside it with 5 um channels between them, is estimated at 344.2 x 129.1 um, 44,443.1 um2, of which 6,468.0 um2 (14.6 %) is routing (`layout/floorplan.py`, printed at the end of `make test` in the same run). The estimate is a floor plan, not a drawn top level.
+The drawn cells add up to 37,979.8 um2. The analog core, with the OTA on the left and the pass device, the divider, and the ring with the level shifter stacked beside it with 5 um channels between them, is estimated at 344.2 x 129.1 um, 44,443.1 um2, of which 6,463.3 um2 (14.5 %) is routing (`layout/floorplan.py`, printed at the end of `make test` in the same run). The estimate is a floor plan, not a drawn top level.
 
 ### 3.1 Operating range and crossings
 
@@ -164,12 +166,12 @@ The layout plots are drawn by `make pictures` (`layout/cell_png.py`) from the bu
 
 ## 4. Use
 
-Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs each beside the monitor's, which has one job a core, then the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs (`layout/wire_caps.py`), and last the cells' areas and the core's estimate (`layout/floorplan.py`).
+Two commands cover the work. `make` builds the counter and the GDS of the drawn cells and runs the whole circuit at typical, printing the code, its truth from the FOUT waveform and the other system figures. `make test` runs what CI runs: the pytest tests, the rule script on the drawn cells, then `signoff run` on each configuration in `signoff/`, the drawn cells' own with two jobs each beside the monitor's, which has one job a core, then the wire capacitance of the ring's stage outputs and of the level shifter's latch nodes from the extracted netlists of those runs, and every drawn cell's wiring total (`layout/wire_caps.py`), and last the cells' areas and the core's estimate (`layout/floorplan.py`). A wire check that fails fails the target unless its open item stands in `signoff/pending`. `.ci/run` ends by printing its wall time and its CPU-seconds, the user and system time of every process that it started.
 
 | Command | What it does |
 |---|---|
 | `make` | counter and GDS build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate |
+| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate. `.ci/run` on a clean clone of commit cbe7fc6, nearly all of it `make test`, cost 13,305 CPU-seconds and took 1814 s on 8 cores. On 2 cores it would take about 6,700 s (an estimate, the CPU-seconds over two cores) |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
