@@ -18,8 +18,6 @@ VTAP_DESIGN_MV = 970.0
 RING_START = 10e-9
 # the ring's own start-up, left out of the sensitivity fit
 START_UP = 40e-9
-# largest frequency drift over the periods read
-DRIFT_LIMIT = 0.002
 
 
 def measure(path, level, settled):
@@ -36,9 +34,7 @@ def measure(path, level, settled):
     means = edges.period_means(time, vreg, rising)
     frequencies = 1.0 / np.diff(rising)
 
-    drift = edges.frequency_drift(time, fout, level, PERIODS)
-    if abs(drift) > DRIFT_LIMIT:
-        raise ValueError(f"{path}: frequency drifts {100 * drift:+.3f} % over the last {PERIODS} periods")
+    drift = edges.settled_drift(time, fout, level, PERIODS)
 
     window = rising[[-1 - PERIODS, -1]]
     frequency = PERIODS / (window[1] - window[0])

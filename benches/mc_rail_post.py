@@ -11,8 +11,6 @@ from measure import edges, runlog  # noqa: E402
 PERIODS = 32
 # ring start in mc_rail.sp
 RING_START = 10e-9
-# largest frequency drift over the periods read
-DRIFT_LIMIT = 0.002
 
 
 def main():
@@ -24,7 +22,7 @@ def main():
     rising = edges.crossings(time, fout, level)
     if rising.size < PERIODS + 1 or rising[-1 - PERIODS] < settled:
         raise SystemExit(f"fewer than {PERIODS} periods after {settled * 1e9:.0f} ns")
-    frequency, drift = edges.settled_frequency(time, fout, level, PERIODS, DRIFT_LIMIT)
+    frequency, drift = edges.settled_frequency(time, fout, level, PERIODS)
     print(f"f_mhz = {frequency / 1e6:.5f}")
     print(f"drift_pct = {100 * drift:.4f}")
 

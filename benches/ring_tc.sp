@@ -49,12 +49,12 @@ xclock   clock     0        cparasitic c=10f
 
 .control
 set wr_singlescale
-save fout vreg
+save fout
 let tstop = tsettle + trecord
 foreach t -40 -5 27 60 95 125
   option temp=$t
   tran 100p $&tstop $&tsettle 20p
-  wrdata tc_{$t}.txt v(fout) v(vreg)
+  wrdata tc_{$t}.txt v(fout)
   destroy all
 end
 .endc

@@ -10,8 +10,6 @@ from measure import edges, runlog, settle  # noqa: E402
 
 # periods that give the final frequency, as in the system bench
 FINAL_PERIODS = 64
-# largest change of frequency over those periods
-DRIFT_LIMIT = 0.002
 # shortest record, stopped 4 us after EN less the enable's half rise
 SHORT_RECORD = 3.999e-6
 # settled record that must follow the settling time
@@ -26,7 +24,7 @@ def measure(folder, level):
         raise ValueError(f"the record ends {record * 1e6:.3f} us after EN")
 
     stamps, frequencies = settle.period_frequency(time, fout, level)
-    final, drift = edges.settled_frequency(time, fout, level, FINAL_PERIODS, DRIFT_LIMIT)
+    final, drift = edges.settled_frequency(time, fout, level, FINAL_PERIODS)
     settled = settle.settling_time(stamps, frequencies, enable, final)
     print(f"record_us = {record * 1e6:.4f}")
     print(f"f_final_mhz = {final / 1e6:.4f}")

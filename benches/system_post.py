@@ -19,8 +19,6 @@ TOP_NODES = ["vdda", "vddd", "0", "vref", "ibias", "en", "fout"]
 PEAK_PERIODS = 8
 # periods of the final frequency, at the end of the record
 FINAL_PERIODS = 64
-# largest frequency drift over the final periods
-DRIFT_LIMIT = 0.002
 
 
 def hv_devices():
@@ -79,7 +77,7 @@ def main():
     inside = (stamps > open_edge) & (stamps <= close_edge)
     print(f"f_window_mhz = {np.mean(frequencies[inside]) / 1e6:.4f}")
     try:
-        final, drift = edges.settled_frequency(time, fout, level, FINAL_PERIODS, DRIFT_LIMIT)
+        final, drift = edges.settled_frequency(time, fout, level, FINAL_PERIODS)
     except ValueError as error:
         raise SystemExit(f"no final frequency: {error}")
     print(f"f_final_mhz = {final / 1e6:.4f}")

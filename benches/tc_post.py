@@ -11,8 +11,6 @@ from measure import edges  # noqa: E402
 TEMPERATURES = (-40, -5, 27, 60, 95, 125)
 # periods read at the end of each record
 PERIODS = 32
-# largest frequency drift over the periods read
-DRIFT_LIMIT = 0.002
 
 
 def main():
@@ -20,8 +18,8 @@ def main():
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     frequencies, drifts = [], []
     for temperature in TEMPERATURES:
-        time, fout, _ = edges.read_wrdata(folder / f"tc_{temperature}.txt", 2, single_scale=True)
-        frequency, drift = edges.settled_frequency(time, fout, level, PERIODS, DRIFT_LIMIT)
+        time, fout = edges.read_wrdata(folder / f"tc_{temperature}.txt", 1, single_scale=True)
+        frequency, drift = edges.settled_frequency(time, fout, level, PERIODS)
         frequencies.append(frequency)
         drifts.append(drift)
         label = f"m{-temperature}" if temperature < 0 else f"{temperature}"

@@ -49,12 +49,12 @@ xclock   clock    0         cparasitic c=10f
 
 .control
 set wr_singlescale
-save fout vreg
+save fout
 let tstop = tsettle + trecord
 foreach supply 2.7 3.3 3.6
   alter vvdda dc=$supply
   tran 100p $&tstop $&tsettle 20p
-  wrdata vc_{$supply}.txt v(fout) v(vreg)
+  wrdata vc_{$supply}.txt v(fout)
   destroy all
 end
 .endc

@@ -11,8 +11,6 @@ from measure import edges  # noqa: E402
 SUPPLIES = (2.7, 3.3, 3.6)
 # periods read at the end of each record
 PERIODS = 32
-# largest frequency drift over the periods read
-DRIFT_LIMIT = 0.002
 
 
 def main():
@@ -20,8 +18,8 @@ def main():
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     frequencies, drifts = [], []
     for supply in SUPPLIES:
-        time, fout, _ = edges.read_wrdata(folder / f"vc_{supply}.txt", 2, single_scale=True)
-        frequency, drift = edges.settled_frequency(time, fout, level, PERIODS, DRIFT_LIMIT)
+        time, fout = edges.read_wrdata(folder / f"vc_{supply}.txt", 1, single_scale=True)
+        frequency, drift = edges.settled_frequency(time, fout, level, PERIODS)
         frequencies.append(frequency)
         drifts.append(drift)
         print(f"f_{str(supply).replace('.', 'v')}_mhz = {frequency / 1e6:.4f}")

@@ -183,8 +183,6 @@ def stage(folder, netlist):
 # ------------------------------------------------------------------------------
 
 CHAIN_PERIODS = 24
-# largest frequency drift over the periods read
-DRIFT_LIMIT = 0.002
 
 
 def chain(folder, level):
@@ -194,9 +192,10 @@ def chain(folder, level):
     rising = edges.crossings(time, fout, level)
     if rising.size < CHAIN_PERIODS + 1 or rising[-1 - CHAIN_PERIODS] < settled:
         raise ValueError(f"chain.txt: fewer than {CHAIN_PERIODS} periods after {settled * 1e6:.2f} us")
-    drift = edges.frequency_drift(time, fout, level, CHAIN_PERIODS)
-    if abs(drift) > DRIFT_LIMIT:
-        raise ValueError(f"chain.txt: frequency drifts {100 * drift:+.3f} % over the last {CHAIN_PERIODS} periods")
+    try:
+        drift = edges.settled_drift(time, fout, level, CHAIN_PERIODS)
+    except ValueError as error:
+        raise ValueError(f"chain.txt: {error}") from None
     window = rising[[-1 - CHAIN_PERIODS, -1]]
     return {"frequency_hz": CHAIN_PERIODS / (window[1] - window[0]),
             "rail_v": float(edges.period_means(time, vreg, window)[0]),

@@ -143,10 +143,17 @@ def test_drift_follows_a_chirp():
 def test_settled_frequency_refuses_a_drifting_record():
     time, value = chirp(250e6, 251.25e6, 200e-9)
     with pytest.raises(ValueError):
-        edges.settled_frequency(time, value, 0.6, periods=32, limit=0.002)
+        edges.settled_frequency(time, value, 0.6, periods=32)
     steady = square(250e6, 200e-9)
     frequency, drift = edges.settled_frequency(*steady, 0.6, periods=32)
     assert frequency == pytest.approx(250e6, rel=1e-6)
+
+
+def test_settled_drift_passes_below_the_limit():
+    # 0.25% over the whole record, about 0.16% over its last 32 periods
+    time, value = chirp(250e6, 250.625e6, 200e-9)
+    drift = edges.settled_drift(time, value, 0.6, periods=32)
+    assert 0 < drift < edges.DRIFT_LIMIT
 
 
 def test_fitted_extremes_find_a_peak_between_points():

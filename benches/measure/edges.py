@@ -83,6 +83,11 @@ def frequency(time, value, level, periods=64, stop=None):
     return periods / span
 
 
+# Largest change of frequency over the periods read, from the first period
+# to the last, before a record counts as still settling.
+DRIFT_LIMIT = 0.002
+
+
 def frequency_drift(time, value, level, periods=32, stop=None):
     """Change of frequency across the last `periods` periods, relative to their mean.
 
@@ -102,12 +107,18 @@ def frequency_drift(time, value, level, periods=32, stop=None):
     return float(slope * (stamps[-1] - stamps[0]) / np.mean(frequencies))
 
 
-def settled_frequency(time, value, level, periods=32, limit=0.002):
-    """Mean frequency over the last periods, refused if it drifts by more than limit."""
+def settled_drift(time, value, level, periods=32):
+    """Drift of the last periods, refused beyond DRIFT_LIMIT."""
     drift = frequency_drift(time, value, level, periods)
-    if abs(drift) > limit:
+    if abs(drift) > DRIFT_LIMIT:
         raise ValueError(f"frequency drifts {100 * drift:+.3f} % over the last {periods} "
-                         f"periods, more than {100 * limit:.1f} %")
+                         f"periods, more than {100 * DRIFT_LIMIT:.1f} %")
+    return drift
+
+
+def settled_frequency(time, value, level, periods=32):
+    """Mean frequency over the last periods, refused if it drifts by more than DRIFT_LIMIT."""
+    drift = settled_drift(time, value, level, periods)
     return frequency(time, value, level, periods), drift
 
 
