@@ -1523,8 +1523,9 @@ box TC 3 ppm/C, supply change 0.01 points, phase margin 1 deg, settling
 0.1 us, mismatch sigma 0.03 points, current 1 uA, VREG peak and low 5 mV,
 code 0 LSB. A span is judged against 0.3% of the frequency at 27 C.
 Unless a run names another commit, the runs of sections 18.1 to 18.7 were
-made on the core of commit 953d15a (ring and level shifter as drawn before
-sections 7.10 to 7.12), so that each change is seen alone.
+made on the core of commit 953d15a, every block extracted (ring and level
+shifter as drawn before sections 7.10 to 7.12), so that each change is
+seen alone.
 
 Every bench that records a frequency now refuses a record whose frequency
 changes by more than 0.2% across the periods read, from a straight line
