@@ -1284,10 +1284,12 @@ which 6,463.3 um2 (14.5%) is routing (``layout/floorplan.py`` at the end of
 9. Open items
 =============
 
-The last CI run, on a clean clone of commit cbe7fc6, ended SIGNOFF PASS
-for the monitor and for all five drawn cells. It took 1814 s on 8 cores,
-against the 30 minutes that CI should keep to (design review DR-31), and
-13,305 CPU-seconds, against a budget of 10,000 (DR-47), so both stay open.
+The last CI run, on a clean clone of commit 978db34, ended SIGNOFF PASS
+for the monitor and for all five drawn cells, with the same value for
+every row as the run on commit cbe7fc6 that section 4.2 quotes. It took
+1810 s on 8 cores, against the 30 minutes that CI should keep to (design
+review DR-31), and 13,245 CPU-seconds, against a budget of 10,000
+(DR-47), so both stay open.
 ``signoff/pending`` holds no signoff row. It lists the parts of the plan
 that are not built yet (the measurement modes, and the review findings on
 the model, the counter and CI's cost), the ring's wire balance by partner

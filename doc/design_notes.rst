@@ -1780,8 +1780,11 @@ CI's limit of two hours but not with the measurement modes added. The
 budget of 10,000 CPU-seconds is not met after three attempts: the coarser
 steps of section 18.1, the start-up load of section 18.2, and the kept
 changes of sections 18.3 to 18.7 with the solver of section 18.5. It
-stays open under DR-47 in ``signoff/pending`` with 13,305 as its best
-figure, and the wall time under DR-31 (1814 s against 30 minutes). A
+stays open under DR-47 in ``signoff/pending``, and the wall time under
+DR-31. The last CI run, on a clean clone of commit 978db34 (one drift
+limit in ``edges.py`` for every bench, the tc and vc records of FOUT
+alone, and the documents), gave the same value for every row of every
+configuration in 1810 s and 13,245 CPU-seconds, the best figures of both. A
 first CI run on a clean clone of commit 7cd24d7, before the pm and settle
 changes, cost 13,530 CPU-seconds in 2146 s with other runs sharing the
 machine, and its model bench failed: ngspice refuses a noise analysis with

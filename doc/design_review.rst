@@ -394,6 +394,6 @@ items below. The table lists what now covers each.
        set for it. Coarser steps and a start-up load were tried and not
        kept (design notes, section 18).
      - the CPU-seconds that ``.ci/run`` prints (CI run on a clean clone
-       of commit cbe7fc6: 13,305 against 18,095 before, and against a
+       of commit 978db34: 13,245 against 18,095 before, and against a
        budget of 10,000, so the item stays open in ``signoff/pending``) and
        the design notes' table of each bench's CPU

@@ -45,7 +45,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The table below gives every row from one run of `.ci/run` on a clean clone of commit cbe7fc6, on 8 cores with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core and the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each. All six configurations ended SIGNOFF PASS, and the run took 1814 s of wall time and 13,305 CPU-seconds. Only SIGNOFF PASS is signed off. `signoff/pending` holds no signoff row. It lists the parts of the plan that are not built yet (the measurement modes and the open findings of the design review), CI's cost and run time, which are still over their budgets (design review DR-31 and DR-47), and two open items of the project's own wire check. Earlier runs and how the benches were made cheaper are in the design notes, sections 17 and 18.
+The table below gives every row from one run of `.ci/run` on a clean clone of commit cbe7fc6, on 8 cores with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core and the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each. All six configurations ended SIGNOFF PASS, and the run took 1814 s of wall time and 13,305 CPU-seconds. The last CI run, on a clean clone of commit 978db34 (one drift limit for every bench, records of FOUT alone in the tc and vc benches, and the documents), gave the same value for every row of every configuration in 1810 s and 13,245 CPU-seconds. Only SIGNOFF PASS is signed off. `signoff/pending` holds no signoff row. It lists the parts of the plan that are not built yet (the measurement modes and the open findings of the design review), CI's cost and run time, which are still over their budgets (design review DR-31 and DR-47), and two open items of the project's own wire check. Earlier runs and how the benches were made cheaper are in the design notes, sections 17 and 18.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ Two commands cover the work. `make` builds the counter and the GDS of the drawn 
 | Command | What it does |
 |---|---|
 | `make` | counter and GDS build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate. `.ci/run` on a clean clone of commit cbe7fc6, nearly all of it `make test`, cost 13,305 CPU-seconds and took 1814 s on 8 cores. On 2 cores it would take about 6,700 s (an estimate, the CPU-seconds over two cores) |
+| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate. `.ci/run` on a clean clone of commit 978db34, nearly all of it `make test`, cost 13,245 CPU-seconds and took 1810 s on 8 cores. On 2 cores it would take about 6,600 s (an estimate, the CPU-seconds over two cores) |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
