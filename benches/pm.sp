@@ -58,7 +58,7 @@ while candidate lt 5
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 40 1meg 100meg
-  let ti_load = (1 + i(vinj))/i(vinj)
+  let ti_load = -(1 + i(vinj))/i(vinj)
   let loop_load = ({$voltage_plot}.tv_load*ti_load - 1)/({$voltage_plot}.tv_load + ti_load + 2)
   let loop_load_db = db(loop_load)
   if loop_load_db[0] gt 0

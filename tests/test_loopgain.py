@@ -224,53 +224,77 @@ def test_spur_ratio_needs_tones_on_the_base():
 # ------------------------------------------------------------------------------
 # Voltage and current injection combined
 # ------------------------------------------------------------------------------
-# With source and load impedances Zs and Zl at the injection point, voltage
-# injection reads T_v = T (1 + Zs/Zl) + Zs/Zl and current injection
-# T_i = T (1 + Zl/Zs) + Zl/Zs, and the return ratio gives T back.
+# The loop seen at the injection point: the driving side x loads it with ZL to
+# ground, and the return side y is -G v_x behind ZS, with G chosen so that the
+# return ratio G ZL / (ZS + ZL) is the two-pole loop. Node voltages and the
+# current through the series source come from the circuit's own equations.
+LOAD = 10e3
 RATIO = 0.4 * np.exp(1j * np.radians(35))
 
 
-def injected_gains(frequency, ratio=RATIO):
-    loop = true_gain(frequency)
-    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+def injection(frequency, ratio=RATIO):
+    """v_x and v_y per volt of voltage injection, and the current through the
+    series source from x towards y per ampere injected into y."""
+    source = ratio * LOAD
+    forward = true_gain(frequency) * (source + LOAD) / LOAD
+
+    # v_x = v_y + 1, and the current from y through the source into ZL is
+    # v_x / ZL = (-G v_x - v_y) / ZS
+    v_x = 1 / (1 + forward + source / LOAD)
+    v_y = v_x - 1
+
+    # series source shorted, 1 A into the joined node
+    node = 1 / (1 / LOAD + (1 + forward) / source)
+    return v_x, v_y, -node / LOAD
 
 
-def as_tones(frequencies, gains):
-    return [Tone(float(f), float(abs(g)), float(np.degrees(np.angle(g))))
-            for f, g in zip(frequencies, gains)]
+def tone_waveforms(frequencies, ratio=RATIO):
+    """Voltage tones of 1 mV on x, then current tones of 2 uA into y."""
+    time = np.linspace(0, 4e-6, 80001)
+    v_x = np.zeros(time.shape)
+    v_y = np.zeros(time.shape)
+    i_x = np.zeros(time.shape)
+    injected = np.zeros(time.shape)
+    for frequency in frequencies:
+        x, y, through = injection(frequency, ratio)
+        carrier = np.exp(2j * np.pi * frequency * time)
+        v_x += np.real(1e-3 * carrier)
+        v_y += np.real(1e-3 * y / x * carrier)
+        injected += np.real(-2e-6j * carrier)
+        i_x += np.real(-2e-6j * through * carrier)
+    return time, v_x, v_y, i_x, injected
 
 
 def test_combined_gain_is_the_loop_gain():
-    frequencies = np.array([0.5e6, 1.2e6, 3e6])
-    voltage, current = injected_gains(frequencies)
-    for tone, frequency in zip(combine(as_tones(frequencies, voltage),
-                                       as_tones(frequencies, current)), frequencies):
-        assert tone.gain == pytest.approx(true_gain(frequency), rel=1e-9)
+    frequencies = np.array([0.5e6, 1.25e6, 3e6])
+    time, v_x, v_y, i_x, injected = tone_waveforms(frequencies)
+    voltage = loop_gain(time, v_x, v_y, frequencies, (0, 4e-6))
+    current = current_loop_gain(time, i_x, injected, frequencies, (0, 4e-6))
+    for tone, frequency in zip(combine(voltage, current), frequencies):
+        assert tone.gain == pytest.approx(true_gain(frequency), rel=1e-6)
     # voltage injection alone reads a different loop
-    assert abs(voltage[1] - true_gain(1.2e6)) > 0.2 * abs(true_gain(1.2e6))
+    assert abs(voltage[1].gain - true_gain(1.25e6)) > 0.2 * abs(true_gain(1.25e6))
+
+
+def test_current_gain_is_the_split_of_the_injected_current():
+    frequency = 1.5e6
+    time, _, _, i_x, injected = tone_waveforms([frequency])
+    tone = current_loop_gain(time, i_x, injected, [frequency], (0, 4e-6))[0]
+    # of 1 A into y, the x side takes -i_x and the y side the rest
+    _, _, through = injection(frequency)
+    assert tone.gain == pytest.approx((1 + through) / -through, rel=1e-6)
+    # the current through the injection point with its sign turned over
+    flipped = current_loop_gain(time, -i_x, injected, [frequency], (0, 4e-6))[0]
+    assert abs(flipped.gain - tone.gain) > 0.5 * abs(tone.gain)
+    with pytest.raises(ValueError):
+        current_loop_gain(time, i_x, 0 * injected, [frequency], (0, 4e-6))
 
 
 def test_combined_gain_needs_the_same_tones():
-    voltage, current = injected_gains(np.array([1e6, 2e6]))
+    voltage = [Tone(1e6, 3.0, -60.0), Tone(2e6, 1.5, -80.0)]
+    current = [Tone(1e6, 4.0, -50.0), Tone(2.5e6, 2.0, -70.0)]
     with pytest.raises(ValueError):
-        combine(as_tones([1e6, 2e6], voltage), as_tones([1e6, 2.5e6], current))
-
-
-def test_current_gain_from_waveforms():
-    frequency = 1.5e6
-    _, expected = injected_gains(frequency)
-    time = np.linspace(0, 4e-6, 40001)
-    injected = 2e-6 * np.sin(2 * np.pi * frequency * time)
-    phasor = tone_phasors(time, injected, [frequency], (0, 4e-6))[0]
-    through = phasor / (expected - 1)
-    i_x = abs(through) * np.cos(2 * np.pi * frequency * time + np.angle(through))
-    tone = current_loop_gain(time, i_x, injected, [frequency], (0, 4e-6))[0]
-    assert tone.gain == pytest.approx(expected, rel=1e-3)
-    # the current through the injection point with its sign turned over
-    flipped = current_loop_gain(time, -i_x, injected, [frequency], (0, 4e-6))[0]
-    assert abs(flipped.gain - expected) > 0.5 * abs(expected)
-    with pytest.raises(ValueError):
-        current_loop_gain(time, i_x, 0 * injected, [frequency], (0, 4e-6))
+        combine(voltage, current)
 
 
 # ------------------------------------------------------------------------------
@@ -303,17 +327,17 @@ def run_folder(folder, stopped_deg, base, ring_hz=300.37e6, ratio=RATIO):
     voltage_on = time < tones_off
     for multiple in pm_post.HARMONICS:
         frequency = multiple * base
-        voltage, current = injected_gains(frequency, ratio)
-        response = -voltage * 1e-3
+        x, y, through = injection(frequency, ratio)
+        response = y / x * 1e-3
         v_x += np.where(voltage_on, 1e-3 * np.cos(2 * np.pi * frequency * time), 0)
         v_y += np.where(voltage_on, abs(response) * np.cos(2 * np.pi * frequency * time
                                                            + np.angle(response)), 0)
         # the injected current is CURRENT sin(2 pi f (t - tones_on)) from tones_off,
         # whose phasor is -j CURRENT e^(-j 2 pi f tones_on) against cos(2 pi f t)
         injected = -1j * CURRENT * np.exp(-2j * np.pi * frequency * tones_on)
-        through = injected / (current - 1)
-        i_x += np.where(voltage_on, 0, abs(through) * np.cos(2 * np.pi * frequency * time
-                                                             + np.angle(through)))
+        current = injected * through
+        i_x += np.where(voltage_on, 0, abs(current) * np.cos(2 * np.pi * frequency * time
+                                                             + np.angle(current)))
         v_y += np.where(voltage_on, 0, 0.5e-3 * np.cos(2 * np.pi * frequency * time))
     ring = 0.97 * (np.sin(2 * np.pi * ring_hz * time) > 0)
     columns = [time, v_x, time, v_y, time, i_x, time, ring]

@@ -7,9 +7,10 @@ The voltage source sits in series in the loop. ``v_x`` is the node on the
 side that drives the rest of the loop, ``v_y`` the node that the loop returns
 to, so ``v_x = v_y + v_inj`` and the voltage loop gain is
 ``T_v = -V_y / V_x`` at each tone. The current source injects into the return
-node, and ``i_x``, the current through the voltage source towards it, gives
-``T_i = (I_inj + I_x) / I_x``. Neither is the loop gain where the injection
-point is not ideal, and the return ratio is
+node, and ``i_x`` is the current through the voltage source towards it. The
+side that drives the loop then takes ``-I_x`` and the return side
+``I_inj + I_x``, so ``T_i = -(I_inj + I_x) / I_x``. Neither is the loop gain
+where the injection point is not ideal, and the return ratio is
 ``T = (T_v T_i - 1) / (T_v + T_i + 2)``. With these signs T is positive at DC
 for negative feedback, and the phase margin is 180 deg plus the phase of T
 where |T| crosses 1.
@@ -169,14 +170,15 @@ def loop_gain(time, v_x, v_y, frequencies, window) -> list[Tone]:
 
 
 def current_loop_gain(time, i_x, i_injected, frequencies, window) -> list[Tone]:
-    """Current loop gain T_i = (I_inj + I_x) / I_x at each tone."""
+    """Current loop gain T_i = -(I_inj + I_x) / I_x at each tone, with I_x
+    flowing through the injection point towards the return node."""
     injected = tone_phasors(time, i_injected, frequencies, window)
     x = tone_phasors(time, i_x, frequencies, window)
     if np.any(np.abs(injected) < MINIMUM_CURRENT):
         raise ValueError("no injected current tone")
     if np.any(np.abs(x) < 1e-6 * np.abs(injected)):
         raise ValueError("no tone in the current through the injection point")
-    return _tones(frequencies, (injected + x) / x)
+    return _tones(frequencies, -(injected + x) / x)
 
 
 def combine(voltage: list[Tone], current: list[Tone]) -> list[Tone]:
