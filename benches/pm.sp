@@ -31,23 +31,24 @@ set tlast  = "$&last_time"
 * The running crossover is estimated by .ac runs with the ring stopped and a
 * mean ring current with its slope drawn by BLOAD. That current is known only
 * once the ring runs, and an .ac run would end the transient, so the
-* crossover is found beforehand for five candidate currents from 4 to 64 uA,
-* a factor of 2 apart, and interpolated at the measured current (within
-* 0.4% of an .ac run at that current, at tt). The ring draws 20 to 35 uA
-* at the corners. A candidate that the regulator cannot carry (128 uA at
-* ss_cold) has no crossover and is left at zero, and the tone plan refuses
-* to interpolate from it. The estimate only places the tones. If they miss
-* the crossover, pm_post.py refuses the run.
+* crossover is found beforehand for seven candidate currents from 8 to 64 uA,
+* a factor of sqrt(2) apart, and interpolated at the measured current. The
+* ring draws 20 to 36 uA at the corners and crossings. At ff, 125 C, 2.7 V
+* the crossover falls from 14.0 MHz at 36 uA to 2.5 MHz at 64 uA, while
+* the pass gate falls from 0.95 to 0.73 V, and candidates a factor of 2
+* apart placed the tones below it. A candidate without a crossover is left at
+* zero, and the tone plan refuses to interpolate from it. The estimate only
+* places the tones. If they miss the crossover, pm_post.py refuses the run.
 
 * Vectors that outlive the .ac runs are kept in the constants plot, since
 * every analysis opens a plot of its own.
 setplot const
 let tstart   = $tstart
 let tlast    = $tlast
-let loads_ua = 4*2^vector(5)
+let loads_ua = 8*2^(vector(7)/2)
 let ugf_grid = loads_ua*0
 let candidate = 0
-while candidate lt 5
+while candidate lt 7
   let load = loads_ua[candidate]
   alter vload dc = $&load
   alter @vinj[acmag] = 1
@@ -105,13 +106,13 @@ echo "ring_ua = $&ring_ua"
 * zero where the voltage tones end.
 
 let load_ua  = ring_ua*(0.97/v_running)^3.6
-let position = ln(load_ua/loads_ua[0])/ln(2)
+let position = 2*ln(load_ua/loads_ua[0])/ln(2)
 let lower    = floor(position)
 let planned  = 1
 if lower lt 0
   let planned = 0
 end
-if lower gt 3
+if lower gt 5
   let planned = 0
 end
 if planned eq 0
