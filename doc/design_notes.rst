@@ -1810,3 +1810,106 @@ ss_cold, and the run was refused for the missing crossover. ``make plots``
 refused the new tc and vc records, since it wanted eight temperatures and
 four supplies. It now wants as many as each bench reads, with pytest
 cases for six temperatures and three supplies.
+
+19. Loop-gain measurement
+=========================
+
+19.1 Sign of the current-injection ratio
+----------------------------------------
+
+The loop and pm benches read the loop with voltage injection (VINJ, in
+series from VFB to VREG) and current injection (IINJ, into VREG), combined
+into the return ratio by T = (T_v T_i - 1) / (T_v + T_i + 2). Both took
+the current ratio as T_i = (I_inj + I_x) / I_x, with I_x = i(vinj). That
+current flows from VFB towards VREG, so of the current injected into VREG
+the OTA's side takes -I_x and the return side I_inj + I_x, and the ratio of
+the two is T_i = -(I_inj + I_x) / I_x. The combination itself was right.
+The error matters wherever neither side of the injection point is ideal,
+which is the case at VFB, where Cc hangs. It read every margin high: the
+CI run on a clean clone of commit cbe7fc6 read the ring-stopped margin at
+60.80 / 67.63 / 55.38 deg and the in-band clearance at 59.89 / 63.58 /
+55.66 deg (tt / ss_cold / ff_hot), and the loop bench with the sign turned
+over reads 51.76 / 57.20 / 48.23 deg and 28.32 / 57.20 / 48.23 deg on the
+same circuit (``signoff sim signoff/acacia.toml loop`` at each corner on
+commit b35812d, whole core extracted). The pytest of the tone reader made
+its synthetic current from the same formula, so it agreed with itself.
+
+The sign is turned over in ``return_ratio.spice``, in the pm bench's
+tone-plan candidates and in ``benches/measure/loopgain.py``. New tests run
+ngspice on loops of known return ratio (``tests/cases/known_loop.spice``,
+injected as ``loop.spice`` injects), through ``return_ratio.spice`` itself
+and through the tone reader. Against the shipped code the .ac test read the
+crossover at 6.04 MHz against 6.25 MHz and the tone test a gain of 1.44
+against 1.16 at 5.6 MHz, and both failed. The synthetic tests of the tone
+reader now take their node voltages and currents from the circuit's own
+equations. Every phase-margin and in-band figure in sections 6 to 18 was
+read with the sign turned over. The circuit is not changed, and the
+project row pm_inband, which now misses at tt, stands open in
+``signoff/pending``.
+
+19.2 Phase above +90 deg at the crossover
+-----------------------------------------
+
+With the sign right, the ring-stopped return ratio at ss_cold has a pole in
+the right half plane at a few kHz (its phase reads +34.7 deg at 5 kHz),
+and its continuous phase rises from 0 deg through +180 deg near 490 kHz
+to +237 deg at the crossover, so the loop bench read a margin of 417 deg.
+The phase at the crossover is now taken in (-270, 90] deg, as the tone
+reader takes it, which gives 57.20 deg. A second known loop with three
+poles in the right half plane (``tests/cases/known_loop_rhp.spice``) tests
+it. At ss_cold the in-band clearance, the least of 180 deg plus the phase
+over the band where the loop gain is 1 or more, is no stability margin,
+because the phase passes +180 deg on its way up.
+
+19.3 In-band least between sweep points
+---------------------------------------
+
+The in-band clearance was the least over the .ac sweep's points below the
+crossover, so it missed the crossover itself, and on the known loop, whose
+phase falls all the way to the crossover, it read 54.71 against 53.29 deg.
+It is now bounded by the margin at the crossover.
+
+19.4 Tone plan at ff, 125 C, 2.7 V
+----------------------------------
+
+The crossings run on commit b35812d refused the pm bench at ff, 125 C,
+2.7 V with cap wcs, at IBIAS 2 and 1.5 uA, because the tones lay below the
+crossover (9.24 and 11.55 MHz). There the crossover of the corrected ratio
+falls steeply with the ring's current: 14.0 MHz at 36 uA, 13.6 at 40, 11.4
+at 48, 6.8 at 56 and 2.5 MHz at 64 uA (.ac runs on that run's netlist),
+while the pass gate falls from 0.95 to 0.73 V. The log-log interpolation
+between candidates at 32 and 64 uA therefore read 10.3 MHz for the ring's
+35.4 uA. The candidates now lie sqrt(2) apart from 8 to 64 uA, and both
+crossings read through (``signoff sim crossings/crossings.toml pm`` on
+commit a52b67f: ring-stopped margins 57.67 and 54.62 deg, running margins
+65.90 and 62.92 deg, regulator schematic). At tt, with the whole core
+extracted, the running margin reads 50.20 deg against 50.08 deg with the
+old plan, and the bench costs 327 CPU-s against 309.
+
+19.5 Crossings with the corrected ratio
+---------------------------------------
+
+The crossings run on commit a52b67f (``python3 crossings/run.py --jobs
+8``, ring and level shifter extracted, regulator from its schematic) met
+the phase_margin row at every crossing and IBIAS end. The least
+ring-stopped margin was 50.58 deg (ff_hot, IBIAS 1.5 uA) and the least
+running margin 52.85 deg (ff, -40 C, 3.6 V, IBIAS 1.5 uA). The in-band
+clearance fell to 7.18 deg at tt with IBIAS 2.5 uA, 17.18 deg at ff, -40
+C, 3.6 V with IBIAS 1.5 uA, 31.61 deg at tt with IBIAS 1.5 uA and 44.52
+deg at ss, 125 C, 3.6 V. A 1% VREF step overshot by 1.85% at most.
+
+The same run refused the system bench at three crossings, because FOUT
+still drifted over the last 64 periods of its record, which ends 4.05 us
+after EN since the CI cost work of section 18.4: by +0.203% at ss, 125 C,
+3.6 V with VDDD 1.08 V, by +1.145% at ss_cold with IBIAS 1.5 uA and by
++0.270% at ff, 125 C, 2.7 V, cap wcs, IBIAS 1.5 uA. The code matched the
+FOUT edges at all three (1, 0 and 0 LSB), but settling and the start-up
+rows have no figure there. The item stands open in ``signoff/pending``.
+
+With the whole core extracted, the loop and pm benches at ff, -40 C, 3.6 V,
+passives bcs and IBIAS 1.5 uA (``signoff sim signoff/acacia.toml loop pm
+--corner ff_hot --at temp=-40 --at ibias_src=1.5e-6`` on commit b35812d)
+read 45.81 deg with the ring stopped and 44.01 deg running, at 24.44 MHz,
+below the 45 deg of the phase-margin row. The specification judges that
+row on the schematic, where it holds at the crossings, and the case stands
+open in ``signoff/pending``.

@@ -181,7 +181,8 @@ lists what that found.
        overshoots of 10% or less.
      - rows ``pm_inband`` and ``step_overshoot`` of the loop bench and
        ``start_overshoot`` of the pm bench, and both benches among the
-       crossings
+       crossings; read with the return ratio's sign right (DR-54),
+       ``pm_inband`` misses at tt and stands open in ``signoff/pending``
    * - DR-15
      - At enable the pass gate's pull-up was released straight from EN
        while IBIAS still charged the mirror gates, so VREG rose to 1.11 to
@@ -397,3 +398,24 @@ items below. The table lists what now covers each.
        of commit 978db34: 13,245 against 18,095 before, and against a
        budget of 10,000, so the item stays open in ``signoff/pending``) and
        the design notes' table of each bench's CPU
+
+7. Findings on the loop-gain measurement
+========================================
+
+The table below lists a fault found in the benches' reading of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-54
+     - Both loop-gain readings took the current-injection ratio with its
+       sign turned over, reading margins up to 32 deg high.
+     - moderate
+     - Sign corrected, and the crossover's phase taken in (-270, 90] deg.
+     - ngspice known-loop tests in pytest
