@@ -108,8 +108,10 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic inputs.
 3. Operating conditions
 =======================
 
-Every figure in this datasheet holds over the conditions below. All rows are
-untrimmed.
+Every row of the specification holds over the conditions below at the
+corners of section 4.1 with IBIAS at 2 uA, untrimmed. At the IBIAS ends and
+the crossings of section 4.3 one case fails with the whole core extracted:
+the phase margin at IBIAS 1.5 uA, ff, -40 C, 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +219,11 @@ model of section 6.
 4.2 Results
 -----------
 
-The figures below come from the CI run on a clean clone of commit cbe7fc6,
+The figures below come from the CI run on a clean clone of commit 2ac5f32,
 which ran ``signoff run signoff/acacia.toml`` on every bench with the whole
-analog core extracted and ended SIGNOFF PASS, with IBIAS at 2 uA. The worst
+analog core extracted, with IBIAS at 2 uA. It ended SIGNOFF OPEN, because
+the project's own row pm_inband fails at tt, and every other row was met.
+The worst
 figure over all corners and points of each row is given, with the place where
 it occurs. Rows marked "stretch" are reported and gate nothing. The area
 rows and the drawn cells' own rows are given in section 8.
@@ -338,16 +342,25 @@ the counter's own bench.
      - extracted
    * - Phase margin, worse of ring stopped and running (phase_margin)
      - at least 45
-     - 55.38
+     - 48.23
+     - deg
+     - ff_hot
+     - extracted
+   * - Phase margin at the crossover, ring stopped, project row
+       (pm_stopped)
+     - at least 45
+     - 48.23
      - deg
      - ff_hot
      - extracted
    * - Loop phase clearance from -180 deg wherever the loop gain is 1 or
-       more, ring stopped (pm_inband)
+       more, ring stopped, project row (pm_inband). Fails at tt. At
+       ss_cold (57.20 deg) the loop has a pole in the right half plane and
+       the figure is no stability margin.
      - at least 45
-     - 55.66
+     - 28.32, fails
      - deg
-     - ff_hot
+     - tt
      - extracted
    * - VREG overshoot after a 1% VREF step, ring stopped (step_overshoot)
      - at most 10
@@ -564,7 +577,10 @@ clean clone of commit c6d90ba), and FOUT's peak rises from 307.2 to
 The running margin is read by two tones 1.25 times apart around the running
 crossover, each read with voltage and then with current injection at the
 regulator's feedback input and combined into the return ratio, as the .ac
-does with the ring stopped. The table below gives the loop at each corner.
+does with the ring stopped. The phase at the crossover is taken in (-270,
+90] deg, because at ss_cold the ring-stopped loop has a pole in the right
+half plane and its phase rises through +180 deg to +237 deg at the
+crossover. The table below gives the loop at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -576,20 +592,20 @@ does with the ring stopped. The table below gives the loop at each corner.
      - Tones
      - Running margin
    * - tt
-     - 60.80 deg at 18.30 MHz
-     - 22.66 MHz
-     - 20.29 and 25.36 MHz
-     - 56.92 deg
+     - 51.76 deg at 14.71 MHz
+     - 19.40 MHz
+     - 17.40 and 21.76 MHz
+     - 50.20 deg
    * - ss_cold
-     - 67.63 deg at 16.33 MHz
-     - 20.89 MHz
-     - 18.77 and 23.46 MHz
-     - 62.35 deg
+     - 57.20 deg at 12.87 MHz
+     - 17.66 MHz
+     - 15.88 and 19.86 MHz
+     - 55.15 deg
    * - ff_hot
-     - 55.38 deg at 19.50 MHz
-     - 22.49 MHz
-     - 20.10 and 25.13 MHz
-     - 55.83 deg
+     - 48.23 deg at 16.03 MHz
+     - 19.10 MHz
+     - 17.06 and 21.33 MHz
+     - 50.50 deg
 
 The supply current is averaged over the last microsecond of the system
 bench's record, 4.05 to 5.05 us after EN, once the ring has settled.
@@ -599,16 +615,16 @@ bench's record, 4.05 to 5.05 us after EN, once the ring has settled.
 
 IBIAS may lie anywhere from 1.5 to 2.5 uA. ``make crossings`` runs the
 system, loop and pm benches at both ends at tt, ss_cold and ff_hot, and at
-1.5 uA at ff, -40 C, 3.6 V (the least in-band phase) and at ff, 125 C,
-2.7 V with cap wcs (the slowest start). It also runs each block's shortest
+1.5 uA at ff, -40 C, 3.6 V and at ff, 125 C, 2.7 V with cap wcs (the
+slowest start). It also runs each block's shortest
 bench at seven crossings of process, temperature, VDDA and the passives.
 Its results are in ``crossings/results.csv``.
 
-The crossings run on commit cc6d3b8, with the ring and level shifter
-extracted and the regulator from its schematic, met every row at every
-point. The table below gives the worst point of each row there. The
-crossings have not been run again with the divider, OTA and pass device
-drawn.
+The crossings run on commit a52b67f, with the ring and level shifter
+extracted and the regulator from its schematic, met every row of the
+specification at every point where it gave a figure. The table below gives
+the worst point of each row there. The crossings have not been run again
+with the divider, OTA and pass device drawn.
 
 .. list-table::
    :header-rows: 1
@@ -620,40 +636,56 @@ drawn.
      - IBIAS ends
    * - settling
      - at most 5 us
-     - 3.33 us (ff, 125 C, 2.7 V, cap wcs)
-     - 3.85 us (ss_cold, 1.5 uA)
+     - 3.27 us (ff, 125 C, 2.7 V, cap wcs); no figure at ss, 125 C,
+       3.6 V, VDDD 1.08 V
+     - 3.28 us (tt, 1.5 uA); no figure at ss_cold, 1.5 uA and at ff,
+       125 C, 2.7 V, cap wcs, 1.5 uA
    * - hv_stress
      - at most 3.3 V
      - 3.144 V (ss, 125 C, 3.6 V)
-     - 3.242 V (ff_hot, 1.5 uA)
+     - 3.242 V (ff_hot)
    * - vreg_peak
      - at most 1.32 V
      - 0.9705 V
-     - 0.9958 V (ff_hot, 1.5 uA)
+     - 0.9924 V (ff_hot, 1.5 uA)
    * - vreg_low
      - at least -50 mV
      - 0.96 mV
-     - 0.57 mV (ss_cold, 1.5 uA)
+     - 0.60 mV (ss_cold, 2.5 uA)
    * - fout_peak
      - at most 500 MHz
      - 311.0 MHz
-     - 318.3 MHz (ff_hot, 1.5 uA)
+     - 316.3 MHz (ff_hot, 1.5 uA)
    * - phase_margin
      - at least 45 deg
-     - 60.10 deg (ff, -40 C, 3.6 V)
-     - 54.95 deg (ff_hot, 1.5 uA)
-   * - pm_inband
+     - 54.97 deg (ss, 125 C, 3.6 V)
+     - 50.58 deg (ff_hot, 1.5 uA)
+   * - pm_inband (project row)
      - at least 45 deg
-     - 52.60 deg (ff, -40 C, 3.6 V)
-     - 51.58 deg (ff, -40 C, 3.6 V, 1.5 uA)
+     - 44.52 deg (ss, 125 C, 3.6 V), fails
+     - 7.18 deg (tt, 2.5 uA), fails
    * - tc
      - at most 800 ppm/C
-     - 204.95 ppm/C (ff, 125 C, 2.7 V, cap wcs)
+     - 207.37 ppm/C (ff, 125 C, 2.7 V, cap wcs)
      - not run
    * - function, level_shifter
      - at most 1 LSB, 0 edges
      - 1 LSB, 0 edges
      - 0 LSB, not run
+
+The running margin alone was 52.85 deg at its lowest (ff, -40 C, 3.6 V,
+1.5 uA). The system bench's record, which ends 4.05 us after EN, was
+refused at three points because FOUT still drifted over its last 64
+periods, so settling and the start-up rows have no figure there. That item
+and the in-band row stand open (section 9).
+
+With the whole core extracted, the phase margin fails at IBIAS 1.5 uA, ff,
+-40 C, 3.6 V with the passives at bcs: 44.01 deg with the ring running and
+45.81 deg with it stopped, against 45 deg (``signoff sim
+signoff/acacia.toml loop pm --corner ff_hot --at temp=-40 --at
+ibias_src=1.5e-6`` on commit b35812d). The specification judges that row
+on the schematic, and with the regulator from its schematic the nearest
+crossing (passives typical) reads 52.85 deg.
 
 The system bench used there carries 1 ohm of VDDA source resistance, which
 a timestep failure at ff, -40 C, 2.7 V, VDDD 1.08 V needed. The CI run of
@@ -688,7 +720,9 @@ run.
 .. figure:: loop_gain.png
 
    Regulator loop gain and phase with the ring stopped (loop bench, CI run
-   on a clean clone of commit f6ba7a5, whole core extracted).
+   on a clean clone of commit 2ac5f32, whole core extracted). At ss_cold the
+   loop has a pole in the right half plane, and its phase rises past
+   +180 deg.
 
 .. figure:: frequency_mismatch.png
 
@@ -1133,8 +1167,8 @@ The worst setup path runs from the count's upper bits through the
 saturation detect into the count enable. The highest FOUT after enable
 (row fout_peak) lies below the 400 MHz constraint at every corner. On
 transistors, the system bench counted every FOUT edge of its window exactly
-at all three corners with the W = 6, SETTLE = 128 build in the CI run on a
-clean clone of commit cbe7fc6 (section 4.2). In the run on commit f6ba7a5,
+at all three corners with the W = 6, SETTLE = 128 build in the CI runs on
+clean clones of commits cbe7fc6 and 2ac5f32 (section 4.2). In the run on commit f6ba7a5,
 before the level shifter was redrawn, it read 1 LSB off at ss_cold.
 
 8. Layout
@@ -1144,7 +1178,7 @@ Every analog block is drawn with the PDK's parametric cells by its own
 script under ``layout/``. Each has its own sign-off configuration with one
 row on its extracted layout, the other blocks from their schematics, and
 all five ended SIGNOFF PASS in the CI run on a clean clone of commit
-cbe7fc6. The tables below give their figures from that run. The wiring is
+2ac5f32. The tables below give their figures from that run. The wiring is
 the sum of the extracted capacitances in each cell's netlist, the MIM
 plates' capacitance to substrate included, less the capacitance on the
 nets that the extraction makes of the kit resistors' bodies. Those nets
@@ -1177,7 +1211,7 @@ reach no terminal and are given apart (design review, DR-44).
    * - Own row on the extracted layout
      - mismatch at most 1.5%: 0.940% sigma/mean of 30 samples at tt
      - settling at most 5 us: 2.96 / 3.00 / 3.15 us (tt / ss_cold / ff_hot)
-     - phase_margin at least 45 deg: 62.34 / 68.84 / 59.11 deg (tt /
+     - phase_margin at least 45 deg: 56.83 / 62.15 / 53.34 deg (tt /
        ss_cold / ff_hot)
    * - LU.b, farthest N+ from a substrate tie (at most 20 um)
      - no N+ outside an n-well
@@ -1284,17 +1318,23 @@ which 6,463.3 um2 (14.5%) is routing (``layout/floorplan.py`` at the end of
 9. Open items
 =============
 
-The last CI run, on a clean clone of commit 978db34, ended SIGNOFF PASS
-for the monitor and for all five drawn cells, with the same value for
-every row as the run on commit cbe7fc6 that section 4.2 quotes. It took
-1810 s on 8 cores, against the 30 minutes that CI should keep to (design
-review DR-31), and 13,245 CPU-seconds, against a budget of 10,000
-(DR-47), so both stay open.
-``signoff/pending`` holds no signoff row. It lists the parts of the plan
-that are not built yet (the measurement modes, and the review findings on
-the model, the counter and CI's cost), the ring's wire balance by partner
-(21.9% against 10%, set by the end stages' trim stubs), and the
-extraction's floating resistor bodies as a tool item.
+The CI run of section 4.2, on a clean clone of commit 2ac5f32, ended
+SIGNOFF PASS for all five drawn cells and SIGNOFF OPEN for the monitor,
+whose one failing row is the project's own pm_inband (28.32 deg at tt
+against 45 deg). The circuit was not changed for that row, since the
+specification's phase-margin row holds. The run took 1788 s on 8 cores,
+within the 30 minutes that CI should keep to, but design review DR-31 stays
+open until the measurement modes are added. It cost 13,121 CPU-seconds
+against a budget of 10,000, so DR-47 stays open too. ``signoff/pending``
+also lists the
+parts of the plan that are not built yet (the measurement modes, and the
+review findings on the model and the counter), the ring's wire balance by
+partner (21.9% against 10%, set by the end stages' trim stubs), the
+extraction's floating resistor bodies as a tool item, and two findings of
+the crossings (section 4.3): the phase margin with the whole core
+extracted at IBIAS 1.5 uA, ff, -40 C, 3.6 V (44.01 deg), and the system
+bench's record, which is refused at three crossings because FOUT still
+drifts at its end.
 
 The tc, vc and model benches read the ring while VREG still creeps back
 from the ring's load step. With the ring's current drawn from VREG until

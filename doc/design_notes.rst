@@ -1842,8 +1842,9 @@ and through the tone reader. Against the shipped code the .ac test read the
 crossover at 6.04 MHz against 6.25 MHz and the tone test a gain of 1.44
 against 1.16 at 5.6 MHz, and both failed. The synthetic tests of the tone
 reader now take their node voltages and currents from the circuit's own
-equations. Every phase-margin and in-band figure in sections 6 to 18 was
-read with the sign turned over. The circuit is not changed, and the
+equations. Every figure in sections 6 to 18 that combines voltage and
+current injection was read with the sign turned over, while figures of
+voltage injection alone were not affected. The circuit is not changed, and the
 project row pm_inband, which now misses at tt, stands open in
 ``signoff/pending``.
 
@@ -1913,3 +1914,29 @@ read 45.81 deg with the ring stopped and 44.01 deg running, at 24.44 MHz,
 below the 45 deg of the phase-margin row. The specification judges that
 row on the schematic, where it holds at the crossings, and the case stands
 open in ``signoff/pending``.
+
+19.6 Figures with the corrected ratio
+-------------------------------------
+
+The table below compares the loop figures of the CI run on a clean clone of
+commit cbe7fc6, read with the sign turned over, with those of the CI run on
+a clean clone of commit 2ac5f32 (whole core extracted in the monitor's
+configuration, the pass device alone in its own). The circuit is the same.
+
+=====================================  ======================  ======================
+Figure (tt / ss_cold / ff_hot, deg)    Sign turned over        Corrected
+=====================================  ======================  ======================
+Ring stopped, at the crossover         60.80 / 67.63 / 55.38   51.76 / 57.20 / 48.23
+In-band clearance (pm_inband)          59.89 / 63.58 / 55.66   28.32 / 57.20 / 48.23
+Ring running                           56.84 / 62.32 / 55.93   50.20 / 55.15 / 50.50
+phase_margin                           56.84 / 62.32 / 55.38   50.20 / 55.15 / 48.23
+phase_margin, pass device alone        62.34 / 68.84 / 59.11   56.83 / 62.15 / 53.34
+=====================================  ======================  ======================
+
+The specification's phase-margin row holds at every corner and crossing,
+by 3.2 deg at ff_hot. The running crossover moved from 21.0 to 22.7 MHz to
+17.7 to 19.4 MHz, and the bench places its tones there. The planted Cc
+fault is now caught by pm_stopped at ss_cold (38.62 deg) in the same run.
+The run cost 13,121 CPU-seconds in 1788 s, against 13,245 and 1810 s in
+the CI run on commit 978db34, with two more tone-plan candidates in each pm
+run.

@@ -252,9 +252,10 @@ stand in ``signoff/pending``.
        the return ratio. The pass device went from W/L 10 to 4, Cc from
        9 to 10.8 pF and the bleeder from 60 to 42 kohm, with a design
        target of 50 deg. Cc's bottom plates are on VREG.
-     - row ``phase_margin`` and the project row ``pm_inband`` at every
-       corner (CI run on a clean clone of commit c6d90ba) and at every crossing and both IBIAS ends
-       (crossings run on commit cc6d3b8); the pm bench prints the crossover and both tones
+     - row ``phase_margin`` at every corner (CI run on a clean clone of
+       commit 2ac5f32: 50.20 / 55.15 / 48.23 deg) and at every crossing and
+       both IBIAS ends (crossings run on commit a52b67f, 50.58 deg at
+       least); the pm bench prints the crossover and both tones
    * - DR-20
      - VREG fell to -0.13 to -0.37 V after enable, because the fold node
        floats to 1.3 to 2 V while disabled and falls to 0.8 V through Cc
@@ -333,14 +334,14 @@ covers it. The findings on the measurement modes of the same reading
        the second terminal) are on VREG, and the drawn OTA merges both
        bottom plates on VREG. The load capacitors' bottom plates are on
        VSS. Every cap_cmim's bottom plate is thus on a low-impedance node.
-     - rows ``phase_margin`` and ``pm_inband`` of the monitor with the
+     - row ``phase_margin`` of the monitor with the
        divider, OTA and pass device extracted at tt, ss_cold and ff_hot,
        and the pass device's own ``phase_margin`` row with it extracted
-       (CI run on a clean clone of commit f6ba7a5: 56.92 / 62.35 /
-       55.38 deg and 59.89 / 63.58 / 55.66 deg at tt / ss_cold / ff_hot,
-       and 62.27 / 68.74 / 59.11 deg); in the OTA's extracted netlist of
-       that run VREG carries 148.1 fF, most of it the Metal5 plates, and
-       the fold node 59.4 fF
+       (CI run on a clean clone of commit 2ac5f32: phase_margin 50.20 /
+       55.15 / 48.23 deg at tt / ss_cold / ff_hot, and 56.83 / 62.15 /
+       53.34 deg for the pass device alone); in the OTA's extracted
+       netlist of the run on commit f6ba7a5 VREG carries 148.1 fF, most of
+       it the Metal5 plates, and the fold node 59.4 fF
 
 6. Findings on the level shifter, the wire check and CI cost
 =============================================================
@@ -395,7 +396,7 @@ items below. The table lists what now covers each.
        set for it. Coarser steps and a start-up load were tried and not
        kept (design notes, section 18).
      - the CPU-seconds that ``.ci/run`` prints (CI run on a clean clone
-       of commit 978db34: 13,245 against 18,095 before, and against a
+       of commit 2ac5f32: 13,121 against 18,095 before, and against a
        budget of 10,000, so the item stays open in ``signoff/pending``) and
        the design notes' table of each bench's CPU
 

@@ -267,7 +267,12 @@ def loop_curve(run, corners):
         bottom.axhline(-180 + INBAND_CLEARANCE, color="k", ls="--", lw=0.8,
                        label=f"{INBAND_CLEARANCE:.0f} deg from -180")
         lowest = min(float(np.min(phase_deg)) for _, _, phase_deg in data.values())
-        bottom.set_ylim(min(-200, lowest - 10), 10)
+        highest = max(float(np.max(phase_deg)) for _, _, phase_deg in data.values())
+
+        # a pole in the right half plane lifts the phase past +180 deg
+        if highest > 90:
+            bottom.axhline(180, color="k", lw=0.8)
+        bottom.set_ylim(min(-200, lowest - 10), max(10, highest + 10))
         top.set_ylabel("Loop gain (dB)")
         bottom.set_ylabel("Phase (deg)")
         bottom.set_xlabel("Frequency (Hz)")

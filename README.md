@@ -45,7 +45,7 @@ The block has the pins below. EN, RST_N and CLK_REF are VDDD logic.
 
 ## 3. Results
 
-The table below gives every row from one run of `.ci/run` on a clean clone of commit cbe7fc6, on 8 cores with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core and the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each. All six configurations ended SIGNOFF PASS, and the run took 1814 s of wall time and 13,305 CPU-seconds. The last CI run, on a clean clone of commit 978db34 (one drift limit for every bench, records of FOUT alone in the tc and vc benches, and the documents), gave the same value for every row of every configuration in 1810 s and 13,245 CPU-seconds. Only SIGNOFF PASS is signed off. `signoff/pending` holds no signoff row. It lists the parts of the plan that are not built yet (the measurement modes and the open findings of the design review), CI's cost and run time, which are still over their budgets (design review DR-31 and DR-47), and two open items of the project's own wire check. Earlier runs and how the benches were made cheaper are in the design notes, sections 17 and 18.
+The table below gives every row from one run of `.ci/run` on a clean clone of commit 2ac5f32, on 8 cores with an empty HOME. It ran `signoff run` on `signoff/acacia.toml` with one job a core and the five drawn cells' own configurations (`signoff/divider.toml`, `ota.toml`, `ldo.toml`, `ring.toml` and `lshift.toml`) beside it with two jobs each. The five cells' configurations ended SIGNOFF PASS. The monitor's ended SIGNOFF OPEN, because the project's own row pm_inband misses at tt and stands open in `signoff/pending`, so the monitor is not signed off. The run took 1788 s of wall time and 13,121 CPU-seconds, and every row that does not read the regulator's loop gave the same value as in the CI runs on commits cbe7fc6 and 978db34. The loop rows are read with the current-injection term of the return ratio the right way round, which earlier runs had turned over (design notes, section 19). Only SIGNOFF PASS is signed off. Beside pm_inband, `signoff/pending` lists the parts of the plan that are not built yet (the measurement modes and the open findings of the design review), CI's cost and run time (design review DR-31 and DR-47), two open items of the project's own wire check, and two findings of the crossings (section 3.1). Earlier runs and how the benches were made cheaper are in the design notes, sections 17 and 18.
 
 | Row | Limit | Figure | Where | Kind |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The table below gives every row from one run of `.ci/run` on a clean clone of co
 | span over -40 to 125 C | no limit | 3.96 / 2.80 / 9.99 MHz | ss_cold / tt / ff_hot | extracted |
 | fmax_ff | no limit | 310.73 MHz | ff_hot | extracted |
 | supply, VDDA 2.7 to 3.6 V | at most 1 % | 0.062 % worst | tt, -40 C | extracted |
-| phase_margin, worse of ring stopped and running | at least 45 deg | 56.84 / 62.32 / 55.38 deg | tt / ss_cold / ff_hot | extracted |
+| phase_margin, worse of ring stopped and running | at least 45 deg | 50.20 / 55.15 / 48.23 deg | tt / ss_cold / ff_hot | extracted |
 | settling, enable to 1 % | at most 5 us | 2.97 / 3.00 / 3.16 us | tt / ss_cold / ff_hot | extracted |
 | mismatch, sigma/mean of 30 samples | at most 1.5 % | 0.845 % | tt | extracted |
 | supply_current, VDDA and VDDD, settled | at most 150 uA | 110.58 uA | tt | extracted |
@@ -70,7 +70,8 @@ The table below gives every row from one run of `.ci/run` on a clean clone of co
 | vreg_peak, VREG after enable (project row) | at most 1.32 V | 1.0354 V | ff_hot | extracted |
 | vreg_low, VREG after enable (project row) | at least -50 mV | 0.56 mV | ss_cold | extracted |
 | fout_peak, FOUT after enable (project row) | at most 500 MHz | 341.0 MHz | ff_hot | extracted |
-| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 59.89 / 63.58 / 55.66 deg | tt / ss_cold / ff_hot | extracted |
+| pm_stopped, margin at the crossover with the ring stopped (project row) | at least 45 deg | 51.76 / 57.20 / 48.23 deg | tt / ss_cold / ff_hot | extracted |
+| pm_inband, phase clearance where the loop gain is 1 or more (project row) | at least 45 deg | 28.32 (missed, open in `signoff/pending`) / 57.20 (no stability margin, below) / 48.23 deg | tt / ss_cold / ff_hot | extracted |
 | step_overshoot, 1% VREF step (project row) | at most 10 % | 0.41 % worst | ff_hot | extracted |
 | vreg_dc, VREG less 970 mV, ring stopped (project row) | at most 5 mV | 1.61 mV worst | ff_hot | extracted |
 | start_overshoot, ring start (project row) | at most 10 % | 0.70 % worst | ss_cold | extracted |
@@ -91,13 +92,13 @@ Every analog block was extracted: in every bench of the monitor the divider, the
 
 With the whole core extracted, VREG after enable peaks higher than with the regulator from its schematic (1.0354 V against 0.9765 V at ff_hot in the CI run on commit c6d90ba), and FOUT with it (341.0 against 307.2 MHz). Both stay inside their rows and below the counter's 400 MHz constraint; the cause has not been traced yet (design notes, section 16.9).
 
-The pm bench starts the ring once and then reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The table below gives what it printed in the same run.
+The pm bench starts the ring once and then reads the running loop with two tones 1.25 times apart around its crossover, each read once with voltage and once with current injection and combined into the return ratio. The phase at the crossover is taken in (-270, 90] deg, since at ss_cold the ring-stopped loop has a pole in the right half plane and its phase rises through +180 deg to +237 deg at the crossover. For the same reason pm_inband is no stability margin at ss_cold. The table below gives what the pm bench printed in the same run.
 
 | Corner | Ring stopped, .ac | Crossover running | Tones | Running margin | Voltage tones alone |
 |---|---|---|---|---|---|
-| tt | 60.80 deg at 18.30 MHz | 22.74 MHz | 20.42 and 25.53 MHz | 56.84 deg | 52.18 deg |
-| ss_cold | 67.63 deg at 16.33 MHz | 21.01 MHz | 18.89 and 23.61 MHz | 62.32 deg | 57.46 deg |
-| ff_hot | 55.38 deg at 19.50 MHz | 22.54 MHz | 20.17 and 25.22 MHz | 55.93 deg | 52.04 deg |
+| tt | 51.76 deg at 14.71 MHz | 19.40 MHz | 17.40 and 21.76 MHz | 50.20 deg | 52.15 deg |
+| ss_cold | 57.20 deg at 12.87 MHz | 17.66 MHz | 15.88 and 19.86 MHz | 55.15 deg | 57.41 deg |
+| ff_hot | 48.23 deg at 16.03 MHz | 19.10 MHz | 17.06 and 21.33 MHz | 50.50 deg | 52.09 deg |
 
 The mc bench of the same run, with the divider and the OTA extracted, splits the frequency sigma into shares, against the plan's split of 0.7% for the OTA, 0.3% for the divider and 0.8% for the ring. The table below gives them, each over the 30 samples at tt. The extracted core changes the netlist, and with it each sample's draw of every device, so these 30 samples are not those of earlier runs (0.570 % in all, offset sigma 1.16 mV, in the CI run on commit c6d90ba).
 
@@ -114,7 +115,7 @@ The drawn cells' own configurations gave the figures below in the same run, each
 |---|---|---|---|---|---|---|
 | divider | 0 errors | 63 devices, 3 ports | 2,704.13 um2 (95.62 x 28.28 um) | 56.8 fF, and 193.8 fF on 65 resistor bodies | both halves' plain and weighted centroids on the middle unit, checked by `layout/divider.py` | mismatch 0.940 % (at most 1.5 %) |
 | ota | 0 errors | 52 devices, 7 ports | 24,171.26 um2 (187.20 x 129.12 um) | 930.2 fF, and 259.7 fF on 4 resistor bodies | input pair as a common-centroid quad | settling 2.96 / 3.00 / 3.15 us (tt / ss_cold / ff_hot, at most 5 us) |
-| ldo | 0 errors | 9 devices, 4 ports | 10,700.80 um2 (152.00 x 70.40 um) | 110.3 fF, and 5.4 fF on 1 resistor body | pass device in four parallel fingers | phase_margin 62.34 / 68.84 / 59.11 deg (tt / ss_cold / ff_hot, at least 45 deg) |
+| ldo | 0 errors | 9 devices, 4 ports | 10,700.80 um2 (152.00 x 70.40 um) | 110.3 fF, and 5.4 fF on 1 resistor body | pass device in four parallel fingers | phase_margin 56.83 / 62.15 / 53.34 deg (tt / ss_cold / ff_hot, at least 45 deg) |
 | ring | 0 errors | 46 devices, 4 ports | 210.92 um2 (37.20 x 5.67 um) | 24.4 fF | stage outputs 1.270 to 1.379 fF, 8.6 % (at most 10 %); by partner 21.9 %, open in `signoff/pending` | tc 75.80 / 152.22 / 135.30 ppm/C (tt / ss_cold / ff_hot) |
 | lshift | 0 errors | 18 devices, 6 ports | 192.68 um2 (16.61 x 11.60 um) | 21.5 fF | na 2.289 fF, nb 2.278 fF, 0.5 %; by partner 1.6 % at most (at most 5 %) | level_shifter 0 missed edges at 12 points |
 
@@ -124,24 +125,26 @@ The drawn cells add up to 37,979.8 um2. The analog core, with the OTA on the lef
 
 IBIAS may lie anywhere from 1.5 to 2.5 uA (2 uA typical). Both ends are run by `make crossings` for the system, loop and pm benches, at tt, ss_cold and ff_hot and at the two crossings where the loop and the start are slowest.
 
-The crossings run on commit cc6d3b8 (`python3 crossings/run.py --jobs 6`, ring and level shifter extracted, regulator from its schematic, system bench with its 1 ohm VDDA source resistance) met every row at every point. The crossings have not been run again with the divider, OTA and pass device drawn, so the table below is of the regulator from its schematic. Its figures are in `crossings/results.csv`, whose netlist column names the cells that each run simulated extracted and from their schematics. The table below gives the worst point of each row.
+The crossings run on commit a52b67f (`python3 crossings/run.py --jobs 8`, ring and level shifter extracted, regulator from its schematic) met every row of the specification at every point where it gave a figure. The crossings have not been run again with the divider, OTA and pass device drawn, so the table below is of the regulator from its schematic. Its figures are in `crossings/results.csv`, whose netlist column names the cells that each run simulated extracted and from their schematics. The table below gives the worst point of each row.
 
 | Row | Limit | Seven crossings | IBIAS ends |
 |---|---|---|---|
-| function | at most 1 LSB | 1 LSB (tt, -40 C, 3.6 V, cap bcs, VDDD 1.08 V) | 0 LSB |
-| settling | at most 5 us | 3.33 us (ff, 125 C, 2.7 V, cap wcs, VDDD 1.08 V) | 3.85 us (ss_cold, 1.5 uA) |
-| hv_stress | at most 3.3 V | 3.144 V (ss, 125 C, 3.6 V) | 3.242 V (ff_hot, 1.5 uA) |
-| vreg_peak | at most 1.32 V | 0.9705 V | 0.9958 V (ff_hot, 1.5 uA) |
-| vreg_low | at least -50 mV | 0.96 mV (ff, -40 C, 2.7 V) | 0.57 mV (ss_cold, 1.5 uA) |
-| fout_peak | at most 500 MHz | 311.0 MHz (ff, -40 C, 3.6 V, cap bcs) | 318.3 MHz (ff_hot, 1.5 uA) |
-| phase_margin | at least 45 deg | 60.10 deg (ff, -40 C, 3.6 V) | 54.95 deg (ff_hot, 1.5 uA) |
-| pm_inband | at least 45 deg | 52.60 deg (ff, -40 C, 3.6 V) | 51.58 deg (ff, -40 C, 3.6 V, 1.5 uA) |
+| function | at most 1 LSB | 1 LSB (ss, 125 C, 3.6 V, VDDD 1.08 V, and ff, -40 C, 3.6 V, VDDD 1.08 V) | 0 LSB |
+| settling | at most 5 us | 3.27 us (ff, 125 C, 2.7 V, cap wcs, VDDD 1.08 V); no figure at ss, 125 C, 3.6 V, VDDD 1.08 V | 3.28 us (tt, 1.5 uA); no figure at ss_cold, 1.5 uA and at ff, 125 C, 2.7 V, cap wcs, 1.5 uA |
+| hv_stress | at most 3.3 V | 3.144 V (ss, 125 C, 3.6 V) | 3.242 V (ff_hot) |
+| vreg_peak | at most 1.32 V | 0.9705 V | 0.9924 V (ff_hot, 1.5 uA) |
+| vreg_low | at least -50 mV | 0.96 mV (ff, -40 C, 2.7 V) | 0.60 mV (ss_cold, 2.5 uA) |
+| fout_peak | at most 500 MHz | 311.0 MHz (ff, -40 C, 3.6 V, cap bcs) | 316.3 MHz (ff_hot, 1.5 uA) |
+| phase_margin | at least 45 deg | 54.97 deg (ss, 125 C, 3.6 V) | 50.58 deg (ff_hot, 1.5 uA) |
+| pm_inband (project row) | at least 45 deg | 44.52 deg (ss, 125 C, 3.6 V), missed | 7.18 deg (tt, 2.5 uA), missed |
 | step_overshoot | at most 10 % | 0.94 % | 1.85 % (ff, 125 C, 2.7 V, cap wcs, 1.5 uA) |
-| start_overshoot | at most 10 % | 1.98 % | 3.27 % (ss_cold, 2.5 uA) |
-| tc | at most 800 ppm/C | 204.95 ppm/C (ff, 125 C, 2.7 V, cap wcs) | not run |
+| start_overshoot | at most 10 % | 2.12 % (ss, -40 C, 3.6 V, cap bcs) | 3.41 % (ss_cold, 2.5 uA) |
+| tc | at most 800 ppm/C | 207.37 ppm/C (ff, 125 C, 2.7 V, cap wcs) | not run |
 | level_shifter | 0 edges | 0 | not run |
 
-The running margin alone was 56.22 deg at its lowest (ff, -40 C, 3.6 V, 1.5 uA), so the phase margin and the in-band clearance hold the 50 deg design target at every corner, crossing and IBIAS end.
+The running margin alone was 52.85 deg at its lowest (ff, -40 C, 3.6 V, 1.5 uA). The system bench's record, which ends 4.05 us after EN, was refused at three points because FOUT still drifted over its last 64 periods, so settling and the start-up rows have no figure there, and the project's in-band row misses at four points. Both stand open in `signoff/pending`.
+
+With the whole core extracted one case fails. At ff, -40 C, 3.6 V with the passives at bcs and IBIAS at 1.5 uA, the phase margin reads 44.01 deg with the ring running and 45.81 deg with it stopped, against 45 deg (`signoff sim signoff/acacia.toml loop pm --corner ff_hot --at temp=-40 --at ibias_src=1.5e-6` on commit b35812d). The specification judges that row on the schematic, and with the regulator from its schematic the nearest crossing (ff, -40 C, 3.6 V, passives typical, IBIAS 1.5 uA) reads 52.85 deg. The case stands open in `signoff/pending`.
 
 ### 3.2 System bench source resistance
 
@@ -171,7 +174,7 @@ Two commands cover the work. `make` builds the counter and the GDS of the drawn 
 | Command | What it does |
 |---|---|
 | `make` | counter and GDS build, whole circuit at typical (`signoff sim signoff/acacia.toml system --corner tt`) |
-| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate. `.ci/run` on a clean clone of commit 978db34, nearly all of it `make test`, cost 13,245 CPU-seconds and took 1810 s on 8 cores. On 2 cores it would take about 6,600 s (an estimate, the CPU-seconds over two cores) |
+| `make test` | GDS, pytest, rule script, `signoff run` on every configuration, then the wire-capacitance checks and the area estimate. `.ci/run` on a clean clone of commit 2ac5f32, nearly all of it `make test`, cost 13,121 CPU-seconds and took 1788 s on 8 cores. On 2 cores it would take about 6,560 s (an estimate, the CPU-seconds over two cores) |
 | `make search` | ring search over stage count, P/N and gate length (not part of CI) |
 | `python3 search/search.py --plot-only` | redraws `search/results.png` from `search/results.csv` |
 | `make plots` | draws the datasheet's curves (`doc/*.png` but the layout pictures) from the last `signoff run` (`doc/plot_results.py`) |
